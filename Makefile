@@ -1,0 +1,72 @@
+# Enscif modulator
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: netlist
+netlist: $(NETLISTS)
+
+# Netlist each leaf cell as a subcircuit. Each run gets its own undo store
+# because parallel xschem runs otherwise exit 1 with no netlist.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(@D) -N $(@F) $< >/dev/null
+	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no subcircuit" >&2; rm -f $@; exit 1; }
+
+# Whole modulator at one corner or at all of them
+CONFIG := signoff/enscif.toml
+MODE ?= fast
+IN ?= dc:0.25
+CORNERS := tt ss_cold ff_hot
+
+mode_value = $(if $(filter fast,$(MODE)),1,$(if $(filter slow,$(MODE)),0,bad))
+in_value = $(patsubst dc:%,%,$(IN))
+
+.PHONY: check-args typ corners test pytest signoff clean
+
+check-args:
+	@if [ "$(mode_value)" = bad ]; then echo "MODE must be fast or slow, not '$(MODE)'" >&2; exit 2; fi
+	@if ! python3 -c 'import sys; v = float(sys.argv[1]); sys.exit(not -1 < v < 1)' '$(in_value)' 2>/dev/null \
+	  || [ "$(IN)" = "$(in_value)" ]; then \
+	  echo "IN must be dc:X with -1 < X < 1 in FS, not '$(IN)'" >&2; exit 2; fi
+
+typ: check-args netlist
+	@echo "whole modulator, tt, MODE=$(MODE), IN=$(IN)"
+	signoff sim $(CONFIG) mod --corner tt --at mode=$(mode_value),xin=$(in_value) | tee build/typ.log
+	@grep -q 'density_fs' build/typ.log || { echo "no bit density in the run" >&2; exit 1; }
+
+corners: check-args netlist
+	@rm -f build/corners.log
+	@for corner in $(CORNERS); do \
+	  echo "whole modulator, $$corner, MODE=$(MODE), IN=$(IN)"; \
+	  signoff sim $(CONFIG) mod --corner $$corner --at mode=$(mode_value),xin=$(in_value) \
+	    | tee -a build/corners.log || exit 1; \
+	done
+	@echo "whole modulator, mismatch samples at tt"
+	signoff sim $(CONFIG) mod --corner tt --samples 6 --at mode=$(mode_value),xin=$(in_value) \
+	  | tee -a build/corners.log
+	@echo "misses against the specification's 0.02 FS stand in the lines above"
+
+# Project tests, then sign-off of every configuration
+test: netlist pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|*/dev_*) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	echo "pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+* Enscif whole modulator, 0.25 FS DC input
+.include spice/int1.spice
+.include spice/int2.spice
+.include spice/enscif.spice
+.include benches/host.spice
+
+.param mode=1
+.param tclk={mode > 0.5 ? 62.5n : 500n}
+.param xin=0.25
+.param vcm0=0.30
+.param fs=0.5
+.param tpd=0.3u
+.param tstop={tpd + 1.5u + 292*tclk}
+.csparam tclk_c={tclk}
+.csparam tstop_c={tstop}
+
+* host sources
+vdds vdds 0 {vdd}
+vinps vinps 0 {vcm0 + xin*fs/2}
+vinns vinns 0 {vcm0 - xin*fs/2}
+vrefps vrefps 0 {vcm0 + fs/2}
+vrefns vrefns 0 {vcm0 - fs/2}
+vcms vcms 0 {vcm0}
+vclks clks 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2 - 200p} {tclk})
+vmodes modes 0 {mode*vdd}
+vpds pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 200p} 0)
+
+* input level for the measurement
+vxin xin 0 {xin}
+
+xhost vdds vinps vinns vrefps vrefns vcms clks modes pds
++ vdd vinp vinn vrefp vrefn vcm clk mode pd bit host
+xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
+
+.options method=gear reltol=1e-4 interp
+
+.control
+set num_threads=1
+save v(xin) v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+let tstep = tclk_c/64
+let tmax = tclk_c/400
+tran $&tstep $&tstop_c 0 $&tmax
+set wr_singlescale
+set wr_vecnames
+wrdata mod.dat v(xin) v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+.endc
+.end
