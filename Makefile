@@ -1,6 +1,7 @@
 # Enscif modulator
 
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -37,18 +38,21 @@ check-args:
 
 typ: check-args netlist
 	@echo "whole modulator, tt, MODE=$(MODE), IN=$(IN)"
-	signoff sim $(CONFIG) mod --corner tt --at mode=$(mode_value),xin=$(in_value) | tee build/typ.log
+	@mkdir -p build
+	signoff sim $(CONFIG) mod --corner tt --samples 0 --at mode=$(mode_value) --at xin=$(in_value) \
+	  | tee build/typ.log
 	@grep -q 'density_fs' build/typ.log || { echo "no bit density in the run" >&2; exit 1; }
 
 corners: check-args netlist
-	@rm -f build/corners.log
+	@mkdir -p build && rm -f build/corners.log
 	@for corner in $(CORNERS); do \
 	  echo "whole modulator, $$corner, MODE=$(MODE), IN=$(IN)"; \
-	  signoff sim $(CONFIG) mod --corner $$corner --at mode=$(mode_value),xin=$(in_value) \
+	  signoff sim $(CONFIG) mod --corner $$corner --samples 0 \
+	    --at mode=$(mode_value) --at xin=$(in_value) \
 	    | tee -a build/corners.log || exit 1; \
 	done
 	@echo "whole modulator, mismatch samples at tt"
-	signoff sim $(CONFIG) mod --corner tt --samples 6 --at mode=$(mode_value),xin=$(in_value) \
+	signoff sim $(CONFIG) mod --corner tt --samples 6 --at mode=$(mode_value) --at xin=$(in_value) \
 	  | tee -a build/corners.log
 	@echo "misses against the specification's 0.02 FS stand in the lines above"
 

@@ -2,26 +2,43 @@ Comparator decision inside the non-overlap gap
 .param mode=1
 .param period={mode > 0.5 ? 62.5n : 500n}
 .param thigh={0.51*period}
+.param tfirst=40.1n
+.param tin={tfirst + 10n}
+.param vcl=0.50
+.param vch=0.62
+.param vod=0.5m
+.param vset=5m
+.csparam period_c={period}
+.csparam thigh_c={thigh}
+.csparam tfirst_c={tfirst}
+.csparam tstop_c={tfirst + 9*period + 6n}
+.csparam tmax_c={period/2000}
 
-* supply and probes for the control block
-vdd vdd 0 {vdd}
+* An ideal supply stopped the run with 'timestep too small' at a CLK edge,
+* so the supply comes through the bond wire and decoupling of host.spice.
+vdds vdds 0 {vdd}
+rvdd vdds vdd 0.5
+cvdd vdd 0 200p
+
+* mark the logic threshold
 vhalf half 0 {vdd/2}
-vperiod per 0 {period}
 
-* host pins
+* drive the host pins, CLK low for 49% of the period
 vclk clk_host 0 pulse(0 {vdd} 40n 200p 200p {thigh-200p} {period})
-rclk clk_host clk 100
-cclk clk 0 20f
+rclk clk_host clk 50
+cclk clk 0 0.3p
 vpd pd_host 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
-rpd pd_host pd 1k
+rpd pd_host pd 50
+cpd pd 0 0.3p
 vmode mode_host 0 {vdd*mode}
-rmode mode_host mode 1k
+rmode mode_host mode 50
+cmode mode 0 0.3p
 vbgood bgood_host 0 {vdd}
 rbgood bgood_host bgood 1k
 
 xclk vdd 0 clk pd mode bgood p1 p1b p1e p1eb p2 p2b p2e p2eb strobe rst rstb modeq modeqb clkgen
 
-* switch-gate load estimate on every phase line
+* load every phase line with its switch gates
 cp1 p1 0 0.3p
 cp1b p1b 0 0.3p
 cp1e p1e 0 0.3p
@@ -36,28 +53,40 @@ cmodeq modeq 0 20f
 cmodeqb modeqb 0 20f
 cstrobe strobe 0 10f
 
-* OTA2 outputs: 1 kOhm and its load estimate. The first decision takes
-* 10 mV to set the latch, then 1 mV alternates in sign each cycle at a
-* common mode of 0.50 V (cycles 2 to 5) and 0.62 V (cycles 6 to 9). The
-* inputs move 10 ns after CLK rises, while the comparator is reset.
-vinp inp_src 0 pwl(0 0.5050 112.6n 0.5050 112.8n 0.4995 175.1n 0.4995 175.3n 0.5005 237.6n 0.5005 237.8n 0.4995
-+ 300.1n 0.4995 300.3n 0.5005 362.6n 0.5005 362.8n 0.6195 425.1n 0.6195 425.3n 0.6205 487.6n 0.6205 487.8n 0.6195
-+ 550.1n 0.6195 550.3n 0.6205)
-vinn inn_src 0 pwl(0 0.4950 112.6n 0.4950 112.8n 0.5005 175.1n 0.5005 175.3n 0.4995 237.6n 0.4995 237.8n 0.5005
-+ 300.1n 0.5005 300.3n 0.4995 362.6n 0.4995 362.8n 0.6205 425.1n 0.6205 425.3n 0.6195 487.6n 0.6195 487.8n 0.6205
-+ 550.1n 0.6205 550.3n 0.6195)
+* Drive the inputs as OTA2 does, through 1 kOhm into its load estimate.
+* The first decision gets 10 mV to set the latch. After it, 1 mV alternates
+* in sign every cycle, so the latch flips at each decision, at a common mode
+* of 0.50 V in cycles 2 to 5 and 0.62 V in cycles 6 to 9. The inputs move
+* 10 ns after CLK rises, while the comparator is in reset.
+vinp inp_src 0 pwl(0 {vcl+vset} {tin+period} {vcl+vset} {tin+period+0.2n} {vcl-vod}
++ {tin+2*period} {vcl-vod} {tin+2*period+0.2n} {vcl+vod}
++ {tin+3*period} {vcl+vod} {tin+3*period+0.2n} {vcl-vod}
++ {tin+4*period} {vcl-vod} {tin+4*period+0.2n} {vcl+vod}
++ {tin+5*period} {vcl+vod} {tin+5*period+0.2n} {vch-vod}
++ {tin+6*period} {vch-vod} {tin+6*period+0.2n} {vch+vod}
++ {tin+7*period} {vch+vod} {tin+7*period+0.2n} {vch-vod}
++ {tin+8*period} {vch-vod} {tin+8*period+0.2n} {vch+vod})
+vinn inn_src 0 pwl(0 {vcl-vset} {tin+period} {vcl-vset} {tin+period+0.2n} {vcl+vod}
++ {tin+2*period} {vcl+vod} {tin+2*period+0.2n} {vcl-vod}
++ {tin+3*period} {vcl-vod} {tin+3*period+0.2n} {vcl+vod}
++ {tin+4*period} {vcl+vod} {tin+4*period+0.2n} {vcl-vod}
++ {tin+5*period} {vcl-vod} {tin+5*period+0.2n} {vch+vod}
++ {tin+6*period} {vch+vod} {tin+6*period+0.2n} {vch-vod}
++ {tin+7*period} {vch-vod} {tin+7*period+0.2n} {vch+vod}
++ {tin+8*period} {vch+vod} {tin+8*period+0.2n} {vch-vod})
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 cinp inp 0 0.3p
 cinn inn 0 0.3p
 
+* compare, then gate the DAC switches
 xcomp vdd 0 inp inn strobe y yb comp
 cy y 0 10f
 cyb yb 0 10f
 
 xdac vdd 0 p2 y yb dp dpb dn dnb bit dacgate
 
-* DAC switch-gate load estimate, BIT pin and its wire
+* load the DAC switch gates and the BIT pin
 cdp dp 0 0.15p
 cdpb dpb 0 0.15p
 cdn dn 0 0.15p
@@ -68,25 +97,33 @@ cbit bit 0 70f
 
 .control
 set num_threads=1
-save v(clk) v(p1) v(p1e) v(p2) v(p2e) v(strobe) v(y) v(yb) v(dp) v(dn) v(half) v(per)
-tran 10p 605n
+save v(clk) v(p1) v(p1e) v(p2) v(p2e) v(strobe) v(y) v(yb) v(dp) v(dn) v(half)
+* run nine cycles with the step held to period/2000
+let tstep = tmax_c
+echo "period $&period_c s, run to $&tstop_c s, step limit $&tmax_c s"
+tran $&tstep $&tstop_c 0 $&tmax_c
 
+* take thresholds at a half and a tenth of VDD
 let vh = v(half)[0]
-let tp = v(per)[0]
-let tfirst = 40.1e-9
-let thi = 0.51 * tp
+let vlow = 0.2 * vh
+let tp = period_c
+let thi = thigh_c
 
-* every decision from the second on, each expected to flip the latch
+* measure each decision from the second on
 let worst_margin = 1
 let worst_gap = 1
 let worst_decide = 0
+let worst_lo = 0
+let worst_hi = 0
 let worst_window = 1
 let worst_lead = 1
+let most_lead = 0
+let worst_apart = 1
 let failed = 0
 let k = 2
 while k <= 9
-  let tfall = tfirst + (k - 1) * tp + thi
-  let trise = tfirst + k * tp
+  let tfall = tfirst_c + (k - 1) * tp + thi
+  let trise = tfirst_c + k * tp
   let tend = trise + 5e-9
   let ty = -1
   let tyb = -1
@@ -95,6 +132,10 @@ while k <= 9
   let lead1 = -1
   let p2efall = -1
   let p2fall = -1
+  let apart12 = -1
+  let apart12e = -1
+  let apart21 = -1
+  let apart21e = -1
   if k % 2 = 1
     meas tran ty trig v(strobe) val=$&vh rise=1 targ v(y) val=$&vh rise=1 from=$&tfall to=$&trise
     meas tran tyb trig v(strobe) val=$&vh rise=1 targ v(yb) val=$&vh fall=1 from=$&tfall to=$&trise
@@ -109,18 +150,47 @@ while k <= 9
   meas tran p2efall when v(p2e)=$&vh fall=1 from=$&trise to=$&tend
   meas tran p2fall when v(p2)=$&vh fall=1 from=$&trise to=$&tend
 
-  * a wrong decision leaves ty or tyb at -1, and so does any failed measure
+  * check the non-overlap near the rails, where the switches start to conduct
+  meas tran apart12 trig v(p1) val=$&vlow fall=1 targ v(p2) val=$&vlow rise=1 from=$&tfall to=$&trise
+  meas tran apart12e trig v(p1) val=$&vlow fall=1 targ v(p2e) val=$&vlow rise=1 from=$&tfall to=$&trise
+  meas tran apart21 trig v(p2) val=$&vlow fall=1 targ v(p1) val=$&vlow rise=1 from=$&trise to=$&tend
+  meas tran apart21e trig v(p2) val=$&vlow fall=1 targ v(p1e) val=$&vlow rise=1 from=$&trise to=$&tend
+
+  * A wrong decision leaves ty or tyb at -1, and so does any failed measure.
   if ty < 0 | tyb < 0 | gap < 0 | dac < 0 | lead1 < 0 | p2efall < 0 | p2fall < 0
     echo "error: cycle $&k decided wrongly or a measure failed"
     let failed = failed + 1
   end
+  if apart12 < 0 | apart12e < 0 | apart21 < 0 | apart21e < 0
+    echo "error: cycle $&k has overlapping phases or a failed measure"
+    let failed = failed + 1
+  end
+
   let decide = ty
   if tyb > ty
     let decide = tyb
   end
   let window = p2efall - dac
   let lead2 = p2fall - p2efall
-  echo "cycle $&k: gap $&gap decide $&decide window $&window"
+  let apart = apart12
+  if apart12e < apart
+    let apart = apart12e
+  end
+  if apart21 < apart
+    let apart = apart21
+  end
+  if apart21e < apart
+    let apart = apart21e
+  end
+
+  let gap_ps = gap * 1e12
+  let decide_ps = decide * 1e12
+  let window_ps = window * 1e12
+  let lead1_ps = lead1 * 1e12
+  let lead2_ps = lead2 * 1e12
+  let apart_ps = apart * 1e12
+  echo "cycle $&k: gap $&gap_ps ps, decision $&decide_ps ps, window $&window_ps ps, leads $&lead1_ps and $&lead2_ps ps, apart $&apart_ps ps"
+
   if gap - decide < worst_margin
     let worst_margin = gap - decide
   end
@@ -129,6 +199,15 @@ while k <= 9
   end
   if decide > worst_decide
     let worst_decide = decide
+  end
+  if k <= 5
+    if decide > worst_lo
+      let worst_lo = decide
+    end
+  else
+    if decide > worst_hi
+      let worst_hi = decide
+    end
   end
   if window < worst_window
     let worst_window = window
@@ -139,24 +218,41 @@ while k <= 9
   if lead2 < worst_lead
     let worst_lead = lead2
   end
+  if lead1 > most_lead
+    let most_lead = lead1
+  end
+  if lead2 > most_lead
+    let most_lead = lead2
+  end
+  if apart < worst_apart
+    let worst_apart = apart
+  end
   let k = k + 1
 end
 
 if failed > 0
-  echo "error: $&failed cycles failed, no figures printed"
+  echo "error: $&failed checks failed, no figures printed"
   quit 1
 end
 let gap_margin_ns = worst_margin * 1e9
 let gap_ns = worst_gap * 1e9
 let decide_ns = worst_decide * 1e9
+let decide_lo_ns = worst_lo * 1e9
+let decide_hi_ns = worst_hi * 1e9
 let decide_frac = worst_decide / worst_gap
 let lead_ns = worst_lead * 1e9
+let lead_max_ns = most_lead * 1e9
 let window_ns = worst_window * 1e9
+let nonoverlap_ns = worst_apart * 1e9
 echo "gap_margin_ns = $&gap_margin_ns"
 echo "gap_ns = $&gap_ns"
 echo "decide_ns = $&decide_ns"
+echo "decide_lo_ns = $&decide_lo_ns"
+echo "decide_hi_ns = $&decide_hi_ns"
 echo "decide_frac = $&decide_frac"
 echo "lead_ns = $&lead_ns"
+echo "lead_max_ns = $&lead_max_ns"
 echo "window_ns = $&window_ns"
+echo "nonoverlap_ns = $&nonoverlap_ns"
 .endc
 .end

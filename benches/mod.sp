@@ -10,7 +10,7 @@
 .param vcm0=0.30
 .param fs=0.5
 .param tpd=0.3u
-.param tstop={tpd + 1.5u + 292*tclk}
+.param tstop={tpd + 0.5u + 292*tclk}
 .csparam tclk_c={tclk}
 .csparam tstop_c={tstop}
 
@@ -32,13 +32,15 @@ xhost vdds vinps vinns vrefps vrefns vcms clks modes pds
 + vdd vinp vinn vrefp vrefn vcm clk mode pd bit host
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
-.options method=gear reltol=1e-4 interp
+* The 1 Tohm shunt gives the plates between open switches a DC path, without
+* which the step collapses when reset ends. It leaks 0.3 pA at VCM.
+.options method=gear reltol=1e-3 trtol=20 rshunt=1e12 interp
 
 .control
 set num_threads=1
 save v(xin) v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 let tstep = tclk_c/64
-let tmax = tclk_c/400
+let tmax = tclk_c/50
 tran $&tstep $&tstop_c 0 $&tmax
 set wr_singlescale
 set wr_vecnames

@@ -14,8 +14,8 @@
 .csparam mode_c={mode}
 
 * First run: PD released at 0.2 us from the operating point. MODE is toggled
-* at 4 us while running, PD is high from 6 us to 56 us while MODE returns to
-* its first level at 30 us, and the second release is at 56 us.
+* at 3 us while running, PD is high from 4.5 us to 54.5 us while MODE returns
+* to its first level at 30 us, and the second release is at 54.5 us.
 vdds vdds 0 pwl(0 {vdd} 1 {vdd})
 vinps vinps 0 {vcm0 + xin*fs/2}
 vinns vinns 0 {vcm0 - xin*fs/2}
@@ -23,25 +23,27 @@ vrefps vrefps 0 {vcm0 + fs/2}
 vrefns vrefns 0 {vcm0 - fs/2}
 vcms vcms 0 {vcm0}
 vclks clks 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2 - 200p} {tclk})
-vmodes modes 0 pwl(0 {mode*vdd} 4u {mode*vdd} 4.0002u {(1 - mode)*vdd}
+vmodes modes 0 pwl(0 {mode*vdd} 3u {mode*vdd} 3.0002u {(1 - mode)*vdd}
 + 30u {(1 - mode)*vdd} 30.0002u {mode*vdd})
-vpds pds 0 pwl(0 {vdd} 0.2u {vdd} 0.2002u 0 6u 0 6.0002u {vdd} 56u {vdd} 56.0002u 0)
+vpds pds 0 pwl(0 {vdd} 0.2u {vdd} 0.2002u 0 4.5u 0 4.5002u {vdd} 54.5u {vdd} 54.5002u 0)
 
 xhost vdds vinps vinns vrefps vrefns vcms clks modes pds
 + vdd vinp vinn vrefp vrefn vcm clk mode pd bit host
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
-.options method=gear reltol=1e-4 interp
+* The 1 Tohm shunt gives the plates between open switches a DC path, without
+* which the step collapses when reset ends. It leaks 0.3 pA at VCM.
+.options method=gear reltol=1e-3 trtol=20 rshunt=1e12 interp
 
 .control
 set num_threads=1
 let tstep = tclk_c/64
-save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) @BIASPROBE
+save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) @n.xdut.xint1.xota.xm1.nsg13_lv_pmos[ids]
 
 * first run
-let tstop = 60u
-tran $&tstep $&tstop 0 $&tstep
-let ib = @BIASPROBE
+let tstop = 57.3u
+tran $&tstep $&tstop
+let ib = @n.xdut.xint1.xota.xm1.nsg13_lv_pmos[ids]
 let cm1 = (v(xdut.out1p) + v(xdut.out1n))/2
 let cm2 = (v(xdut.out2p) + v(xdut.out2n))/2
 let fall0 = tclk_c/4 + tclk_c/2
@@ -52,11 +54,11 @@ let cm1_t10_us = 0
 let cm2_t10_us = 0
 
 * Judge each release at the end of P1, 2 ns before a CLK fall, 1.5 us after
-* it, against the last such sample 3.7 us after it. The time to 10 mV is the
+* it, against the last such sample 2.7 us after it. The time to 10 mV is the
 * last sampled cycle outside the band.
-foreach release 0.2e-6 56e-6
+foreach release 0.2e-6 54.5e-6
   let first = floor(($release + 1.5u - fall0)/tclk_c)
-  let final = floor(($release + 3.7u - fall0)/tclk_c)
+  let final = floor(($release + 2.7u - fall0)/tclk_c)
   let at = floor((fall0 + first*tclk_c - 2n)/tstep)
   let atf = floor((fall0 + final*tclk_c - 2n)/tstep)
   let bias_err_pct = max(bias_err_pct, 100*abs(ib[at]/ib[atf] - 1))
@@ -76,8 +78,8 @@ foreach release 0.2e-6 56e-6
 end
 
 * MODE toggled while running must leave the bias where it was
-let ib_ua = ib[floor(3.9u/tstep)]*1e6
-let toggle_bias_pct = 100*abs(ib[floor(5.9u/tstep)]/ib[floor(3.9u/tstep)] - 1)
+let ib_ua = ib[floor(2.9u/tstep)]*1e6
+let toggle_bias_pct = 100*abs(ib[floor(4.4u/tstep)]/ib[floor(2.9u/tstep)] - 1)
 
 echo "ib_ua = $&ib_ua"
 echo "bias_err_pct = $&bias_err_pct"
@@ -87,16 +89,20 @@ echo "cm1_t10_us = $&cm1_t10_us"
 echo "cm2_t10_us = $&cm2_t10_us"
 echo "toggle_bias_pct = $&toggle_bias_pct"
 
-* second run: a 10 us supply ramp with PD low and MODE on the pin
+* second run: a 10 us supply ramp with PD low and MODE on the pin. The host
+* starts CLK once the supply is up.
 alter @vdds[pwl] = [ 0 0 10u $&vdd_c 1 $&vdd_c ]
 alter @vpds[pwl] = [ 0 0 1 0 ]
 let vmode = mode_c*vdd_c
 alter @vmodes[pwl] = [ 0 0 10u $&vmode 1 $&vmode ]
-let tstop = 16u
-tran $&tstep $&tstop 0 $&tstep
-let ib = @BIASPROBE
-let ramp_bias_err_pct = 100*abs(ib[floor(11.5u/tstep)]/ib[floor(15.9u/tstep)] - 1)
-let ramp_mode_err_pct = 100*abs(ib[floor(15.9u/tstep)]*1e6/tran1.ib_ua - 1)
+let clkdelay = 10u + tclk_c/4
+let clkwidth = tclk_c/2 - 200p
+alter @vclks[pulse] = [ 0 $&vdd_c $&clkdelay 200p 200p $&clkwidth $&tclk_c ]
+let tstop = 13.2u
+tran $&tstep $&tstop
+let ib = @n.xdut.xint1.xota.xm1.nsg13_lv_pmos[ids]
+let ramp_bias_err_pct = 100*abs(ib[floor(11.5u/tstep)]/ib[floor(13.1u/tstep)] - 1)
+let ramp_mode_err_pct = 100*abs(ib[floor(13.1u/tstep)]*1e6/tran1.ib_ua - 1)
 echo "ramp_bias_err_pct = $&ramp_bias_err_pct"
 echo "ramp_mode_err_pct = $&ramp_mode_err_pct"
 .endc

@@ -12,36 +12,36 @@ C {ipin.sym} -480 90 0 0 {name=p4 lab=INN}
 C {ipin.sym} -480 120 0 0 {name=p5 lab=STROBE}
 C {opin.sym} -480 150 0 0 {name=p6 lab=Y}
 C {opin.sym} -480 180 0 0 {name=p7 lab=YB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1.0u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1.0u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=xp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {long channel keeps 0.17 V overdrive at 0.5 V, ss_cold} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=1.0u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=1.0u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=xn}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
 T {long channel keeps 0.17 V overdrive at 0.5 V, ss_cold} 260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=STROBE}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {tail, drops under 50 mV} 560 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide tail integrates fast, drops under 20 mV} 560 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=sn}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=sp}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=xp}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-T {latch gain, small cap} 860 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.2 um lowers Vt, regenerates faster at ss_cold} 860 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=sp}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=sn}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=xn}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
-T {latch gain, small cap} 1160 50 0 0 0.15 0.15 {}
+T {0.2 um lowers Vt, regenerates faster at ss_cold} 1160 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 1 {name=l21 lab=sn}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=sp}
@@ -54,18 +54,18 @@ C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=sn}
 C {lab_pin.sym} 1820 -30 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1820 0 0 1 {name=l28 lab=VDD}
 T {latch gain, small cap} 1760 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l29 lab=sn}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=STROBE}
 C {lab_pin.sym} 2120 -30 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 lab=VDD}
-T {precharge in 1 ns} 2060 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge in 0.5 ns, light load} 2060 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l33 lab=sp}
 C {lab_pin.sym} -20 220 0 0 {name=l34 lab=STROBE}
 C {lab_pin.sym} 20 190 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 220 0 1 {name=l36 lab=VDD}
-T {precharge in 1 ns} -40 270 0 0 0.15 0.15 {}
+T {precharge in 0.5 ns, light load} -40 270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 220 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 250 0 1 {name=l37 lab=xp}
 C {lab_pin.sym} 280 220 0 0 {name=l38 lab=STROBE}

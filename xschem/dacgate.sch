@@ -27,25 +27,25 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=Y}
 C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
 T {0.15 pF of switch gates} 260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=DPB}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=P2}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=DPB_s}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {0.15 pF of switch gates} 560 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {falls in 0.12 ns at ss_cold} 560 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=DPB_s}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=Y}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-T {0.15 pF of switch gates} 860 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {falls in 0.12 ns at ss_cold} 860 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l17 lab=DP}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=DPB}
 C {lab_pin.sym} 1220 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VDD}
-T {0.15 pF of switch gates} 1160 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rises in 0.12 ns into 0.15 pF, ss_cold} 1160 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=DP}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=DPB}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=VSS}
@@ -63,25 +63,25 @@ C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=YB}
 C {lab_pin.sym} 2120 -30 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 lab=VDD}
 T {0.15 pF of switch gates} 2060 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M9 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l33 lab=DNB}
 C {lab_pin.sym} -20 220 0 0 {name=l34 lab=P2}
 C {lab_pin.sym} 20 250 0 1 {name=l35 lab=DNB_s}
 C {lab_pin.sym} 20 220 0 1 {name=l36 lab=VSS}
-T {0.15 pF of switch gates} -40 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {falls in 0.12 ns at ss_cold} -40 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=M10 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 190 0 1 {name=l37 lab=DNB_s}
 C {lab_pin.sym} 280 220 0 0 {name=l38 lab=YB}
 C {lab_pin.sym} 320 250 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 320 220 0 1 {name=l40 lab=VSS}
-T {0.15 pF of switch gates} 260 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 220 0 0 {name=M11 l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {falls in 0.12 ns at ss_cold} 260 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 220 0 0 {name=M11 l=0.13u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 250 0 1 {name=l41 lab=DN}
 C {lab_pin.sym} 580 220 0 0 {name=l42 lab=DNB}
 C {lab_pin.sym} 620 190 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 620 220 0 1 {name=l44 lab=VDD}
-T {0.15 pF of switch gates} 560 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=M12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rises in 0.12 ns into 0.15 pF, ss_cold} 560 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 190 0 1 {name=l45 lab=DN}
 C {lab_pin.sym} 880 220 0 0 {name=l46 lab=DNB}
 C {lab_pin.sym} 920 250 0 1 {name=l47 lab=VSS}

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan of the modulator was reviewed against the specification before the circuit was built. Each finding below names the case that breaks the plan, how serious it is, the fix that went into the plan or the circuit, and the bench or run that covers it in this project. Findings DR-1 to DR-11 come from the review of the plan; DR-12 and DR-13 come from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - The non-delaying second integrator inverts, so OTA2's output is -k·v2. A comparator wired as y = sign(OUTP2 - OUTN2) drives v1 to 2.5 FS by the second cycle at a 0.25 FS input, and the bits stick at -1.
+     - serious
+     - The comparator's positive input takes OUTN2, and DP connects VREFP to the positive-side bottom plates of C_S1 and C_FF (doc/blocks.md, loop connections).
+     - mod: rows density_typ and pattern_typ (five ones in every block of eight bits after 32 cycles)
+   * - DR-2
+     - OTA2 also works in feedback while it holds in P2 (feedback factor near 1, the comparator as load), where its crossover is several times higher than in its integrating network. Sized for its integrating network alone, it rings at the strobe.
+     - serious
+     - The loop bench breaks each OTA's loop in both networks, with the next stage as load, and prints the lower margin.
+     - loop: rows pm_ota1 and pm_ota2, both modes, every corner
+   * - DR-3
+     - The first integrator settles from the DAC switch closing to the fall of P2E. With a 3 ns gap and a 49% duty clock this window is shorter than the 28 ns that the settling row assumes.
+     - minor
+     - CLK duty is 50 ± 1% in the port table, and the gap, early lead and dacgate delay are kept to about 2.6 ns at ss_cold.
+     - comp: row comp_window (DP or DN rise to P2E fall with a 49% duty clock, every corner)
+   * - DR-4
+     - The comparator's input common mode is VOCM (0.50 to 0.62 V). A minimum-length pair at ss_cold starts each decision in subthreshold and takes about 3 ns at 1 mV against a 2 to 3 ns gap.
+     - serious
+     - The input pair keeps at least 0.15 V of overdrive at the lowest VOCM at ss_cold.
+     - comp: rows comp_gap and comp_budget (decision at 1 mV against the gap and against 60% of it, at 0.50 and 0.62 V, every corner)
+   * - DR-5
+     - A constant-gm bias raises every overdrive at ff_hot, so an output stack sized at 0.13 V per device at typical leaves too little swing there, and a clipped v1 costs most of the SQNR. The 0.25 FS density bench would not show it.
+     - serious
+     - Output stacks at about 0.09 V of overdrive at typical; gain is checked over ±0.25 V per side at ss_cold and ff_hot.
+     - loop: gain at zero and at ±0.25 V per side, every corner
+   * - DR-6
+     - At ss_cold the bias takes about 1 µs to settle, and the CMFB charge cannot be held through PD, so both common modes are tens of millivolts off 1.5 µs after PD release.
+     - serious
+     - Bias-good within 0.5 µs; the CMFB capacitors are preset from VOCM and the CMFB reference and the OTA outputs are held at VOCM until bias-good; nothing is assumed held through PD.
+     - wake: rows wake_bias, wake_cm1, wake_cm2 and startup_ramp, from the operating point with PD high, after PD held 50 µs and after a supply ramp, every corner
+   * - DR-7
+     - At ff_hot cap_bcs shrinks a 0.5 pF C_S1, and the worst tones near 40 kHz leave the SNDR row with no margin.
+     - serious
+     - C_S1 = 1.0 pF and C_I1 = 2.0 pF; C_FF keeps 0.5 pF because its noise is first-order shaped.
+     - model (not built yet, listed in signoff/pending)
+   * - DR-8
+     - A MODE change while running re-biases the OTAs with the CMFB charge of the old mode, and v1 clips for tens of cycles with nothing flagged.
+     - serious
+     - MODE is taken only while PD is high or the bias is not yet good, and held through the run.
+     - wake: row mode_toggle (MODE toggled while running leaves the bias unmoved); the second PD release of the wake bench follows a MODE change during PD
+   * - DR-9
+     - Whole-modulator runs with a 0.1 ns step take close to half an hour each, and the sign-off runs do not fit CI's 30 minutes.
+     - serious
+     - Step limits relaxed per mode, only the nodes that the measurement needs are saved, each whole-modulator run stays within 8 minutes on one thread.
+     - one fast and one slow mod run at tt, timed below
+   * - DR-10
+     - The switches at the OTA outputs (C_12, CMFB) pass 0.33 to 0.85 V, where at ss_cold only a long NMOS conducts, and their gates add to the switching power.
+     - minor
+     - Long-channel gates at the OTA outputs, with their gate charge in the power budget and in OTA1's load.
+     - loop: on-resistance of the output switches over 0.30 to 0.85 V at ss_cold; power bench
+   * - DR-11
+     - A 256-bit mean carries (v1 at the start - v1 at the end)/256 of error, so runs that place the window differently can differ by 0.016 FS.
+     - minor
+     - Every run starts from the same reset state (first full P1 after PD release), and the mod bench prints v1 at both edges of the window.
+     - mod: v1_start_fs and v1_end_fs
+   * - DR-12
+     - After a supply ramp with PD low the MODE latch, open only while PD is high, keeps whatever state it powered up in. In slow mode the OTAs then run at one eighth of their bias at 16 MHz, and the bits stay wrong until the next PD pulse. The start-up ramp row does not see it, because it compares the bias with its own final value.
+     - serious
+     - The latch is transparent while PD is high or bias-good is low, so it takes the pin during every start-up.
+     - wake: row ramp_mode (the bias after the ramp against the fast-mode bias after a PD release)
+   * - DR-13
+     - A missing or misrouted input feedforward path (C_FF's bottom plate on VCM in P1) leaves every 0.25 FS density row passing, while v1 carries the signal and clips at -6 dBFS.
+     - serious
+     - The mod bench checks both loop equations on every cycle of the window from BIT, v1 and v2; the missing path gives an error of 0.25 FS.
+     - mod: rows loop_eq1 and loop_eq2 (at most 0.1 FS), both modes, every corner
+
+Recorded runs
+-------------
+
+RUNS
