@@ -80,7 +80,7 @@ cinp inp 0 0.3p
 cinn inn 0 0.3p
 
 * compare, then gate the DAC switches
-xcomp vdd 0 inp inn strobe y yb comp
+xcomp vdd 0 inp inn strobe rst y yb comp
 cy y 0 10f
 cyb yb 0 10f
 
@@ -97,6 +97,32 @@ cbit bit 0 70f
 
 .control
 set num_threads=1
+
+* check the power-down operating point, PD being high at time zero
+op
+let vrail = 2 * v(half)
+let pd_supply_ua = -i(vdds) * 1e6
+let pd_rail = 0
+foreach node p1 p1b p1e p1eb p2 p2b p2e p2eb strobe rst rstb modeq modeqb y yb dp dpb dn dnb bit xcomp.sp xcomp.sn xcomp.spb xcomp.snb xdac.bit_b
+  let off = v($node)
+  if vrail - v($node) < off
+    let off = vrail - v($node)
+  end
+  if off > pd_rail
+    let pd_rail = off
+  end
+  if off > 0.05
+    echo "error: $node is off the rails in power-down"
+  end
+end
+if pd_rail > 0.05
+  echo "error: a digital node is off the rails in power-down"
+  quit 1
+end
+let pd_rail_mv = pd_rail * 1e3
+echo "pd_supply_ua = $&pd_supply_ua"
+echo "pd_rail_mv = $&pd_rail_mv"
+
 save v(clk) v(p1) v(p1e) v(p2) v(p2e) v(strobe) v(y) v(yb) v(dp) v(dn) v(half)
 * run nine cycles with the step held to period/2000
 let tstep = tmax_c

@@ -61,7 +61,9 @@ xnet1 vdd 0 vinp vinn vrefp vrefn vcm p1 p1b p1e p2e dp dpb dn dnb lo sum1p sum1
 * pair is in triode as when latched, so it loads OTA2 as in P2.
 xo2 vdd2 0 x2p x2n out2p out2n ib2 vocm p1 p1b p2 p2b lo hi ota2
 xnet2 vdd 0 vinp vinn vrefp vrefn vcm vocm p1 p1b p1e p2 p2b p2e dp dpb dn dnb lo hi out1p out1n sum2p sum2n out2p out2n int2net
-xcomp vdd 0 out2n out2p strobe y yb comp
+xcomp vdd 0 out2n out2p strobe lo y yb comp
+
+* Dacgate inputs on the comparator outputs, estimated
 cy y 0 10f
 cyb yb 0 10f
 
@@ -88,9 +90,9 @@ vs2n f2n sum2p dc 0.25
 
 * The switched CMFB holds no DC state in a small-signal analysis, so its
 * steady state (control node minus reference equals output CM minus VOCM)
-* is imposed at DC through an inductor on the control node. Gate leakage of
-* the sinks flows in the sense resistors, and the control block takes their
-* drop out of the shift. This path resonates with the control node below
+* is imposed at DC through an inductor on the control node. Leakage into the
+* control node flows in the sense resistors, and the control block takes
+* their drop out of the shift. This path resonates with the control node below
 * 100 Hz, so gains are read at 1 kHz.
 rcm1p out1p cm1 100meg
 rcm1n out1n cm1 100meg
@@ -117,7 +119,7 @@ xswrs_p sw lo swrs vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 .control
 set num_threads=1
 
-* P2: the first OTA integrates, the second holds into the latched comparator
+* P2: the first OTA integrates, the second holds into the comparator
 op
 set vsup = $&v(vdd)
 let sh = v(vocm) - 0.30
@@ -130,6 +132,8 @@ alter vs1p dc = $sh
 alter vs1n dc = $sh
 alter vs2p dc = $sh
 alter vs2n dc = $sh
+
+* Set the CMFB steady state in two passes
 op
 let ls1 = v(vocm) - v(xo1.vbn) + v(cm1) - (v(out1p) + v(out1n)) / 2
 let ls2 = v(vocm) - v(xo2.cmref) + v(cm2) - (v(out2p) + v(out2n)) / 2
@@ -234,6 +238,7 @@ let cm2_offset_mv = 1000 * ((v(out2p) + v(out2n)) / 2 - v(vocm))
 echo idd2_ua = $&idd2_ua
 echo cm2_offset_mv = $&cm2_offset_mv
 
+* Inject at each OTA again
 alter vt1p ac = 1
 alter vt1n ac = -1
 ac dec 40 1k 10g
@@ -296,8 +301,8 @@ let gain2_swing_db = min(gain2_lo_db, $gain2_hi)
 echo gain2_swing_db = $&gain2_swing_db
 
 * Loop gain by Tian's method, and the phase margin at each crossover. The
-* phase is unwrapped from 1 kHz, where it must lie near zero for negative
-* feedback; leakage of the off switches adds a few degrees of lead there.
+* unwrapped phase takes its branch from 1 kHz, where it lies within 15
+* degrees of zero (leakage of the off switches gives lead there at ff_hot).
 setplot $c1p2
 let t = -1 / (1 - 1 / (2 * ({$v1p2}.ai * av - {$v1p2}.av * ai) + {$v1p2}.av + ai))
 let tdb = vdb(t)

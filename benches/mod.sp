@@ -12,6 +12,11 @@
 .param tpd=0.3u
 .param tstop={tpd + 0.5u + 292*tclk}
 .csparam tclk_c={tclk}
+
+* Limit the step to 1.25 ns in fast mode and 5 ns in slow mode. Longer steps
+* run into the switching edges, where the PSP models, which have no voltage
+* limiting, return NaN.
+.csparam tmax_c={mode > 0.5 ? tclk/50 : tclk/100}
 .csparam tstop_c={tstop}
 
 * host sources
@@ -32,16 +37,15 @@ xhost vdds vinps vinns vrefps vrefns vcms clks modes pds
 + vdd vinp vinn vrefp vrefn vcm clk mode pd bit host
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
-* The 1 Tohm shunt gives the plates between open switches a DC path, without
-* which the step collapses when reset ends. It leaks 0.3 pA at VCM.
+* The 1 Tohm shunt gives the plates between open switches a DC path. It
+* leaks 0.3 pA at VCM.
 .options method=gear reltol=1e-3 trtol=20 rshunt=1e12 interp
 
 .control
 set num_threads=1
 save v(xin) v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 let tstep = tclk_c/64
-let tmax = tclk_c/50
-tran $&tstep $&tstop_c 0 $&tmax
+tran $&tstep $&tstop_c 0 $&tmax_c
 set wr_singlescale
 set wr_vecnames
 wrdata mod.dat v(xin) v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)

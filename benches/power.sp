@@ -24,8 +24,8 @@ xhost vdds vinps vinns vrefps vrefns vcms clks modes pds
 + vdd vinp vinn vrefp vrefn vcm clk mode pd bit host
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
-* The 1 Tohm shunt gives the plates between open switches a DC path, without
-* which the step collapses when reset ends. It leaks 0.3 pA at VCM.
+* The 1 Tohm shunt gives the plates between open switches a DC path. It
+* leaks 0.3 pA at VCM.
 .options method=gear reltol=1e-3 trtol=20 rshunt=1e12
 
 .control
@@ -45,7 +45,7 @@ echo "p_fast_mw = $&p_fast_mw"
 * slow mode: MODE low while PD is high, 2 MHz clock
 alter vmodes dc = 0
 alter @vclks[pulse] = [ 0 $&vdd_c 125n 200p 200p 249.8n 500n ]
-tran 2n 11u 0 10n
+tran 2n 11u 0 5n
 let p = -(vdd_c*i(vdds) + v(vrefps)*i(vrefps) + v(vrefns)*i(vrefns) + v(vcms)*i(vcms))
 meas tran pslow avg p from=7u to=11u
 let p_slow_mw = pslow*1e3

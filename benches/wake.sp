@@ -10,6 +10,11 @@
 .param fs=0.5
 .param xin=0.25
 .csparam tclk_c={tclk}
+
+* Limit the step to 1.25 ns in fast mode and 5 ns in slow mode. Longer steps
+* run into the switching edges, where the PSP models, which have no voltage
+* limiting, return NaN.
+.csparam tmax_c={mode > 0.5 ? tclk/50 : tclk/100}
 .csparam vdd_c={vdd}
 .csparam mode_c={mode}
 
@@ -22,7 +27,10 @@ vinns vinns 0 {vcm0 - xin*fs/2}
 vrefps vrefps 0 {vcm0 + fs/2}
 vrefns vrefns 0 {vcm0 - fs/2}
 vcms vcms 0 {vcm0}
-vclks clks 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2 - 200p} {tclk})
+* The host stops CLK through the long power-down, while CLK is low
+vclks clkraw 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2 - 200p} {tclk})
+vclkon clkon 0 pwl(0 1 5u 1 5.0002u 0 54.3u 0 54.3002u 1)
+bclks clks 0 v = v(clkraw)*v(clkon)
 vmodes modes 0 pwl(0 {mode*vdd} 3u {mode*vdd} 3.0002u {(1 - mode)*vdd}
 + 30u {(1 - mode)*vdd} 30.0002u {mode*vdd})
 vpds pds 0 pwl(0 {vdd} 0.2u {vdd} 0.2002u 0 4.5u 0 4.5002u {vdd} 54.5u {vdd} 54.5002u 0)
@@ -31,8 +39,8 @@ xhost vdds vinps vinns vrefps vrefns vcms clks modes pds
 + vdd vinp vinn vrefp vrefn vcm clk mode pd bit host
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
-* The 1 Tohm shunt gives the plates between open switches a DC path, without
-* which the step collapses when reset ends. It leaks 0.3 pA at VCM.
+* The 1 Tohm shunt gives the plates between open switches a DC path. It
+* leaks 0.3 pA at VCM.
 .options method=gear reltol=1e-3 trtol=20 rshunt=1e12 interp
 
 .control
@@ -42,7 +50,7 @@ save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) @n.xdut.xint1.xota.
 
 * first run
 let tstop = 57.3u
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax_c
 let ib = @n.xdut.xint1.xota.xm1.nsg13_lv_pmos[ids]
 let cm1 = (v(xdut.out1p) + v(xdut.out1n))/2
 let cm2 = (v(xdut.out2p) + v(xdut.out2n))/2
@@ -98,8 +106,9 @@ alter @vmodes[pwl] = [ 0 0 10u $&vmode 1 $&vmode ]
 let clkdelay = 10u + tclk_c/4
 let clkwidth = tclk_c/2 - 200p
 alter @vclks[pulse] = [ 0 $&vdd_c $&clkdelay 200p 200p $&clkwidth $&tclk_c ]
+alter @vclkon[pwl] = [ 0 1 1 1 ]
 let tstop = 13.2u
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax_c
 let ib = @n.xdut.xint1.xota.xm1.nsg13_lv_pmos[ids]
 let ramp_bias_err_pct = 100*abs(ib[floor(11.5u/tstep)]/ib[floor(13.1u/tstep)] - 1)
 let ramp_mode_err_pct = 100*abs(ib[floor(13.1u/tstep)]*1e6/tran1.ib_ua - 1)

@@ -18,7 +18,7 @@ xint2 VDD VSS VINP VINN VREFP VREFN VCM VOCM IB2 P1 P1B P1E P1EB P2 P2B P2E P2EB
 + DP DPB DN DNB RST RSTB OUT1P OUT1N OUT2P OUT2N int2
 
 * comparator: OTA2 inverts, so its negative output is +v2
-xcomp VDD VSS OUT2N OUT2P STROBE Y YB comp
+xcomp VDD VSS OUT2N OUT2P STROBE RST Y YB comp
 
 * DAC gating and output buffer
 xdac VDD VSS P2 Y YB DP DPB DN DNB BIT dacgate

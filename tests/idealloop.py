@@ -18,7 +18,8 @@ def ideal(x, cycles):
     return states
 
 
-def table(states, x=0.25, vdd=1.2, period=62.5e-9, start=0.5e-6, step=0.5e-9, flip2=False, late_bit=0.0):
+def table(states, x=0.25, vdd=1.2, period=62.5e-9, start=0.5e-6, step=0.5e-9, flip2=False, late_bit=0.0,
+          next_phase=0.6):
     """A wrdata-like table: CLK, P1, BIT and both integrator outputs."""
     names = ["time", "v(xin)", "v(clk)", "v(xdut.p1)", "v(bit)",
              "v(xdut.out1p)", "v(xdut.out1n)", "v(xdut.out2p)", "v(xdut.out2n)"]
@@ -37,7 +38,7 @@ def table(states, x=0.25, vdd=1.2, period=62.5e-9, start=0.5e-6, step=0.5e-9, fl
         v2 = states[n][1] if 0 <= n < len(states) else 0.0
         decided = n if phase > 0.55 + late_bit else n - 1
         y = states[decided][2] if 0 <= decided < len(states) else -1
-        if 0 <= n and phase > 0.6 and n + 1 < len(states):
+        if 0 <= n and phase >= next_phase and n + 1 < len(states):
             v1 = states[n + 1][0]
 
         out1 = A1 * FS * v1

@@ -47,6 +47,18 @@ def test_bits_and_states_follow_the_ideal_loop(ideal_table):
     assert result["blocks_off"] == 0
 
 
+def test_coarse_grid_keeps_the_next_phase_out_of_the_states(tmp_path):
+    # slow-mode grid of T/64, with the first integrator moving at the CLK fall
+    states = idealloop.ideal(0.25, CYCLES + 2)
+    period = 500e-9
+    names, rows = idealloop.table(states, period=period, start=2e-6, step=period / 64, next_phase=0.5)
+    path = tmp_path / "mod.dat"
+    idealloop.write(path, names, rows)
+    run = extract(read_table(path), 1.2, CYCLES)
+    assert run.v1[40] == pytest.approx(states[40][0], abs=1e-6)
+    assert figures(run, 0.25)["loop1_err_fs"] < 1e-6
+
+
 def test_blocks_off_counts_blocks_without_five_ones(ideal_table):
     path, _ = ideal_table
     run = extract(read_table(path), 1.2, CYCLES)

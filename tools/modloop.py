@@ -12,7 +12,7 @@ next CLK rise. The loop equations are
 
 from dataclasses import dataclass
 
-from wavetable import TableError, column, crossings, sample
+from wavetable import TableError, before, column, crossings, sample
 
 A1 = 0.5
 K = 0.2
@@ -60,9 +60,11 @@ def extract(table, vdd, cycles, guard=1e-9):
         end = [t for t in falls if start < t < start + period]
         if not end:
             raise TableError(f"cycle {n} has no CLK fall")
+        # take the last table point before the CLK fall, because an interpolated
+        # sample on a coarse grid mixes in the edge of the next phase
         at = end[0] - guard
-        v1.append(sample(time, out1, at) / (A1 * FS_VOLTS))
-        v2.append(-sample(time, out2, at) / (K * FS_VOLTS))
+        v1.append(before(time, out1, at) / (A1 * FS_VOLTS))
+        v2.append(-before(time, out2, at) / (K * FS_VOLTS))
         bits.append(1 if sample(time, bit, rises[first + n + 1]) > half else -1)
     return Run(bits, v1, v2)
 

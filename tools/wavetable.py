@@ -77,3 +77,20 @@ def sample(time, values, at):
     span = time[high] - time[low]
     share = (at - time[low]) / span if span > 0 else 0.0
     return values[low] + share * (values[high] - values[low])
+
+
+def before(time, values, at):
+    """Value at the last point of the table at or before time at, not interpolated.
+
+    Use it where the next point may already hold the next phase's edge.
+    """
+    if not time[0] <= at <= time[-1]:
+        raise TableError(f"sample at {at:g} s lies outside {time[0]:g} to {time[-1]:g} s")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    return values[high] if time[high] <= at else values[low]

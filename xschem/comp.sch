@@ -10,8 +10,9 @@ C {iopin.sym} -480 30 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -480 60 0 0 {name=p3 lab=INP}
 C {ipin.sym} -480 90 0 0 {name=p4 lab=INN}
 C {ipin.sym} -480 120 0 0 {name=p5 lab=STROBE}
-C {opin.sym} -480 150 0 0 {name=p6 lab=Y}
-C {opin.sym} -480 180 0 0 {name=p7 lab=YB}
+C {ipin.sym} -480 150 0 0 {name=p6 lab=RST}
+C {opin.sym} -480 180 0 0 {name=p7 lab=Y}
+C {opin.sym} -480 210 0 0 {name=p8 lab=YB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1.0u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=xp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
@@ -150,3 +151,9 @@ C {lab_pin.sym} 1780 440 0 0 {name=l90 lab=Y}
 C {lab_pin.sym} 1820 470 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1820 440 0 1 {name=l92 lab=VSS}
 T {SR latch, drives dacgate} 1760 490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 410 0 1 {name=l93 lab=Y}
+C {lab_pin.sym} 2080 440 0 0 {name=l94 lab=RST}
+C {lab_pin.sym} 2120 470 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 2120 440 0 1 {name=l96 lab=VSS}
+T {clears Y in reset, outdrives the latch} 2060 490 0 0 0.15 0.15 {}

@@ -31,31 +31,31 @@ C {lab_pin.sym} 220 -30 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=IB}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
 T {3 units, 15 uA into the sink reference} 180 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 l=1u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VBN}
 C {lab_pin.sym} 420 30 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=VBN}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
-T {one sink unit, gives VBN, the CMFB reference} 380 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M4 l=2u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink density at 15 uA, gives VBN, the CMFB reference} 380 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M4 l=1u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=l14 lab=VFR}
 C {lab_pin.sym} 580 0 0 0 {name=l15 lab=VBN}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
 T {wide follower: VFR is the Vgs step between two sink densities} 580 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M5 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M5 l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=VFR}
 C {lab_pin.sym} 820 30 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 780 0 0 0 {name=l19 lab=VBN}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
-T {half a sink unit loads the follower} 780 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M6 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4.5 uA load: VFR sits at the sink saturation voltage} 780 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M6 l=1u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=VCP}
 C {lab_pin.sym} 1020 30 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l23 lab=VBN}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
-T {one sink unit, 15 uA for the PMOS cascode bias} 980 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sink density, 15 uA for the PMOS cascode bias} 980 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M7 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l25 lab=VCP}
 C {lab_pin.sym} 1220 -30 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l27 lab=VCP}
@@ -79,37 +79,37 @@ C {lab_pin.sym} 220 170 0 0 {name=l38 lab=TAIL}
 C {lab_pin.sym} 180 200 0 0 {name=l39 lab=INN}
 C {lab_pin.sym} 220 200 0 0 {name=l40 lab=TAIL}
 T {input, matches M11} 180 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M13 l=2u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M13 l=1u w=225u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l41 lab=FOLDP}
 C {lab_pin.sym} 420 230 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=l43 lab=CMC}
 C {lab_pin.sym} 420 200 0 0 {name=l44 lab=VSS}
-T {sink 240 uA, 16 units, driven by the CMFB} 380 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M14 l=2u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink 230 uA, 0.06 V overdrive; 1 um keeps the CMFB node light} 380 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M14 l=1u w=225u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l45 lab=FOLDN}
 C {lab_pin.sym} 620 230 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 580 200 0 0 {name=l47 lab=CMC}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=VSS}
 T {sink, matches M13} 580 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M15 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M15 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} 820 230 0 0 {name=l50 lab=FOLDP}
 C {lab_pin.sym} 780 200 0 0 {name=l51 lab=GCP}
 C {lab_pin.sym} 820 200 0 0 {name=l52 lab=VSS}
-T {NMOS cascode 120 uA, long for gain} 780 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M16 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascode 120 uA, wide for the bottom of the swing at ff_hot} 780 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M16 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=OUTN}
 C {lab_pin.sym} 1020 230 0 0 {name=l54 lab=FOLDN}
 C {lab_pin.sym} 980 200 0 0 {name=l55 lab=GCN}
 C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=VSS}
 T {NMOS cascode, matches M15} 980 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M17 l=0.5u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M17 l=0.5u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 0 {name=l57 lab=OUTP}
 C {lab_pin.sym} 1220 170 0 0 {name=l58 lab=SP}
 C {lab_pin.sym} 1180 200 0 0 {name=l59 lab=VCP}
 C {lab_pin.sym} 1220 200 0 0 {name=l60 lab=VDD}
-T {PMOS cascode 120 uA} 1180 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M18 l=0.5u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS cascode 120 uA, wide for the top of the swing at ff_hot} 1180 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M18 l=0.5u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 230 0 0 {name=l61 lab=OUTN}
 C {lab_pin.sym} 1420 170 0 0 {name=l62 lab=SN}
 C {lab_pin.sym} 1380 200 0 0 {name=l63 lab=VCP}
@@ -215,12 +215,12 @@ C {lab_pin.sym} 220 770 0 0 {name=l126 lab=CSP}
 C {lab_pin.sym} 180 800 0 0 {name=l127 lab=P1B}
 C {lab_pin.sym} 220 800 0 0 {name=l128 lab=VDD}
 T {PMOS half for the top of the swing} 180 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M32 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l129 lab=CMC}
 C {lab_pin.sym} 420 830 0 0 {name=l130 lab=CSCP}
 C {lab_pin.sym} 380 800 0 0 {name=l131 lab=P1}
 C {lab_pin.sym} 420 800 0 0 {name=l132 lab=VSS}
-T {control node side, near 0.4 V} 380 845 0 0 0.2 0.2 {}
+T {control node side, near 0.4 V, short to keep channel charge off C_S} 380 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M33 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l133 lab=VOCM}
 C {lab_pin.sym} 620 830 0 0 {name=l134 lab=CSP}
@@ -233,12 +233,12 @@ C {lab_pin.sym} 820 770 0 0 {name=l138 lab=CSP}
 C {lab_pin.sym} 780 800 0 0 {name=l139 lab=P2B}
 C {lab_pin.sym} 820 800 0 0 {name=l140 lab=VDD}
 T {PMOS half of the VOCM switch} 780 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=M35 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l141 lab=VBN}
 C {lab_pin.sym} 1020 830 0 0 {name=l142 lab=CSCP}
 C {lab_pin.sym} 980 800 0 0 {name=l143 lab=P2}
 C {lab_pin.sym} 1020 800 0 0 {name=l144 lab=VSS}
-T {refresh C_S from the reference} 980 845 0 0 0.2 0.2 {}
+T {refresh C_S from the reference, short to keep channel charge off C_S} 980 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M36 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l145 lab=VOCM}
 C {lab_pin.sym} 1220 830 0 0 {name=l146 lab=CSP}
@@ -251,12 +251,12 @@ C {lab_pin.sym} 1420 770 0 0 {name=l150 lab=CSP}
 C {lab_pin.sym} 1380 800 0 0 {name=l151 lab=RSTB}
 C {lab_pin.sym} 1420 800 0 0 {name=l152 lab=VDD}
 T {preset C_S in reset} 1380 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M38 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l153 lab=VBN}
 C {lab_pin.sym} 20 1030 0 0 {name=l154 lab=CSCP}
 C {lab_pin.sym} -20 1000 0 0 {name=l155 lab=RST}
 C {lab_pin.sym} 20 1000 0 0 {name=l156 lab=VSS}
-T {preset C_S in reset} -20 1045 0 0 0.2 0.2 {}
+T {preset C_S in reset, short to keep channel charge off C_S} -20 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=M39 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l157 lab=OUTP}
 C {lab_pin.sym} 220 1030 0 0 {name=l158 lab=VOCM}
@@ -281,12 +281,12 @@ C {lab_pin.sym} 820 970 0 0 {name=l170 lab=CSN}
 C {lab_pin.sym} 780 1000 0 0 {name=l171 lab=P1B}
 C {lab_pin.sym} 820 1000 0 0 {name=l172 lab=VDD}
 T {PMOS half for the top of the swing} 780 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M43 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l173 lab=CMC}
 C {lab_pin.sym} 1020 1030 0 0 {name=l174 lab=CSCN}
 C {lab_pin.sym} 980 1000 0 0 {name=l175 lab=P1}
 C {lab_pin.sym} 1020 1000 0 0 {name=l176 lab=VSS}
-T {control node side, near 0.4 V} 980 1045 0 0 0.2 0.2 {}
+T {control node side, near 0.4 V, short to keep channel charge off C_S} 980 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M44 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l177 lab=VOCM}
 C {lab_pin.sym} 1220 1030 0 0 {name=l178 lab=CSN}
@@ -299,12 +299,12 @@ C {lab_pin.sym} 1420 970 0 0 {name=l182 lab=CSN}
 C {lab_pin.sym} 1380 1000 0 0 {name=l183 lab=P2B}
 C {lab_pin.sym} 1420 1000 0 0 {name=l184 lab=VDD}
 T {PMOS half of the VOCM switch} 1380 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M46 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l185 lab=VBN}
 C {lab_pin.sym} 20 1230 0 0 {name=l186 lab=CSCN}
 C {lab_pin.sym} -20 1200 0 0 {name=l187 lab=P2}
 C {lab_pin.sym} 20 1200 0 0 {name=l188 lab=VSS}
-T {refresh C_S from the reference} -20 1245 0 0 0.2 0.2 {}
+T {refresh C_S from the reference, short to keep channel charge off C_S} -20 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M47 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l189 lab=VOCM}
 C {lab_pin.sym} 220 1230 0 0 {name=l190 lab=CSN}
@@ -317,12 +317,12 @@ C {lab_pin.sym} 420 1170 0 0 {name=l194 lab=CSN}
 C {lab_pin.sym} 380 1200 0 0 {name=l195 lab=RSTB}
 C {lab_pin.sym} 420 1200 0 0 {name=l196 lab=VDD}
 T {preset C_S in reset} 380 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=M49 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=M49 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l197 lab=VBN}
 C {lab_pin.sym} 620 1230 0 0 {name=l198 lab=CSCN}
 C {lab_pin.sym} 580 1200 0 0 {name=l199 lab=RST}
 C {lab_pin.sym} 620 1200 0 0 {name=l200 lab=VSS}
-T {preset C_S in reset} 580 1245 0 0 0.2 0.2 {}
+T {preset C_S in reset, short to keep channel charge off C_S} 580 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M50 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l201 lab=OUTN}
 C {lab_pin.sym} 820 1230 0 0 {name=l202 lab=VOCM}
@@ -335,30 +335,30 @@ C {lab_pin.sym} 1020 1170 0 0 {name=l206 lab=VOCM}
 C {lab_pin.sym} 980 1200 0 0 {name=l207 lab=RSTB}
 C {lab_pin.sym} 1020 1200 0 0 {name=l208 lab=VDD}
 T {PMOS half of the reset switch} 980 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M52 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l209 lab=CMC}
 C {lab_pin.sym} 1220 1230 0 0 {name=l210 lab=VBN}
 C {lab_pin.sym} 1180 1200 0 0 {name=l211 lab=RST}
 C {lab_pin.sym} 1220 1200 0 0 {name=l212 lab=VSS}
-T {hold the control node at the reference in reset} 1180 1245 0 0 0.2 0.2 {}
+T {hold the control node at the reference in reset, short for little charge on it} 1180 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=M53 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 0 {name=l213 lab=GCP}
 C {lab_pin.sym} 1420 1230 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} 1380 1200 0 0 {name=l215 lab=RST}
 C {lab_pin.sym} 1420 1200 0 0 {name=l216 lab=VSS}
-T {NMOS cascode off in reset} 1380 1245 0 0 0.2 0.2 {}
+T {NMOS cascode off in reset, so that the OTA does not pull VOCM} 1380 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=M54 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l217 lab=GCN}
 C {lab_pin.sym} 20 1430 0 0 {name=l218 lab=VSS}
 C {lab_pin.sym} -20 1400 0 0 {name=l219 lab=RST}
 C {lab_pin.sym} 20 1400 0 0 {name=l220 lab=VSS}
-T {NMOS cascode off in reset} -20 1445 0 0 0.2 0.2 {}
+T {NMOS cascode off in reset, so that the OTA does not pull VOCM} -20 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 0 {name=l221 lab=VCP}
 C {lab_pin.sym} 220 1370 0 0 {name=l222 lab=VDD}
 C {lab_pin.sym} 180 1400 0 0 {name=l223 lab=RSTB}
 C {lab_pin.sym} 220 1400 0 0 {name=l224 lab=VDD}
-T {PMOS cascodes off in reset} 180 1445 0 0 0.2 0.2 {}
+T {PMOS cascodes off in reset, so that the OTA does not pull VOCM} 180 1445 0 0 0.2 0.2 {}
 C {capa.sym} 400 1400 0 0 {name=C10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 400 1370 0 0 {name=l225 lab=FOLDP}
 C {lab_pin.sym} 400 1430 0 0 {name=l226 lab=VSS}

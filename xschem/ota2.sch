@@ -43,24 +43,24 @@ C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=IB}
 C {lab_pin.sym} 1100 -30 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=VDD}
 T {5 uA for the NMOS cascode bias} 1120 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M5 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M5 l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l17 lab=VCN}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=VCN}
 C {lab_pin.sym} 1460 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1460 0 0 0 {name=l20 lab=VSS}
-T {weak diode sets VCN} 1480 40 0 0 0.2 0.2 {}
+T {diode near the cascode length: VCN holds the fold nodes just above the sink saturation voltage} 1480 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M6 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l21 lab=VCP}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=VBN}
 C {lab_pin.sym} 1820 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=VSS}
 T {10 uA for the PMOS cascode bias} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M7 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M7 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l25 lab=VCP}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=VCP}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=VDD}
-T {weak diode sets VCP} 40 300 0 0 0.2 0.2 {}
+T {weak diode: VCP leaves about 0.19 V across the sources} 40 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 260 0 0 {name=M60 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 290 0 0 {name=l29 lab=RTOP}
 C {lab_pin.sym} 340 260 0 0 {name=l30 lab=IB}
@@ -85,13 +85,13 @@ C {lab_pin.sym} 1420 260 0 0 {name=l42 lab=RFOLD}
 C {lab_pin.sym} 1460 230 0 0 {name=l43 lab=RTAIL}
 C {lab_pin.sym} 1460 260 0 0 {name=l44 lab=RTAIL}
 T {short, so that M62 sees the tail voltage} 1480 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=M64 l=0.5u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=M64 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l45 lab=CMREF}
 C {lab_pin.sym} 1780 260 0 0 {name=l46 lab=VCN}
 C {lab_pin.sym} 1820 290 0 0 {name=l47 lab=RFOLD}
 C {lab_pin.sym} 1820 260 0 0 {name=l48 lab=VSS}
-T {wider than 1/12 of M15 to offset its narrow-width threshold} 1840 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M65 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/12 of M15, same finger width} 1840 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M65 l=2u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l49 lab=RFOLD}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=CMREF}
 C {lab_pin.sym} 20 550 0 0 {name=l51 lab=VSS}
@@ -115,25 +115,25 @@ C {lab_pin.sym} 1060 520 0 0 {name=l62 lab=INN}
 C {lab_pin.sym} 1100 490 0 0 {name=l63 lab=TAIL}
 C {lab_pin.sym} 1100 520 0 0 {name=l64 lab=TAIL}
 T {matches M11} 1120 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 520 0 0 {name=M13 l=2u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 520 0 0 {name=M13 l=2u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 490 0 0 {name=l65 lab=FOLDP}
 C {lab_pin.sym} 1420 520 0 0 {name=l66 lab=CMC}
 C {lab_pin.sym} 1460 550 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1460 520 0 0 {name=l68 lab=VSS}
-T {sink 120 uA, 12 units, CMFB gate} 1480 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 520 0 0 {name=M14 l=2u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink 120 uA, 0.08 V overdrive, CMFB gate} 1480 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 520 0 0 {name=M14 l=2u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 490 0 0 {name=l69 lab=FOLDN}
 C {lab_pin.sym} 1780 520 0 0 {name=l70 lab=CMC}
 C {lab_pin.sym} 1820 550 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1820 520 0 0 {name=l72 lab=VSS}
 T {matches M13} 1840 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M15 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M15 l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l73 lab=OUTP}
 C {lab_pin.sym} -20 780 0 0 {name=l74 lab=VCN}
 C {lab_pin.sym} 20 810 0 0 {name=l75 lab=FOLDP}
 C {lab_pin.sym} 20 780 0 0 {name=l76 lab=VSS}
-T {NMOS cascode 60 uA, short for a high folding pole} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 780 0 0 {name=M16 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascode 60 uA, short for a high folding pole, wide for the bottom of the swing} 40 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 780 0 0 {name=M16 l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 750 0 0 {name=l77 lab=OUTN}
 C {lab_pin.sym} 340 780 0 0 {name=l78 lab=VCN}
 C {lab_pin.sym} 380 810 0 0 {name=l79 lab=FOLDN}
@@ -198,12 +198,12 @@ C {lab_pin.sym} 340 1300 0 0 {name=l114 lab=P2B}
 C {lab_pin.sym} 380 1270 0 0 {name=l115 lab=CSP}
 C {lab_pin.sym} 380 1300 0 0 {name=l116 lab=VDD}
 T {PMOS half for the top of the swing} 400 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=M32 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1270 0 0 {name=l117 lab=CMC}
 C {lab_pin.sym} 700 1300 0 0 {name=l118 lab=P2}
 C {lab_pin.sym} 740 1330 0 0 {name=l119 lab=CSCP}
 C {lab_pin.sym} 740 1300 0 0 {name=l120 lab=VSS}
-T {control node near 0.4 V} 760 1340 0 0 0.2 0.2 {}
+T {control node near 0.4 V, short to keep channel charge off C_S} 760 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1300 0 0 {name=M33 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1270 0 0 {name=l121 lab=VOCM}
 C {lab_pin.sym} 1060 1300 0 0 {name=l122 lab=P1}
@@ -215,12 +215,12 @@ C {lab_pin.sym} 1460 1330 0 0 {name=l125 lab=VOCM}
 C {lab_pin.sym} 1420 1300 0 0 {name=l126 lab=P1B}
 C {lab_pin.sym} 1460 1270 0 0 {name=l127 lab=CSP}
 C {lab_pin.sym} 1460 1300 0 0 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=M35 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1270 0 0 {name=l129 lab=CMREF}
 C {lab_pin.sym} 1780 1300 0 0 {name=l130 lab=P1}
 C {lab_pin.sym} 1820 1330 0 0 {name=l131 lab=CSCP}
 C {lab_pin.sym} 1820 1300 0 0 {name=l132 lab=VSS}
-T {refresh C_S from the reference} 1840 1340 0 0 0.2 0.2 {}
+T {refresh C_S from the reference, short to keep channel charge off C_S} 1840 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=M36 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l133 lab=VOCM}
 C {lab_pin.sym} -20 1560 0 0 {name=l134 lab=RST}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 380 1590 0 0 {name=l137 lab=VOCM}
 C {lab_pin.sym} 340 1560 0 0 {name=l138 lab=RSTB}
 C {lab_pin.sym} 380 1530 0 0 {name=l139 lab=CSP}
 C {lab_pin.sym} 380 1560 0 0 {name=l140 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1560 0 0 {name=M38 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1560 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1530 0 0 {name=l141 lab=CMREF}
 C {lab_pin.sym} 700 1560 0 0 {name=l142 lab=RST}
 C {lab_pin.sym} 740 1590 0 0 {name=l143 lab=CSCP}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 20 1850 0 0 {name=l157 lab=OUTN}
 C {lab_pin.sym} -20 1820 0 0 {name=l158 lab=P2B}
 C {lab_pin.sym} 20 1790 0 0 {name=l159 lab=CSN}
 C {lab_pin.sym} 20 1820 0 0 {name=l160 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1820 0 0 {name=M43 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1820 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1790 0 0 {name=l161 lab=CMC}
 C {lab_pin.sym} 340 1820 0 0 {name=l162 lab=P2}
 C {lab_pin.sym} 380 1850 0 0 {name=l163 lab=CSCN}
@@ -273,7 +273,7 @@ C {lab_pin.sym} 1100 1850 0 0 {name=l169 lab=VOCM}
 C {lab_pin.sym} 1060 1820 0 0 {name=l170 lab=P1B}
 C {lab_pin.sym} 1100 1790 0 0 {name=l171 lab=CSN}
 C {lab_pin.sym} 1100 1820 0 0 {name=l172 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1820 0 0 {name=M46 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1820 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1790 0 0 {name=l173 lab=CMREF}
 C {lab_pin.sym} 1420 1820 0 0 {name=l174 lab=P1}
 C {lab_pin.sym} 1460 1850 0 0 {name=l175 lab=CSCN}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 20 2110 0 0 {name=l181 lab=VOCM}
 C {lab_pin.sym} -20 2080 0 0 {name=l182 lab=RSTB}
 C {lab_pin.sym} 20 2050 0 0 {name=l183 lab=CSN}
 C {lab_pin.sym} 20 2080 0 0 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 2080 0 0 {name=M49 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2080 0 0 {name=M49 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2050 0 0 {name=l185 lab=CMREF}
 C {lab_pin.sym} 340 2080 0 0 {name=l186 lab=RST}
 C {lab_pin.sym} 380 2110 0 0 {name=l187 lab=CSCN}
@@ -303,12 +303,12 @@ C {lab_pin.sym} 1100 2110 0 0 {name=l193 lab=OUTN}
 C {lab_pin.sym} 1060 2080 0 0 {name=l194 lab=RSTB}
 C {lab_pin.sym} 1100 2050 0 0 {name=l195 lab=VOCM}
 C {lab_pin.sym} 1100 2080 0 0 {name=l196 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2080 0 0 {name=M52 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2080 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 2050 0 0 {name=l197 lab=CMC}
 C {lab_pin.sym} 1420 2080 0 0 {name=l198 lab=RST}
 C {lab_pin.sym} 1460 2110 0 0 {name=l199 lab=CMREF}
 C {lab_pin.sym} 1460 2080 0 0 {name=l200 lab=VSS}
-T {hold the control node at the reference} 1480 2120 0 0 0.2 0.2 {}
+T {hold the control node at the reference, short for little charge on it} 1480 2120 0 0 0.2 0.2 {}
 C {capa.sym} 1800 2080 0 0 {name=C10 value=10f m=1}
 C {lab_pin.sym} 1800 2050 0 0 {name=l201 lab=FOLDP}
 C {lab_pin.sym} 1800 2110 0 0 {name=l202 lab=VSS}

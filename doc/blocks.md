@@ -7,7 +7,7 @@ The modulator is built from six leaf cells drawn in xschem (xschem/CELL.sch) and
 | Cell | Pins, in order |
 |---|---|
 | ota1, ota2 | VDD VSS INP INN OUTP OUTN IB VOCM P1 P1B P2 P2B RST RSTB |
-| comp | VDD VSS INP INN STROBE Y YB |
+| comp | VDD VSS INP INN STROBE RST Y YB |
 | dacgate | VDD VSS P2 Y YB DP DPB DN DNB BIT |
 | clkgen | VDD VSS CLK PD MODE BGOOD P1 P1B P1E P1EB P2 P2B P2E P2EB STROBE RST RSTB MODEQ MODEQB |
 | bias | VDD VSS PD MODEQ MODEQB IB1 IB2 VOCM BGOOD |

@@ -7,3 +7,37 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 ### The ideal loop at 0.25 FS does not repeat every eight cycles
 
 The first bit-pattern check of the whole-modulator bench compared each bit with the one eight cycles earlier and failed on the ideal loop itself. At x = 0.25 every state is a multiple of 0.25 FS, so v2 lands exactly on zero and the comparator's tie decides. The ideal loop then runs a 16-cycle pattern with ten ones. Both ways of breaking the tie give five ones in every block of eight bits counted from the start of the window, so the bench now counts the blocks that do not (blocks_off).
+
+## Clocks and comparator
+
+### The comparator bench stopped at a CLK fall
+
+The first comparator bench fed clkgen, comp and dacgate from an ideal supply and stopped with 'timestep too small' at 509 ns, at a fall of CLK. The supply now comes through the host's 0.5 Ω and 200 pF, as in the whole-modulator benches, and the step is limited to a two-thousandth of the period.
+
+### The first integrator's window was shorter than 28 ns
+
+With a 49% duty clock the window from the DAC switch closing to the fall of P2E was 27.97 ns at tt and 27.73 ns at ss_cold, because the non-overlap gap was 2.4 to 2.6 ns. The gap-delay inverters were shortened from L = 1.3 µm to 0.9 µm and the dacgate drivers widened, which gives a 1.98 ns gap and a 28.48 ns window at ss_cold.
+
+## OTAs
+
+### OTA2 lost its swing gain with the real comparator as load
+
+Loaded by its real next stage, OTA2 had 34.5 dB of gain at ±0.25 V per side at tt and 31.4 dB at ff_hot, against the 40 dB that the plan asks for, and OTA1 had 49.4 dB at ff_hot against 55 dB. The earlier figure of 41 dB had been read at 10 Hz, next to a resonance of the bench's CMFB forcing inductor. The sinks and NMOS cascodes of both OTAs were widened and moved to shorter channels, which gives 42.4 dB and 56.2 dB at ff_hot, and the bench now reads gain at 1 kHz.
+
+### Reset release kicked the output common mode to 0.85 V
+
+When RST fell after PD release, the first integrator's output common mode rose from VOCM to 0.85 V within 20 ns and took about 0.3 µs to return, and the CMFB sense capacitors went to -0.3 V. The 1 µm switches on the control-node side of the CMFB dumped their channel charge onto the 60 fF sense capacitors. Those switches sit near 0.4 V, so they were shortened to 0.5 µm/0.13 µm.
+
+### Letting the OTA run during reset pulled VOCM to 0.75 V
+
+OTA1 holds its cascodes off during reset. With that forcing removed, to soften the release, both OTAs ran into their reset switches and pulled the VOCM divider from 0.55 V to 0.75 V, and the first integrator's common mode then took 1.3 µs to settle at tt instead of 1.05 µs. The forcing was put back.
+
+## Simulation
+
+### The whole-modulator run took longer than 8 minutes
+
+The first whole-modulator run at tt, with reltol = 1e-4 and the step limited to a four-hundredth of the period, had not finished after 7.5 minutes of CPU. Relaxing reltol to 1e-3, trtol to 20 and the step limit to a fiftieth of the period brought the fast-mode run to 7.5 minutes on one thread.
+
+### The slow-mode loop equations read 0.47 FS off
+
+The first slow-mode run gave a correct bit density but loop errors of 0.47 FS on every cycle where the bit changed. The measurement interpolated the integrator outputs 1 ns before the CLK fall on a table with a 7.8 ns grid, so the sample mixed in the next phase's edge. It now takes the last table point before that instant, and a test with a slow-mode grid holds it.
