@@ -26,7 +26,7 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
 * The 1 Tohm shunt gives the plates between open switches a DC path. It
 * leaks 0.3 pA at VCM.
-.options method=gear reltol=1e-3 trtol=20 rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1

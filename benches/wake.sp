@@ -41,7 +41,7 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
 * The 1 Tohm shunt gives the plates between open switches a DC path. It
 * leaks 0.3 pA at VCM.
-.options method=gear reltol=1e-3 trtol=20 rshunt=1e12 interp
+.options method=gear reltol=1e-3 rshunt=1e12 interp
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ def ideal(x, cycles):
 
 
 def table(states, x=0.25, vdd=1.2, period=62.5e-9, start=0.5e-6, step=0.5e-9, flip2=False, late_bit=0.0,
-          next_phase=0.6):
+          next_phase=0.6, p1_lead=0.0):
     """A wrdata-like table: CLK, P1, BIT and both integrator outputs."""
     names = ["time", "v(xin)", "v(clk)", "v(xdut.p1)", "v(bit)",
              "v(xdut.out1p)", "v(xdut.out1n)", "v(xdut.out2p)", "v(xdut.out2n)"]
@@ -31,7 +31,9 @@ def table(states, x=0.25, vdd=1.2, period=62.5e-9, start=0.5e-6, step=0.5e-9, fl
         phase = (t % period) / period
         clk = vdd if phase < 0.5 else 0.0
         n = int((t - start) // period) if t >= start else -1
-        p1 = clk if n >= 0 and phase > 0.02 else 0.0
+        ahead = t + p1_lead
+        n_p1 = int((ahead - start) // period) if ahead >= start else -1
+        p1 = vdd if n_p1 >= 0 and 0.02 < (ahead % period) / period < 0.5 else 0.0
 
         # state n holds through P1 of cycle n; y[n] appears after the decision
         v1 = states[n][0] if 0 <= n < len(states) else 0.0

@@ -59,6 +59,17 @@ def test_coarse_grid_keeps_the_next_phase_out_of_the_states(tmp_path):
     assert figures(run, 0.25)["loop1_err_fs"] < 1e-6
 
 
+def test_first_p1_ahead_of_clk_is_found(tmp_path):
+    # P1 crossing mid-supply ahead of CLK, as the clock generator gives at ss_cold
+    states = idealloop.ideal(0.25, CYCLES + 2)
+    names, rows = idealloop.table(states, step=0.25e-9, p1_lead=0.02 * 62.5e-9 + 0.5e-9)
+    path = tmp_path / "mod.dat"
+    idealloop.write(path, names, rows)
+    run = extract(read_table(path), 1.2, CYCLES)
+    assert run.bits == [y for _, _, y in states[:CYCLES]]
+    assert run.v1[40] == pytest.approx(states[40][0], abs=1e-6)
+
+
 def test_blocks_off_counts_blocks_without_five_ones(ideal_table):
     path, _ = ideal_table
     run = extract(read_table(path), 1.2, CYCLES)

@@ -45,11 +45,12 @@ def extract(table, vdd, cycles, guard=1e-9):
         raise TableError("CLK has fewer than two rising edges")
     period = (rises[-1] - rises[0]) / (len(rises) - 1)
 
-    # the CLK rise that starts the first P1
-    starts = [t for t in rises if t <= p1_rises[0] and p1_rises[0] - t < period / 4]
+    # the CLK rise that starts the first P1, which may cross mid-supply a few
+    # tens of picoseconds ahead of CLK itself
+    starts = [t for t in rises if abs(p1_rises[0] - t) < period / 4]
     if not starts:
-        raise TableError("no CLK rise within a quarter period before the first P1")
-    first = rises.index(starts[-1])
+        raise TableError("no CLK rise within a quarter period of the first P1")
+    first = rises.index(starts[0])
     if len(rises) < first + cycles + 1:
         raise TableError(f"the run holds {len(rises) - first - 1} cycles after the first P1, "
                          f"{cycles} are needed")

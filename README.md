@@ -15,11 +15,11 @@ Enscif is a second-order, one-bit, fully differential switched-capacitor delta-s
                       +-----+-----+          +-----v------+       +------v------+
                       |  dacgate  |<---Y-----|    comp    |       |    bias     |
                       +-----+-----+          | StrongARM, |       | IB1 IB2 VOCM|
-                            |                | NAND latch |       | BGOOD       |
+                            |                |  SR latch  |       | BGOOD       |
                            BIT               +------------+       +-------------+
 ```
 
-The first integrator samples the input on C_S1 in P1 and integrates it with the DAC charge in P2. The second integrator is non-delaying: in P1 it takes the first integrator's output through C_12 and the input through C_FF, so the input reaches it from the same sampling instant. The comparator decides at the fall of P1E, and its NAND latch holds the bit through P2, where dacgate steers the DAC switches of both integrators (DP = P2 and Y, DN = P2 and not Y). Pin lists and the meaning of each signal between the blocks are in doc/blocks.md.
+The first integrator samples the input on C_S1 in P1 and integrates it with the DAC charge in P2. The second integrator is non-delaying: in P1 it takes the first integrator's output through C_12 and the input through C_FF, so the input reaches it from the same sampling instant. The comparator decides at the fall of P1E, and its SR latch holds the bit through P2, where dacgate steers the DAC switches of both integrators (DP = P2 and Y, DN = P2 and not Y). Pin lists and the meaning of each signal between the blocks are in doc/blocks.md.
 
 ## Results
 

@@ -34,7 +34,7 @@ A name ending in B is the complement of the name without it.
 | BGOOD | bias | high once the bias has settled after PD release, low at once when PD rises |
 | IB1, IB2 | bias | reference currents drawn out of each OTA: 10 uA with MODEQ high, 1.25 uA with MODEQ low, none in power-down. The pin sits at a diode-connected PMOS inside the OTA, 0.4 to 0.9 V |
 | VOCM | bias | output common mode of both OTAs and input common mode of the comparator, 0.50 to 0.62 V, none in power-down |
-| Y | comp | 1 when INP was above INN at the rise of STROBE. The NAND latch holds it until the next decision |
+| Y | comp | 1 when INP was above INN at the rise of STROBE. The SR latch holds it until the next decision, and RST holds it at 0 |
 | DP, DN | dacgate | DP = P2 and Y, DN = P2 and not Y. DP connects VREFP to the positive-side bottom plates |
 | BIT | dacgate | Y buffered to the pin |
 

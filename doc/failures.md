@@ -18,6 +18,10 @@ The first comparator bench fed clkgen, comp and dacgate from an ideal supply and
 
 With a 49% duty clock the window from the DAC switch closing to the fall of P2E was 27.97 ns at tt and 27.73 ns at ss_cold, because the non-overlap gap was 2.4 to 2.6 ns. The gap-delay inverters were shortened from L = 1.3 µm to 0.9 µm and the dacgate drivers widened, which gives a 1.98 ns gap and a 28.48 ns window at ss_cold.
 
+### The comparator latch sat metastable in power-down
+
+In the whole modulator's operating point with PD high, the comparator's SR latch settled at Y = YB = 0.63 V, and the BIT buffer conducted about 100 µA. A transient started from that point never resolves it, because ngspice's devices are silent in transient. The comparator now takes RST, which holds Y at 0 in reset, and the comparator bench fails when any digital node of the power-down operating point is more than 50 mV from a rail. The operating point with PD high now draws 0.11 µA at tt.
+
 ## OTAs
 
 ### OTA2 lost its swing gain with the real comparator as load
@@ -41,3 +45,7 @@ The first whole-modulator run at tt, with reltol = 1e-4 and the step limited to 
 ### The slow-mode loop equations read 0.47 FS off
 
 The first slow-mode run gave a correct bit density but loop errors of 0.47 FS on every cycle where the bit changed. The measurement interpolated the integrator outputs 1 ns before the CLK fall on a table with a 7.8 ns grid, so the sample mixed in the next phase's edge. It now takes the last table point before that instant, and a test with a slow-mode grid holds it.
+
+### The clock generator took most of the run time
+
+The whole-modulator run spends almost all of its time evaluating devices, and clkgen held 150 of its 380 transistors. clkgen was redrawn with 86: CLK drives the gates that start each phase directly, each non-overlap delay is one long-channel inverter, and the complementary outputs drive each other. The fast-mode run at tt fell to under 5 minutes.
