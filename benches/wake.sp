@@ -13,7 +13,7 @@
 
 * Limit the step to 1.25 ns in fast mode and 5 ns in slow mode. Longer steps
 * run into the switching edges, where the PSP models, which have no voltage
-* limiting, return NaN.
+* limiting, can return NaN.
 .csparam tmax_c={mode > 0.5 ? tclk/50 : tclk/100}
 .csparam vdd_c={vdd}
 .csparam mode_c={mode}
