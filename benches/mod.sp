@@ -13,9 +13,8 @@
 .param tstop={tpd + 0.5u + 292*tclk}
 .csparam tclk_c={tclk}
 
-* Limit the step to 1.25 ns in fast mode and 5 ns in slow mode. Longer steps
-* run into the switching edges, where the PSP models, which have no voltage
-* limiting, can return NaN.
+* Limit the step to 1.25 ns in fast mode and 5 ns in slow mode. With longer
+* steps into the switching edges the Newton solution often turns NaN.
 .csparam tmax_c={mode > 0.5 ? tclk/50 : tclk/100}
 .csparam tstop_c={tstop}
 

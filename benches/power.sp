@@ -26,7 +26,7 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
 * The 1 Tohm shunt gives the plates between open switches a DC path. It
 * leaks 0.3 pA at VCM. Trapezoidal integration is used because with gear this
-* run stops 4 us in, where the MOS models return NaN at a P1 edge.
+* run stops 4 us in, where the Newton solution turns NaN at a P1 edge.
 .options method=trap reltol=1e-3 rshunt=1e12
 
 .control

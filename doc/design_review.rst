@@ -81,4 +81,97 @@ The plan of the modulator was reviewed against the specification before the circ
 Recorded runs
 -------------
 
-RUNS
+The figures below come from ``signoff run signoff/enscif.toml`` on the schematics of this tree (run of 2026-12-23), unless a line names another command. Each one is the worst over the runs named.
+
+Phase margin and gain (DR-2, DR-5)
+    The loop bench breaks each OTA's loop in its integrating and its hold network, with the real next stage as load. The lower of the two margins is the row's figure.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner, mode
+         - OTA1 PM, integrating / hold (deg)
+         - OTA2 PM, integrating / hold (deg)
+         - OTA1 gain at ±0.25 V per side (dB)
+         - OTA2 gain at ±0.25 V per side (dB)
+       * - tt, fast
+         - 79.5 / 84.1
+         - 101.4 / 80.3
+         - 60.1
+         - 46.1
+       * - tt, slow
+         - 80.2 / 83.4
+         - 94.1 / 80.3
+         - 66.9
+         - 46.4
+       * - ss_cold, fast
+         - 86.9 / 85.4
+         - 103.7 / 80.8
+         - 62.8
+         - 49.2
+       * - ss_cold, slow
+         - 83.0 / 84.4
+         - 94.7 / 80.5
+         - 69.6
+         - 50.6
+       * - ff_hot, fast
+         - 77.0 / 82.1
+         - 100.3 / 78.8
+         - 56.2
+         - 42.4
+       * - ff_hot, slow
+         - 78.8 / 82.2
+         - 93.7 / 79.8
+         - 64.9
+         - 44.2
+
+    The plan's gain budgets (55 dB for OTA1, 40 dB for OTA2) hold at every corner. The smallest margin is OTA1 at ff_hot in fast mode, 1.2 dB.
+
+Settling window (DR-3) and comparator (DR-4)
+    The comparator bench runs clkgen, comp and dacgate with a 49% duty clock (CLK low for 49% of the period) and decides 1 mV at a common mode of 0.50 V and 0.62 V. Figures are for fast mode. The slow-mode runs of the same bench (``signoff sim`` at each corner with ``--at mode=0``) give windows of 242.9 to 243.3 ns.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Window, DP or DN rise to P2E fall (ns)
+         - Gap (ns)
+         - Decision at 0.50 V / 0.62 V (ns)
+         - Decision over gap
+         - Gap margin (ns)
+       * - tt
+         - 28.72
+         - 1.854
+         - 0.652 / 0.567
+         - 0.352
+         - 1.202
+       * - ss_cold
+         - 28.57
+         - 1.986
+         - 0.956 / 0.815
+         - 0.482
+         - 1.030
+       * - ff_hot
+         - 28.85
+         - 1.741
+         - 0.518 / 0.456
+         - 0.298
+         - 1.223
+
+Wake-up and mode (DR-6, DR-8, DR-12)
+    The wake bench starts the whole modulator from its operating point with PD high, releases PD at 0.2 µs, toggles MODE while running at 3 µs, holds PD high for 50 µs while MODE returns to its first level, and releases it again. A second run ramps the supply over 10 µs with PD low and MODE on the pin. At tt:
+
+    - bias 1.5 µs after release 0.027% from its final value, common modes 3.3 mV (first integrator) and 1.6 mV (second), within 10 mV after 1.10 µs and 0.92 µs
+    - bias moved 0.040% by the MODE toggle while running
+    - bias 1.5 µs after the supply ramp 0.19% from its final value, and 0.019% from the fast-mode bias after a PD release (row ramp_mode)
+
+    At ff_hot the first run, which includes the release after 50 µs of power-down, gave 0.0027% of bias error, common modes of 3.7 mV and 1.8 mV (within 10 mV after 1.16 µs and 0.97 µs) and 0.044% of bias moved by the MODE toggle. Its supply-ramp run then stopped 3.8 µs in, where the Newton solution turned NaN, so signoff takes no value from the ff_hot run. At ss_cold the first run stopped at 57.1 µs, after the second release. Both corners stand in signoff/pending.
+
+Run time (DR-9)
+    Wall time of one ngspice thread in the sign-off run, with seven other runs sharing the eight cores: 8 min 11 s for the fast-mode mod run at tt and 9 min 0 s for the slow-mode one, against the 8 minutes that the plan allows. The wake run at tt took 7 min 43 s and the power run 1 min 40 s. The whole sign-off run took 13 min. The budget is missed by 11 s and 60 s. Reaching it needs fewer devices or longer steps, and longer steps make the Newton solution turn NaN more often (doc/failures.md).
+
+Output switches (DR-10)
+    The loop bench sweeps replicas of the OTA-output switches over a passed level of 0.30 to 0.85 V. At ss_cold the CMFB switch (1 µm/1 µm NMOS with a 2 µm/0.13 µm PMOS) is worst, at 13.1 kΩ near 0.59 V; the C_12 switch reaches 1.65 kΩ and the reset switch 7.50 kΩ. At tt the same switches give 6.34, 0.59 and 3.42 kΩ. The power bench gives 1.11 mW in fast mode at tt, switching included, against the 2.4 mW limit.
+
+Window edges (DR-11)
+    The mod bench prints v1 at the first and the last cycle of the 256-bit window. At tt they are 0.0023 FS and 0.0170 FS in fast mode and 0.0023 FS and 0.0227 FS in slow mode, so the window placement moves the density by less than 0.0001 FS. At ss_cold and ff_hot in fast mode they are 0.0041 and 0.0276 FS, and -0.0008 and -0.0088 FS. Mismatch sample 4 gives -0.168 and 0.584 FS (density 0.2422, 0.0078 FS from 0.25).

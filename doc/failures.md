@@ -40,7 +40,7 @@ OTA1 holds its cascodes off during reset. With that forcing removed, to soften t
 
 ### The whole-modulator run took longer than 8 minutes
 
-The first whole-modulator run at tt, with reltol = 1e-4 and the step limited to a four-hundredth of the period, had not finished after 7.5 minutes of CPU. Relaxing reltol to 1e-3, trtol to 20 and the step limit to a fiftieth of the period brought the fast-mode run to 7.5 minutes on one thread.
+The first whole-modulator run at tt, with reltol = 1e-4 and the step limited to a four-hundredth of the period, had not finished after 7.5 minutes of CPU. Relaxing reltol to 1e-3 and the step limit to a fiftieth of the period, with the leaner clkgen below, brings the fast-mode run at tt to 8 min 11 s with eight runs sharing the cores. A trtol of 20 made it faster still, but its longer steps stopped more runs on a NaN solution (see the last entry).
 
 ### The slow-mode loop equations read 0.47 FS off
 
@@ -48,4 +48,8 @@ The first slow-mode run gave a correct bit density but loop errors of 0.47 FS on
 
 ### The clock generator took most of the run time
 
-The whole-modulator run spends almost all of its time evaluating devices, and clkgen held 150 of its 380 transistors. clkgen was redrawn with 86: CLK drives the gates that start each phase directly, each non-overlap delay is one long-channel inverter, and the complementary outputs drive each other. The fast-mode run at tt fell to under 5 minutes.
+The whole-modulator run spends almost all of its time evaluating devices, and clkgen held 150 of its 380 transistors. clkgen was redrawn with 86: CLK drives the gates that start each phase directly, each non-overlap delay is one long-channel inverter, and the complementary outputs drive each other. With trtol = 20 the fast-mode run at tt fell to under 5 minutes.
+
+### Whole-modulator runs stop with a NaN Newton solution
+
+Some whole-modulator runs stop with 'timestep too small, trouble with node vdd'. With `set ngdebug` ngspice reports that the solution at vdd is NaN, and once it is NaN every smaller step fails too. The stops fall on switching events: the end of reset, CLK edges in slow mode, and P1 edges, where inner nodes of clkgen swing a few hundred millivolts beyond the rails. A 1 TΩ shunt on every node, pivot limits, the KLU solver, a 1 fF shunt capacitor on every node, wire loads on clkgen's inner nodes and tighter abstol or vntol each moved the stop but did not remove it. The kit's MOS models gave no NaN in a sweep of one transistor over ±300 V on every terminal. Limiting the step to a fiftieth of the period in fast mode and a hundredth in slow mode, with the default trtol, lets every fast-mode run at the three corners and the slow-mode run at tt finish. The slow-mode runs at ss_cold and ff_hot, five of the six mismatch samples and the wake runs at ss_cold and ff_hot still stop, and those rows stand in signoff/pending. A trial with reltol = 1e-4 in fast mode took every mismatch sample past the point where it had stopped, but the runs took about twice as long and were not finished, so it is not in the benches. The cause is not found.
