@@ -244,13 +244,13 @@ C {lab_pin.sym} 920 910 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 920 880 0 1 {name=l144 lab=VSS}
 T {comparator clock, 40 fF} 860 930 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=M37 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 910 0 1 {name=l145 lab=p2_done}
+C {lab_pin.sym} 1220 910 0 1 {name=l145 lab=p2_slow}
 C {lab_pin.sym} 1180 880 0 0 {name=l146 lab=P2}
 C {lab_pin.sym} 1220 850 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 1220 880 0 1 {name=l148 lab=VDD}
 T {2.0 um sets a 2.0 ns gap at ss_cold} 1160 930 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 880 0 0 {name=M38 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 850 0 1 {name=l149 lab=p2_done}
+C {lab_pin.sym} 1520 850 0 1 {name=l149 lab=p2_slow}
 C {lab_pin.sym} 1480 880 0 0 {name=l150 lab=P2}
 C {lab_pin.sym} 1520 910 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 1520 880 0 1 {name=l152 lab=VSS}
@@ -400,13 +400,13 @@ C {lab_pin.sym} 1520 1570 0 1 {name=l247 lab=VSS}
 C {lab_pin.sym} 1520 1540 0 1 {name=l248 lab=VSS}
 T {switch gates, 0.5 pF} 1460 1590 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1540 0 0 {name=M63 l=2.8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1570 0 1 {name=l249 lab=p1_busy}
+C {lab_pin.sym} 1820 1570 0 1 {name=l249 lab=p1_slow}
 C {lab_pin.sym} 1780 1540 0 0 {name=l250 lab=P1B}
 C {lab_pin.sym} 1820 1510 0 1 {name=l251 lab=VDD}
 C {lab_pin.sym} 1820 1540 0 1 {name=l252 lab=VDD}
 T {2.8 um sets a 2.0 ns gap at ss_cold} 1760 1590 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1540 0 0 {name=M64 l=2.8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1510 0 1 {name=l253 lab=p1_busy}
+C {lab_pin.sym} 2120 1510 0 1 {name=l253 lab=p1_slow}
 C {lab_pin.sym} 2080 1540 0 0 {name=l254 lab=P1B}
 C {lab_pin.sym} 2120 1570 0 1 {name=l255 lab=VSS}
 C {lab_pin.sym} 2120 1540 0 1 {name=l256 lab=VSS}
@@ -543,3 +543,44 @@ C {lab_pin.sym} 1480 2200 0 0 {name=l342 lab=P2E}
 C {lab_pin.sym} 1520 2230 0 1 {name=l343 lab=VSS}
 C {lab_pin.sym} 1520 2200 0 1 {name=l344 lab=VSS}
 T {switch gates, 0.5 pF} 1460 2250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=M87 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2530 0 1 {name=l345 lab=p2_mid}
+C {lab_pin.sym} -20 2500 0 0 {name=l346 lab=p2_slow}
+C {lab_pin.sym} 20 2470 0 1 {name=l347 lab=VDD}
+C {lab_pin.sym} 20 2500 0 1 {name=l348 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2500 0 0 {name=M88 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2470 0 1 {name=l349 lab=p2_mid}
+C {lab_pin.sym} 280 2500 0 0 {name=l350 lab=p2_slow}
+C {lab_pin.sym} 320 2530 0 1 {name=l351 lab=VSS}
+C {lab_pin.sym} 320 2500 0 1 {name=l352 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2500 0 0 {name=M89 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2530 0 1 {name=l353 lab=p2_done}
+C {lab_pin.sym} 580 2500 0 0 {name=l354 lab=p2_mid}
+C {lab_pin.sym} 620 2470 0 1 {name=l355 lab=VDD}
+C {lab_pin.sym} 620 2500 0 1 {name=l356 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2500 0 0 {name=M90 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2470 0 1 {name=l357 lab=p2_done}
+C {lab_pin.sym} 880 2500 0 0 {name=l358 lab=p2_mid}
+C {lab_pin.sym} 920 2530 0 1 {name=l359 lab=VSS}
+C {lab_pin.sym} 920 2500 0 1 {name=l360 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2500 0 0 {name=M91 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2530 0 1 {name=l361 lab=p1_mid}
+C {lab_pin.sym} 1180 2500 0 0 {name=l362 lab=p1_slow}
+C {lab_pin.sym} 1220 2470 0 1 {name=l363 lab=VDD}
+C {lab_pin.sym} 1220 2500 0 1 {name=l364 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2500 0 0 {name=M92 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2470 0 1 {name=l365 lab=p1_mid}
+C {lab_pin.sym} 1480 2500 0 0 {name=l366 lab=p1_slow}
+C {lab_pin.sym} 1520 2530 0 1 {name=l367 lab=VSS}
+C {lab_pin.sym} 1520 2500 0 1 {name=l368 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2500 0 0 {name=M93 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2530 0 1 {name=l369 lab=p1_busy}
+C {lab_pin.sym} 1780 2500 0 0 {name=l370 lab=p1_mid}
+C {lab_pin.sym} 1820 2470 0 1 {name=l371 lab=VDD}
+C {lab_pin.sym} 1820 2500 0 1 {name=l372 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2500 0 0 {name=M94 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2470 0 1 {name=l373 lab=p1_busy}
+C {lab_pin.sym} 2080 2500 0 0 {name=l374 lab=p1_mid}
+C {lab_pin.sym} 2120 2530 0 1 {name=l375 lab=VSS}
+C {lab_pin.sym} 2120 2500 0 1 {name=l376 lab=VSS}
+T {square up the slow delay edges, so the gates they feed switch at once} -20 2550 0 0 0.15 0.15 {}
