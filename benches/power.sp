@@ -25,8 +25,8 @@ xhost vdds vinps vinns vrefps vrefns vcms clks modes pds
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
 * The 1 Tohm shunt gives the plates between open switches a DC path. It
-* leaks 0.3 pA at VCM. Trapezoidal integration is used because with gear this
-* run stops 4 us in, where the Newton solution turns NaN at a P1 edge.
+* leaks 0.3 pA at VCM. Trapezoidal integration is used because gear stopped
+* this run 4 us in, where the Newton solution turned NaN at a P1 edge.
 .options method=trap reltol=1e-3 rshunt=1e12
 
 .control

@@ -128,7 +128,7 @@ Phase margin and gain (DR-2, DR-5)
     The plan's gain budgets (55 dB for OTA1, 40 dB for OTA2) hold at every corner. The smallest margin is OTA1 at ff_hot in fast mode, 1.2 dB.
 
 Settling window (DR-3) and comparator (DR-4)
-    The comparator bench runs clkgen, comp and dacgate with a 49% duty clock (CLK low for 49% of the period) and decides 1 mV at a common mode of 0.50 V and 0.62 V. Figures are for fast mode. The slow-mode runs of the same bench (``signoff sim`` at each corner with ``--at mode=0``) give windows of 242.9 to 243.3 ns.
+    The comparator bench runs clkgen, comp and dacgate with a 49% duty clock (CLK low for 49% of the period) and decides 1 mV at a common mode of 0.50 V and 0.62 V. Figures are for fast mode. The slow-mode runs of the same bench (``signoff sim`` at each corner with ``--at mode=0``) give windows of 243.1 to 243.6 ns, gap margins of 0.83 to 0.90 ns and decision shares of 0.37 to 0.54.
 
     .. list-table::
        :header-rows: 1
@@ -140,38 +140,38 @@ Settling window (DR-3) and comparator (DR-4)
          - Decision over gap
          - Gap margin (ns)
        * - tt
-         - 28.72
-         - 1.854
+         - 29.01
+         - 1.557
          - 0.652 / 0.567
-         - 0.352
-         - 1.202
+         - 0.419
+         - 0.905
        * - ss_cold
-         - 28.57
-         - 1.986
+         - 28.76
+         - 1.790
          - 0.956 / 0.815
-         - 0.482
-         - 1.030
+         - 0.534
+         - 0.834
        * - ff_hot
-         - 28.85
-         - 1.741
+         - 29.18
+         - 1.413
          - 0.518 / 0.456
-         - 0.298
-         - 1.223
+         - 0.366
+         - 0.895
 
 Wake-up and mode (DR-6, DR-8, DR-12)
     The wake bench starts the whole modulator from its operating point with PD high, releases PD at 0.2 µs, toggles MODE while running at 3 µs, holds PD high for 50 µs while MODE returns to its first level, and releases it again. A second run ramps the supply over 10 µs with PD low and MODE on the pin. At tt:
 
-    - bias 1.5 µs after release 0.027% from its final value, common modes 3.3 mV (first integrator) and 1.6 mV (second), within 10 mV after 1.10 µs and 0.92 µs
+    - bias 1.5 µs after release 0.025% from its final value, common modes 3.3 mV (first integrator) and 1.8 mV (second), within 10 mV after 1.10 µs and 0.92 µs
     - bias moved 0.040% by the MODE toggle while running
     - bias 1.5 µs after the supply ramp 0.19% from its final value, and 0.019% from the fast-mode bias after a PD release (row ramp_mode)
 
-    At ff_hot the first run, which includes the release after 50 µs of power-down, gave 0.0027% of bias error, common modes of 3.7 mV and 1.8 mV (within 10 mV after 1.16 µs and 0.97 µs) and 0.044% of bias moved by the MODE toggle. Its supply-ramp run then stopped 3.8 µs in, where the Newton solution turned NaN, so signoff takes no value from the ff_hot run. At ss_cold the first run stopped at 57.1 µs, after the second release. Both corners stand in signoff/pending.
+    At ff_hot, where the second release follows 50 µs of power-down, the figures are 0.011%, 3.9 mV and 1.9 mV (within 10 mV after 1.17 µs and 0.98 µs), 0.0008% for the MODE toggle, 0.18% after the ramp and 0.064% against the fast-mode bias. At ss_cold the run stops 0.57 µs in, as reset ends after the first release, where the Newton solution turns NaN (doc/failures.md). Those rows stand in signoff/pending.
 
 Run time (DR-9)
-    Wall time of one ngspice thread in the sign-off run, with seven other runs sharing the eight cores: 8 min 11 s for the fast-mode mod run at tt and 9 min 0 s for the slow-mode one, against the 8 minutes that the plan allows. The wake run at tt took 7 min 43 s and the power run 1 min 40 s. The whole sign-off run took 13 min. The budget is missed by 11 s and 60 s. Reaching it needs fewer devices or longer steps, and longer steps make the Newton solution turn NaN more often (doc/failures.md).
+    Wall time of one ngspice thread in the sign-off run, with the eight cores shared by the sign-off runs and by four block runs started beside it: 8 min 55 s for the fast-mode mod run at tt and 9 min 35 s for the slow-mode one, against the 8 minutes that the plan allows. The wake run at tt took 8 min 19 s and the power run 1 min 56 s, and the whole sign-off run 19.5 minutes. The budget is missed under that load. The time of each run in CI is in its log (build/signoff/enscif).
 
 Output switches (DR-10)
-    The loop bench sweeps replicas of the OTA-output switches over a passed level of 0.30 to 0.85 V. At ss_cold the CMFB switch (1 µm/1 µm NMOS with a 2 µm/0.13 µm PMOS) is worst, at 13.1 kΩ near 0.59 V; the C_12 switch reaches 1.65 kΩ and the reset switch 7.50 kΩ. At tt the same switches give 6.34, 0.59 and 3.42 kΩ. The power bench gives 1.11 mW in fast mode at tt, switching included, against the 2.4 mW limit.
+    The loop bench sweeps replicas of the OTA-output switches over a passed level of 0.30 to 0.85 V. At ss_cold the CMFB switch (1 µm/1 µm NMOS with a 2 µm/0.13 µm PMOS) is worst, at 13.1 kΩ near 0.59 V; the C_12 switch reaches 1.65 kΩ and the reset switch 7.50 kΩ. At tt the same switches give 6.34, 0.59 and 3.42 kΩ. The power bench gives 1.109 mW in fast mode at tt, switching included, against the 2.4 mW limit.
 
 Window edges (DR-11)
-    The mod bench prints v1 at the first and the last cycle of the 256-bit window. At tt they are 0.0023 FS and 0.0170 FS in fast mode and 0.0023 FS and 0.0227 FS in slow mode, so the window placement moves the density by less than 0.0001 FS. At ss_cold and ff_hot in fast mode they are 0.0041 and 0.0276 FS, and -0.0008 and -0.0088 FS. Mismatch sample 4 gives -0.168 and 0.584 FS (density 0.2422, 0.0078 FS from 0.25).
+    The mod bench prints v1 at the first and the last cycle of the 256-bit window. At tt they are 0.0021 FS and 0.0189 FS in fast mode and 0.0022 FS and 0.0225 FS in slow mode, so the window placement moves the density by less than 0.0001 FS. At ss_cold and ff_hot in fast mode they are 0.0037 and 0.0320 FS, and -0.0009 and -0.0096 FS. In the six mismatch samples v1 drifts by up to 0.67 FS across the window (sample 4, -0.092 to -0.763 FS), which moves a density by up to 0.0026 FS, and every sample gives exactly 0.25.

@@ -27,29 +27,29 @@ The table is taken from spec/table.md of `signoff run signoff/enscif.toml`, run 
 
 | Row | Measures | Limit | Worst figure | Status | Note |
 |---|---|---|---|---|---|
-| density_typ | whole modulator at tt, fast mode, 0.25 FS DC: 256-bit density error | ≤ 0.02 FS | 0 FS at tt | met, schematic |  |
-| density | the same at every corner, both modes | ≤ 0.02 FS | 0 FS in the four runs that finish | not measured | slow mode at ss_cold and ff_hot stops in ngspice |
-| density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0.0078 FS (sample 4) | not measured | five samples stop in ngspice |
+| density_typ | whole modulator at tt, fast mode, 0.25 FS DC: 256-bit density error | ≤ 0.02 FS | 0 FS | met, schematic |  |
+| density | the same at every corner, both modes | ≤ 0.02 FS | 0 FS | met, schematic |  |
+| density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0 FS | met, schematic |  |
 | settle_int1 | int1 settling 28 ns after a full-scale step, extracted | ≤ 0.1 % | 0.0020 % on the schematic (ss_cold) | not measured | int1 is not drawn |
 | pm_ota1 | OTA1 phase margin, both networks and modes | ≥ 60 deg | 77.0 deg at ff_hot, fast | met, schematic |  |
 | pm_ota2 | OTA2 phase margin, both networks and modes | ≥ 60 deg | 78.8 deg at ff_hot, fast | met, schematic |  |
-| comp_gap | gap minus decision time at 1 mV | ≥ 0 ns | 1.030 ns at ss_cold | met, schematic |  |
-| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.027 % at tt | not measured | ss_cold and ff_hot stop in ngspice |
-| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 3.3 mV at tt | not measured | as wake_bias |
-| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 1.6 mV at tt | not measured | as wake_bias |
-| startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.19 % at tt | not measured | as wake_bias |
-| power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.112 mW | met, schematic |  |
+| comp_gap | gap minus decision time at 1 mV | ≥ 0 ns | 0.834 ns at ss_cold | met, schematic |  |
+| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.025 % (tt, ff_hot) | not measured | the ss_cold run stops in ngspice |
+| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 3.9 mV (tt, ff_hot) | not measured | as wake_bias |
+| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 1.9 mV (tt, ff_hot) | not measured | as wake_bias |
+| startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.19 % (tt, ff_hot) | not measured | as wake_bias |
+| power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.109 mW | met, schematic |  |
 | sndr, model_density, sndr_stretch, hd3_stretch | behavioural model rows |  |  | not measured | model not built |
 | logic_bench, logic_reset, flow_* | decimator rows |  |  | not measured | decimator not built |
-| loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0033 FS | not measured | as density |
-| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.038 FS | not measured | as density |
+| loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0031 FS at ss_cold | met, schematic |  |
+| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.037 FS at ss_cold | met, schematic |  |
 | pattern_typ | blocks of eight bits without five ones, tt | ≤ 0 | 0 | met, schematic |  |
-| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.019 % at tt | not measured | as wake_bias |
-| mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.040 % at tt | not measured | as wake_bias |
-| comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.57 ns at ss_cold | met, schematic |  |
-| comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.482 at ss_cold | met, schematic |  |
+| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.064 % (tt, ff_hot) | not measured | as wake_bias |
+| mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.040 % (tt, ff_hot) | not measured | as wake_bias |
+| comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.76 ns at ss_cold | met, schematic |  |
+| comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.534 at ss_cold | met, schematic |  |
 
-Slow-mode power is 0.177 mW and power-down current 0.107 µA at tt, against aims of 0.3 mW and 2 µA (same run, power bench).
+Slow-mode power is 0.177 mW and power-down current 0.108 µA at tt, against aims of 0.3 mW and 2 µA (same run, power bench).
 
 ## Running it
 

@@ -40,7 +40,7 @@ OTA1 holds its cascodes off during reset. With that forcing removed, to soften t
 
 ### The whole-modulator run took longer than 8 minutes
 
-The first whole-modulator run at tt, with reltol = 1e-4 and the step limited to a four-hundredth of the period, had not finished after 7.5 minutes of CPU. Relaxing reltol to 1e-3 and the step limit to a fiftieth of the period, with the leaner clkgen below, brings the fast-mode run at tt to 8 min 11 s with eight runs sharing the cores. A trtol of 20 made it faster still, but its longer steps stopped more runs on a NaN solution (see the last entry).
+The first whole-modulator run at tt, with reltol = 1e-4 and the step limited to a four-hundredth of the period, had not finished after 7.5 minutes of CPU. Relaxing reltol to 1e-3 and the step limit to a fiftieth of the period, with the leaner clkgen below, brings the fast-mode run at tt to 8 to 9 minutes with the eight cores shared by the other sign-off runs, still just over the 8-minute budget. A trtol of 20 made it faster still, but its longer steps stopped more runs on a NaN solution (see the last entry).
 
 ### The slow-mode loop equations read 0.47 FS off
 
@@ -50,6 +50,8 @@ The first slow-mode run gave a correct bit density but loop errors of 0.47 FS on
 
 The whole-modulator run spends almost all of its time evaluating devices, and clkgen held 150 of its 380 transistors. clkgen was redrawn with 86: CLK drives the gates that start each phase directly, each non-overlap delay is one long-channel inverter, and the complementary outputs drive each other. With trtol = 20 the fast-mode run at tt fell to under 5 minutes.
 
-### Whole-modulator runs stop with a NaN Newton solution
+### Whole-modulator runs stopped with a NaN Newton solution
 
-Some whole-modulator runs stop with 'timestep too small, trouble with node vdd'. With `set ngdebug` ngspice reports that the solution at vdd is NaN, and once it is NaN every smaller step fails too. The stops fall on switching events: the end of reset, CLK edges in slow mode, and P1 edges, where inner nodes of clkgen swing a few hundred millivolts beyond the rails. A 1 TΩ shunt on every node, pivot limits, the KLU solver, a 1 fF shunt capacitor on every node, wire loads on clkgen's inner nodes and tighter abstol or vntol each moved the stop but did not remove it. The kit's MOS models gave no NaN in a sweep of one transistor over ±300 V on every terminal. Limiting the step to a fiftieth of the period in fast mode and a hundredth in slow mode, with the default trtol, lets every fast-mode run at the three corners and the slow-mode run at tt finish. The slow-mode runs at ss_cold and ff_hot, five of the six mismatch samples and the wake runs at ss_cold and ff_hot still stop, and those rows stand in signoff/pending. A trial with reltol = 1e-4 in fast mode took every mismatch sample past the point where it had stopped, but the runs took about twice as long and were not finished, so it is not in the benches. The cause is not found.
+Many whole-modulator runs stopped with 'timestep too small, trouble with node vdd': the slow-mode runs at ss_cold and ff_hot, five of the six mismatch samples and two of the wake runs. With `set ngdebug` ngspice reports that the solution at vdd is NaN, and once it is NaN every smaller step fails too. A 1 TΩ shunt on every node, pivot limits, the KLU solver, a 1 fF shunt capacitor on every node, extra capacitance on clkgen's inner nodes, tighter abstol or vntol, trapezoidal integration and a longer or shorter step limit each moved the stop but did not remove it, and the kit's MOS models gave no NaN for one transistor driven to ±1000 V on every terminal. Almost every stop fell where the slow output of one of clkgen's long-channel delay inverters (P2 to p2_done, P1B to p1_busy) was half-way through its edge at the input of a three-input gate. Two short inverters now follow each delay inverter, so that the gates see a sharp edge, and every mod run at every corner and every mismatch sample finishes. With reltol = 1e-4 the runs had also got past their stops, at about twice the run time.
+
+The wake run at ss_cold still stops, 0.57 µs in, where BGOOD rises slowly into clkgen's reset gate. Buffering BGOOD the same way moved the stop to 0.99 µs, where p1_slow, the delay inverter's output with only the buffer as load, was kicked to 1.9 V by the P1B edge through the long channel. Replacing the delay inverters by current-starved ones removed that kick but cut the non-overlap gap to 1.3 ns at ss_cold, because the inner node of the starved inverter shares its charge with the output, so the decision took 73% of the gap. Neither change is in the circuit, and the wake rows at ss_cold stand in signoff/pending.
