@@ -168,7 +168,7 @@ Wake-up and mode (DR-6, DR-8, DR-12)
     At ff_hot, where the second release follows 50 µs of power-down, the figures are 0.011%, 3.9 mV and 1.9 mV (within 10 mV after 1.17 µs and 0.98 µs), 0.0008% for the MODE toggle, 0.18% after the ramp and 0.064% against the fast-mode bias. At ss_cold the run stops 0.57 µs in, as reset ends after the first release, where the Newton solution turns NaN (doc/failures.md). Those rows stand in signoff/pending.
 
 Run time (DR-9)
-    Wall time of one ngspice thread in the sign-off run, with the eight cores shared by the sign-off runs and by four block runs started beside it: 8 min 55 s for the fast-mode mod run at tt and 9 min 35 s for the slow-mode one, against the 8 minutes that the plan allows. The wake run at tt took 8 min 19 s and the power run 1 min 56 s, and the whole sign-off run 19.5 minutes. The budget is missed under that load. The time of each run in CI is in its log (build/signoff/enscif).
+    Timed alone on one thread each (``signoff sim signoff/enscif.toml mod --corner tt --samples 0 -j 1``, the fast and the slow run side by side on an otherwise idle machine): 8 min 35 s for the fast-mode mod run at tt and 9 min 21 s for the slow-mode one, against the 8 minutes that the plan allows. The budget is missed by 35 s and 81 s, and the miss stands open. In the sign-off run, with the eight cores shared, the same runs took 8 min 55 s and 9 min 35 s, the wake run at tt 8 min 19 s and the power run 1 min 56 s, and the whole sign-off run 19.5 minutes. A trtol of 20 ran the fast-mode case in under 5 minutes, but before the delay edges were squared up it stopped more runs on a NaN solution, and it has not been tried since.
 
 Output switches (DR-10)
     The loop bench sweeps replicas of the OTA-output switches over a passed level of 0.30 to 0.85 V. At ss_cold the CMFB switch (1 µm/1 µm NMOS with a 2 µm/0.13 µm PMOS) is worst, at 13.1 kΩ near 0.59 V; the C_12 switch reaches 1.65 kΩ and the reset switch 7.50 kΩ. At tt the same switches give 6.34, 0.59 and 3.42 kΩ. The power bench gives 1.109 mW in fast mode at tt, switching included, against the 2.4 mW limit.

@@ -48,7 +48,7 @@ The first slow-mode run gave a correct bit density but loop errors of 0.47 FS on
 
 ### The clock generator took most of the run time
 
-The whole-modulator run spends almost all of its time evaluating devices, and clkgen held 150 of its 380 transistors. clkgen was redrawn with 86: CLK drives the gates that start each phase directly, each non-overlap delay is one long-channel inverter, and the complementary outputs drive each other. With trtol = 20 the fast-mode run at tt fell to under 5 minutes.
+The whole-modulator run spends almost all of its time evaluating devices, and clkgen held 150 of its 380 transistors. clkgen was redrawn with 86: CLK drives the gates that start each phase directly, each non-overlap delay is one long-channel inverter, and the complementary outputs drive each other (94 with the edge buffers of the last entry). With trtol = 20 the fast-mode run at tt fell to under 5 minutes.
 
 ### Whole-modulator runs stopped with a NaN Newton solution
 
