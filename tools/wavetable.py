@@ -63,8 +63,8 @@ def crossings(time, values, level, rising=True):
     return found
 
 
-def sample(time, values, at):
-    """Value at time at, linearly interpolated; at must lie inside the table."""
+def _bracket(time, at):
+    """Indices of the two table points around time at, which must lie inside the table."""
     if not time[0] <= at <= time[-1]:
         raise TableError(f"sample at {at:g} s lies outside {time[0]:g} to {time[-1]:g} s")
     low, high = 0, len(time) - 1
@@ -74,6 +74,12 @@ def sample(time, values, at):
             low = middle
         else:
             high = middle
+    return low, high
+
+
+def sample(time, values, at):
+    """Value at time at, linearly interpolated; at must lie inside the table."""
+    low, high = _bracket(time, at)
     span = time[high] - time[low]
     share = (at - time[low]) / span if span > 0 else 0.0
     return values[low] + share * (values[high] - values[low])
@@ -84,13 +90,5 @@ def before(time, values, at):
 
     Use it where the next point may already hold the next phase's edge.
     """
-    if not time[0] <= at <= time[-1]:
-        raise TableError(f"sample at {at:g} s lies outside {time[0]:g} to {time[-1]:g} s")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= at:
-            low = middle
-        else:
-            high = middle
+    low, high = _bracket(time, at)
     return values[high] if time[high] <= at else values[low]
