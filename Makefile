@@ -28,7 +28,7 @@ CORNERS := tt ss_cold ff_hot
 mode_value = $(if $(filter fast,$(MODE)),1,$(if $(filter slow,$(MODE)),0,bad))
 in_value = $(patsubst dc:%,%,$(IN))
 
-.PHONY: check-args typ corners test pytest signoff clean
+.PHONY: check-args typ corners sine test pytest signoff clean
 
 check-args:
 	@if [ "$(mode_value)" = bad ]; then echo "MODE must be fast or slow, not '$(MODE)'" >&2; exit 2; fi
@@ -56,6 +56,15 @@ corners: check-args netlist
 	  | tee -a build/corners.log
 	@echo "misses against the specification's 0.02 FS stand in the lines above"
 
+# Whole modulator with a -6 dBFS coherent tone over 4,096 cycles at tt, fast
+# mode, out of CI. It takes about an hour on one thread.
+sine: netlist
+	@mkdir -p build
+	@echo "whole modulator, tt, fast mode, -6 dBFS tone in bin 9 of 4096"
+	signoff sim extra/sine.toml sine --corner tt --samples 0 --at mode=1 -j 1 --out build/sine \
+	  | tee build/sine.log
+	@grep -q '^sndr_db' build/sine/spec/sine/*/post.log || { echo "the sine run gave no SNDR" >&2; exit 1; }
+
 # Project tests, then sign-off of every configuration
 test: netlist pytest signoff
 
@@ -64,7 +73,7 @@ pytest:
 
 signoff:
 	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|*/dev_*) continue ;; esac; \
+	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \

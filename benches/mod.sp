@@ -10,7 +10,10 @@
 .param vcm0=0.30
 .param fs=0.5
 .param tpd=0.3u
-.param tstop={tpd + 0.5u + 292*tclk}
+* Bias-good comes up to 0.7 us after PD release in fast mode and eight
+* times later in slow mode, where the ramp carries eight capacitor units.
+.param twake={mode > 0.5 ? 1u : 8u}
+.param tstop={tpd + twake + 292*tclk}
 .csparam tclk_c={tclk}
 
 * Limit the step to 1.25 ns in fast mode and 5 ns in slow mode. With longer
@@ -36,9 +39,13 @@ xhost vdds vinps vinns vrefps vrefns vcms clks modes pds
 + vdd vinp vinn vrefp vrefn vcm clk mode pd bit host
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
-* The 1 Tohm shunt gives the plates between open switches a DC path. It
-* leaks 0.3 pA at VCM.
-.options method=gear reltol=1e-3 rshunt=1e12 interp
+* The 1 Gohm shunt gives the plates between open switches and the nearly
+* floating nodes of the static logic a DC path. Without it, or with 1 Tohm,
+* runs stopped at phase edges with timestep too small. It leaks 0.3 nA at
+* VCM, alike on both sides, which moves the input by under 0.2 mV.
+* trtol=40 lets the step grow between edges, where only the OTAs settle
+* slowly. It halves the run time and leaves the loop figures within 2%.
+.options method=gear reltol=1e-3 trtol=40 rshunt=1e9
 
 .control
 set num_threads=1

@@ -189,29 +189,29 @@ C {lab_pin.sym} 740 1270 0 0 {name=l127 lab=fast2}
 C {lab_pin.sym} 700 1300 0 0 {name=l128 lab=MODEQ}
 C {lab_pin.sym} 740 1330 0 0 {name=l129 lab=VSS}
 C {lab_pin.sym} 740 1300 0 0 {name=l130 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1300 0 0 {name=M21 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1300 0 0 {name=M21 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 1330 0 0 {name=l131 lab=divtop}
 C {lab_pin.sym} 1060 1300 0 0 {name=l132 lab=PD}
 C {lab_pin.sym} 1100 1270 0 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 1100 1300 0 0 {name=l134 lab=VDD}
 T {cuts the divider in power-down} 1120 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 1300 0 0 {name=R2 w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 1300 0 0 {name=R2 w=1u l=25u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 1270 0 0 {name=l135 lab=divtop}
 C {lab_pin.sym} 1440 1330 0 0 {name=l136 lab=VOCM}
-T {divider 0.46 VDD, 25 uA} 1480 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 1300 0 0 {name=R3 w=0.5u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider 0.46 VDD, about 100 uA: with the integrating capacitors on VOCM in reset it settles in 0.2 us} 1480 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1300 0 0 {name=R3 w=1u l=21.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1270 0 0 {name=l137 lab=VOCM}
 C {lab_pin.sym} 1800 1330 0 0 {name=l138 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=C1 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1530 0 0 {name=l139 lab=VOCM}
 C {lab_pin.sym} 0 1590 0 0 {name=l140 lab=VSS}
 T {4 pF decoupling against switch kicks} 40 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1560 0 0 {name=M22 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1560 0 0 {name=M22 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1590 0 0 {name=l141 lab=ramp}
 C {lab_pin.sym} 340 1560 0 0 {name=l142 lab=gatep}
 C {lab_pin.sym} 380 1530 0 0 {name=l143 lab=VDD}
 C {lab_pin.sym} 380 1560 0 0 {name=l144 lab=VDD}
-T {about 0.5 uA, small gate to keep kicks off NB} 400 1600 0 0 0.2 0.2 {}
+T {1/10 of the core current, long like the core so the ramp tracks it over corners} 400 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1560 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1530 0 0 {name=l145 lab=ramp}
 C {lab_pin.sym} 700 1560 0 0 {name=l146 lab=PD}
@@ -220,14 +220,14 @@ C {lab_pin.sym} 740 1560 0 0 {name=l148 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1080 1560 0 0 {name=C2 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1530 0 0 {name=l149 lab=ramp}
 C {lab_pin.sym} 1080 1590 0 0 {name=l150 lab=VSS}
-T {120 fF, about 0.2 us} 1120 1600 0 0 0.2 0.2 {}
+T {120 fF: the trip comes 0.15 to 0.5 us after release, once bias and VOCM have settled} 1120 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1560 0 0 {name=M24 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 1590 0 0 {name=l151 lab=rampb}
+C {lab_pin.sym} 1460 1590 0 0 {name=l151 lab=sp}
 C {lab_pin.sym} 1420 1560 0 0 {name=l152 lab=ramp}
 C {lab_pin.sym} 1460 1530 0 0 {name=l153 lab=VDD}
 C {lab_pin.sym} 1460 1560 0 0 {name=l154 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1560 0 0 {name=M25 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1530 0 0 {name=l155 lab=rampb}
+C {lab_pin.sym} 1820 1530 0 0 {name=l155 lab=sn}
 C {lab_pin.sym} 1780 1560 0 0 {name=l156 lab=ramp}
 C {lab_pin.sym} 1820 1590 0 0 {name=l157 lab=VSS}
 C {lab_pin.sym} 1820 1560 0 0 {name=l158 lab=VSS}
@@ -251,3 +251,47 @@ C {lab_pin.sym} 1100 1790 0 0 {name=l171 lab=BGOOD}
 C {lab_pin.sym} 1060 1820 0 0 {name=l172 lab=PD}
 C {lab_pin.sym} 1100 1850 0 0 {name=l173 lab=VSS}
 C {lab_pin.sym} 1100 1820 0 0 {name=l174 lab=VSS}
+T {Schmitt trigger on the ramp: BGOOD rises on one sub-ns edge near 0.7 V, never half-way} 1440 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M24b l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 0 {name=l175 lab=rampb}
+C {lab_pin.sym} -20 2080 0 0 {name=l176 lab=ramp}
+C {lab_pin.sym} 20 2050 0 0 {name=l177 lab=sp}
+C {lab_pin.sym} 20 2080 0 0 {name=l178 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2080 0 0 {name=M25b l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 2050 0 0 {name=l179 lab=rampb}
+C {lab_pin.sym} 340 2080 0 0 {name=l180 lab=ramp}
+C {lab_pin.sym} 380 2110 0 0 {name=l181 lab=sn}
+C {lab_pin.sym} 380 2080 0 0 {name=l182 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2080 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 2110 0 0 {name=l183 lab=VSS}
+C {lab_pin.sym} 700 2080 0 0 {name=l184 lab=rampb}
+C {lab_pin.sym} 740 2050 0 0 {name=l185 lab=sp}
+C {lab_pin.sym} 740 2080 0 0 {name=l186 lab=VDD}
+T {feedback, sets the falling threshold} 760 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2080 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2050 0 0 {name=l187 lab=VDD}
+C {lab_pin.sym} 1060 2080 0 0 {name=l188 lab=rampb}
+C {lab_pin.sym} 1100 2110 0 0 {name=l189 lab=sn}
+C {lab_pin.sym} 1100 2080 0 0 {name=l190 lab=VSS}
+T {feedback, lifts the rising threshold to about 0.7 V} 1120 2120 0 0 0.2 0.2 {}
+T {Slow mode: seven more ramp units, so bias-good waits for the mirrors that 1/8 of the current charges} 1440 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 2400 0 0 {name=C3 model=cap_cmim w=9u l=63u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 2370 0 0 {name=l191 lab=rampslow}
+C {lab_pin.sym} 1440 2430 0 0 {name=l192 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2370 0 0 {name=l193 lab=ramp}
+C {lab_pin.sym} 1780 2400 0 0 {name=l194 lab=MODEQB}
+C {lab_pin.sym} 1820 2430 0 0 {name=l195 lab=rampslow}
+C {lab_pin.sym} 1820 2400 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 2400 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 2370 0 0 {name=l197 lab=ramp}
+C {lab_pin.sym} 2140 2400 0 0 {name=l198 lab=MODEQ}
+C {lab_pin.sym} 2180 2430 0 0 {name=l199 lab=rampslow}
+C {lab_pin.sym} 2180 2400 0 0 {name=l200 lab=VDD}
+T {passes the whole ramp} 2200 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 2400 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 2370 0 0 {name=l201 lab=rampslow}
+C {lab_pin.sym} 2500 2400 0 0 {name=l202 lab=MODEQ}
+C {lab_pin.sym} 2540 2430 0 0 {name=l203 lab=VSS}
+C {lab_pin.sym} 2540 2400 0 0 {name=l204 lab=VSS}
+T {holds the unused units at VSS in fast mode rather than floating} 2560 2440 0 0 0.2 0.2 {}

@@ -243,18 +243,18 @@ C {lab_pin.sym} 880 880 0 0 {name=l142 lab=arm_b}
 C {lab_pin.sym} 920 910 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 920 880 0 1 {name=l144 lab=VSS}
 T {comparator clock, 40 fF} 860 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=M37 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=M37 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 910 0 1 {name=l145 lab=p2_slow}
 C {lab_pin.sym} 1180 880 0 0 {name=l146 lab=P2}
 C {lab_pin.sym} 1220 850 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 1220 880 0 1 {name=l148 lab=VDD}
-T {2.0 um sets a 2.0 ns gap at ss_cold} 1160 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 880 0 0 {name=M38 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first of five 0.5 um stages: the P2 to P1 gap} 1160 930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 880 0 0 {name=M38 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 850 0 1 {name=l149 lab=p2_slow}
 C {lab_pin.sym} 1480 880 0 0 {name=l150 lab=P2}
 C {lab_pin.sym} 1520 910 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 1520 880 0 1 {name=l152 lab=VSS}
-T {2.0 um sets a 2.0 ns gap at ss_cold} 1460 930 0 0 0.15 0.15 {}
+T {first of five 0.5 um stages: the P2 to P1 gap} 1460 930 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 880 0 0 {name=M39 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 910 0 1 {name=l153 lab=req1b}
 C {lab_pin.sym} 1780 880 0 0 {name=l154 lab=CLK}
@@ -399,18 +399,18 @@ C {lab_pin.sym} 1480 1540 0 0 {name=l246 lab=P1E}
 C {lab_pin.sym} 1520 1570 0 1 {name=l247 lab=VSS}
 C {lab_pin.sym} 1520 1540 0 1 {name=l248 lab=VSS}
 T {switch gates, 0.5 pF} 1460 1590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1540 0 0 {name=M63 l=2.8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1540 0 0 {name=M63 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1570 0 1 {name=l249 lab=p1_slow}
 C {lab_pin.sym} 1780 1540 0 0 {name=l250 lab=P1B}
 C {lab_pin.sym} 1820 1510 0 1 {name=l251 lab=VDD}
 C {lab_pin.sym} 1820 1540 0 1 {name=l252 lab=VDD}
-T {2.8 um sets a 2.0 ns gap at ss_cold} 1760 1590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1540 0 0 {name=M64 l=2.8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first of five 0.5 um stages: the P1 to P2 gap} 1760 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1540 0 0 {name=M64 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1510 0 1 {name=l253 lab=p1_slow}
 C {lab_pin.sym} 2080 1540 0 0 {name=l254 lab=P1B}
 C {lab_pin.sym} 2120 1570 0 1 {name=l255 lab=VSS}
 C {lab_pin.sym} 2120 1540 0 1 {name=l256 lab=VSS}
-T {2.8 um sets a 2.0 ns gap at ss_cold} 2060 1590 0 0 0.15 0.15 {}
+T {first of five 0.5 um stages: the P1 to P2 gap} 2060 1590 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=M65 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l257 lab=req2_s1}
 C {lab_pin.sym} -20 1760 0 0 {name=l258 lab=CLK}
@@ -545,12 +545,12 @@ C {lab_pin.sym} 1520 2200 0 1 {name=l344 lab=VSS}
 T {switch gates, 0.5 pF} 1460 2250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=M87 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2530 0 1 {name=l345 lab=p2_mid}
-C {lab_pin.sym} -20 2500 0 0 {name=l346 lab=p2_slow}
+C {lab_pin.sym} -20 2500 0 0 {name=l346 lab=p2_d4}
 C {lab_pin.sym} 20 2470 0 1 {name=l347 lab=VDD}
 C {lab_pin.sym} 20 2500 0 1 {name=l348 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2500 0 0 {name=M88 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2470 0 1 {name=l349 lab=p2_mid}
-C {lab_pin.sym} 280 2500 0 0 {name=l350 lab=p2_slow}
+C {lab_pin.sym} 280 2500 0 0 {name=l350 lab=p2_d4}
 C {lab_pin.sym} 320 2530 0 1 {name=l351 lab=VSS}
 C {lab_pin.sym} 320 2500 0 1 {name=l352 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2500 0 0 {name=M89 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -565,12 +565,12 @@ C {lab_pin.sym} 920 2530 0 1 {name=l359 lab=VSS}
 C {lab_pin.sym} 920 2500 0 1 {name=l360 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2500 0 0 {name=M91 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2530 0 1 {name=l361 lab=p1_mid}
-C {lab_pin.sym} 1180 2500 0 0 {name=l362 lab=p1_slow}
+C {lab_pin.sym} 1180 2500 0 0 {name=l362 lab=p1_d4}
 C {lab_pin.sym} 1220 2470 0 1 {name=l363 lab=VDD}
 C {lab_pin.sym} 1220 2500 0 1 {name=l364 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2500 0 0 {name=M92 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2470 0 1 {name=l365 lab=p1_mid}
-C {lab_pin.sym} 1480 2500 0 0 {name=l366 lab=p1_slow}
+C {lab_pin.sym} 1480 2500 0 0 {name=l366 lab=p1_d4}
 C {lab_pin.sym} 1520 2530 0 1 {name=l367 lab=VSS}
 C {lab_pin.sym} 1520 2500 0 1 {name=l368 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2500 0 0 {name=M93 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -583,4 +583,85 @@ C {lab_pin.sym} 2120 2470 0 1 {name=l373 lab=p1_busy}
 C {lab_pin.sym} 2080 2500 0 0 {name=l374 lab=p1_mid}
 C {lab_pin.sym} 2120 2530 0 1 {name=l375 lab=VSS}
 C {lab_pin.sym} 2120 2500 0 1 {name=l376 lab=VSS}
-T {square up the slow delay edges, so the gates they feed switch at once} -20 2550 0 0 0.15 0.15 {}
+T {buffer the last delay stage into the gates} -20 2550 0 0 0.15 0.15 {}
+T {Delay chains: each non-overlap delay is five short 0.5 um inverter stages, so every node keeps a sub-ns edge. One long-channel stage gave 1.5 ns edges, and whole-modulator runs stopped with timestep too small as such a node crossed the threshold of the gate it fed} 0 2700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=M95 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 1 {name=l381 lab=p2_d1}
+C {lab_pin.sym} -20 2800 0 0 {name=l382 lab=p2_slow}
+C {lab_pin.sym} 20 2770 0 1 {name=l383 lab=VDD}
+C {lab_pin.sym} 20 2800 0 1 {name=l384 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2800 0 0 {name=M96 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2770 0 1 {name=l385 lab=p2_d1}
+C {lab_pin.sym} 280 2800 0 0 {name=l386 lab=p2_slow}
+C {lab_pin.sym} 320 2830 0 1 {name=l387 lab=VSS}
+C {lab_pin.sym} 320 2800 0 1 {name=l388 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2800 0 0 {name=M97 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2830 0 1 {name=l389 lab=p2_d2}
+C {lab_pin.sym} 580 2800 0 0 {name=l390 lab=p2_d1}
+C {lab_pin.sym} 620 2770 0 1 {name=l391 lab=VDD}
+C {lab_pin.sym} 620 2800 0 1 {name=l392 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2800 0 0 {name=M98 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2770 0 1 {name=l393 lab=p2_d2}
+C {lab_pin.sym} 880 2800 0 0 {name=l394 lab=p2_d1}
+C {lab_pin.sym} 920 2830 0 1 {name=l395 lab=VSS}
+C {lab_pin.sym} 920 2800 0 1 {name=l396 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2800 0 0 {name=M99 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2830 0 1 {name=l397 lab=p2_d3}
+C {lab_pin.sym} 1180 2800 0 0 {name=l398 lab=p2_d2}
+C {lab_pin.sym} 1220 2770 0 1 {name=l399 lab=VDD}
+C {lab_pin.sym} 1220 2800 0 1 {name=l400 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2800 0 0 {name=M100 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2770 0 1 {name=l401 lab=p2_d3}
+C {lab_pin.sym} 1480 2800 0 0 {name=l402 lab=p2_d2}
+C {lab_pin.sym} 1520 2830 0 1 {name=l403 lab=VSS}
+C {lab_pin.sym} 1520 2800 0 1 {name=l404 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2800 0 0 {name=M101 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2830 0 1 {name=l405 lab=p2_d4}
+C {lab_pin.sym} 1780 2800 0 0 {name=l406 lab=p2_d3}
+C {lab_pin.sym} 1820 2770 0 1 {name=l407 lab=VDD}
+C {lab_pin.sym} 1820 2800 0 1 {name=l408 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2800 0 0 {name=M102 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2770 0 1 {name=l409 lab=p2_d4}
+C {lab_pin.sym} 2080 2800 0 0 {name=l410 lab=p2_d3}
+C {lab_pin.sym} 2120 2830 0 1 {name=l411 lab=VSS}
+C {lab_pin.sym} 2120 2800 0 1 {name=l412 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=M103 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3030 0 1 {name=l413 lab=p1_d1}
+C {lab_pin.sym} -20 3000 0 0 {name=l414 lab=p1_slow}
+C {lab_pin.sym} 20 2970 0 1 {name=l415 lab=VDD}
+C {lab_pin.sym} 20 3000 0 1 {name=l416 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3000 0 0 {name=M104 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2970 0 1 {name=l417 lab=p1_d1}
+C {lab_pin.sym} 280 3000 0 0 {name=l418 lab=p1_slow}
+C {lab_pin.sym} 320 3030 0 1 {name=l419 lab=VSS}
+C {lab_pin.sym} 320 3000 0 1 {name=l420 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3000 0 0 {name=M105 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3030 0 1 {name=l421 lab=p1_d2}
+C {lab_pin.sym} 580 3000 0 0 {name=l422 lab=p1_d1}
+C {lab_pin.sym} 620 2970 0 1 {name=l423 lab=VDD}
+C {lab_pin.sym} 620 3000 0 1 {name=l424 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3000 0 0 {name=M106 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2970 0 1 {name=l425 lab=p1_d2}
+C {lab_pin.sym} 880 3000 0 0 {name=l426 lab=p1_d1}
+C {lab_pin.sym} 920 3030 0 1 {name=l427 lab=VSS}
+C {lab_pin.sym} 920 3000 0 1 {name=l428 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=M107 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3030 0 1 {name=l429 lab=p1_d3}
+C {lab_pin.sym} 1180 3000 0 0 {name=l430 lab=p1_d2}
+C {lab_pin.sym} 1220 2970 0 1 {name=l431 lab=VDD}
+C {lab_pin.sym} 1220 3000 0 1 {name=l432 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3000 0 0 {name=M108 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2970 0 1 {name=l433 lab=p1_d3}
+C {lab_pin.sym} 1480 3000 0 0 {name=l434 lab=p1_d2}
+C {lab_pin.sym} 1520 3030 0 1 {name=l435 lab=VSS}
+C {lab_pin.sym} 1520 3000 0 1 {name=l436 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3000 0 0 {name=M109 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3030 0 1 {name=l437 lab=p1_d4}
+C {lab_pin.sym} 1780 3000 0 0 {name=l438 lab=p1_d3}
+C {lab_pin.sym} 1820 2970 0 1 {name=l439 lab=VDD}
+C {lab_pin.sym} 1820 3000 0 1 {name=l440 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3000 0 0 {name=M110 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2970 0 1 {name=l441 lab=p1_d4}
+C {lab_pin.sym} 2080 3000 0 0 {name=l442 lab=p1_d3}
+C {lab_pin.sym} 2120 3030 0 1 {name=l443 lab=VSS}
+C {lab_pin.sym} 2120 3000 0 1 {name=l444 lab=VSS}

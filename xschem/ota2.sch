@@ -129,25 +129,25 @@ C {lab_pin.sym} 1820 520 0 0 {name=l72 lab=VSS}
 T {matches M13} 1840 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M15 l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l73 lab=OUTP}
-C {lab_pin.sym} -20 780 0 0 {name=l74 lab=VCN}
+C {lab_pin.sym} -20 780 0 0 {name=l74 lab=VCNM}
 C {lab_pin.sym} 20 810 0 0 {name=l75 lab=FOLDP}
 C {lab_pin.sym} 20 780 0 0 {name=l76 lab=VSS}
 T {NMOS cascode 60 uA, short for a high folding pole, wide for the bottom of the swing} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 780 0 0 {name=M16 l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 750 0 0 {name=l77 lab=OUTN}
-C {lab_pin.sym} 340 780 0 0 {name=l78 lab=VCN}
+C {lab_pin.sym} 340 780 0 0 {name=l78 lab=VCNM}
 C {lab_pin.sym} 380 810 0 0 {name=l79 lab=FOLDN}
 C {lab_pin.sym} 380 780 0 0 {name=l80 lab=VSS}
 T {matches M15} 400 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 780 0 0 {name=M17 l=0.5u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 810 0 0 {name=l81 lab=OUTP}
-C {lab_pin.sym} 700 780 0 0 {name=l82 lab=VCP}
+C {lab_pin.sym} 700 780 0 0 {name=l82 lab=VCPM}
 C {lab_pin.sym} 740 750 0 0 {name=l83 lab=SP}
 C {lab_pin.sym} 740 780 0 0 {name=l84 lab=VDD}
 T {PMOS cascode 60 uA} 760 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 780 0 0 {name=M18 l=0.5u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 810 0 0 {name=l85 lab=OUTN}
-C {lab_pin.sym} 1060 780 0 0 {name=l86 lab=VCP}
+C {lab_pin.sym} 1060 780 0 0 {name=l86 lab=VCPM}
 C {lab_pin.sym} 1100 750 0 0 {name=l87 lab=SN}
 C {lab_pin.sym} 1100 780 0 0 {name=l88 lab=VDD}
 T {matches M17} 1120 820 0 0 0.2 0.2 {}
@@ -329,3 +329,25 @@ C {capa.sym} 1080 2340 0 0 {name=C14 value=10f m=1}
 C {lab_pin.sym} 1080 2310 0 0 {name=l209 lab=CMC}
 C {lab_pin.sym} 1080 2370 0 0 {name=l210 lab=VSS}
 T {wire estimate} 1120 2380 0 0 0.2 0.2 {}
+T {Cascodes off in reset: the outputs then draw no current from VOCM through the reset switches} 0 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 0 {name=l211 lab=VCP}
+C {lab_pin.sym} -20 2600 0 0 {name=l212 lab=RSTB}
+C {lab_pin.sym} 20 2630 0 0 {name=l213 lab=VCPM}
+C {lab_pin.sym} 20 2600 0 0 {name=l214 lab=VSS}
+T {static gate line, no current} 40 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2600 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 2570 0 0 {name=l215 lab=VDD}
+C {lab_pin.sym} 340 2600 0 0 {name=l216 lab=RSTB}
+C {lab_pin.sym} 380 2630 0 0 {name=l217 lab=VCPM}
+C {lab_pin.sym} 380 2600 0 0 {name=l218 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2600 0 0 {name=M58 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2570 0 0 {name=l219 lab=VCN}
+C {lab_pin.sym} 700 2600 0 0 {name=l220 lab=RSTB}
+C {lab_pin.sym} 740 2630 0 0 {name=l221 lab=VCNM}
+C {lab_pin.sym} 740 2600 0 0 {name=l222 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2600 0 0 {name=M59 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2570 0 0 {name=l223 lab=VCNM}
+C {lab_pin.sym} 1060 2600 0 0 {name=l224 lab=RST}
+C {lab_pin.sym} 1100 2630 0 0 {name=l225 lab=VSS}
+C {lab_pin.sym} 1100 2600 0 0 {name=l226 lab=VSS}
