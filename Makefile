@@ -56,6 +56,32 @@ corners: check-args netlist
 	  | tee -a build/corners.log
 	@echo "misses against the specification's 0.02 FS stand in the lines above"
 
+# Corner crossings, outside CI: the short benches at the crossing corners of
+# crossings/crossings.toml, and the switch sweep at ss_cold. The wake runs
+# take about ten minutes each, so WAKE=0 leaves them out.
+CROSS_CONFIG := crossings/crossings.toml
+CROSS_CORNERS := ss_cold_typ,ff_hot_low,ss_cold_fastrc,ff_hot_slowrc
+WAKE ?= 1
+
+.PHONY: crossings
+
+crossings: netlist
+	@mkdir -p build/crossings
+	@run() { bench=$$1; shift; \
+	  echo "crossings: $$bench $$*"; \
+	  signoff sim $(CROSS_CONFIG) $$bench --samples 0 -j 2 --out build/crossings/$$bench "$$@" \
+	    | tee build/crossings/$$bench.log || exit 1; \
+	  grep -H '^[a-z0-9_]* = ' build/crossings/$$bench/spec/$$bench/*/run.log \
+	    > build/crossings/$$bench.figures || { echo "no figures from $$bench" >&2; exit 1; }; }; \
+	run comp --corner $(CROSS_CORNERS) --at mode=0,1 && \
+	run loop --corner $(CROSS_CORNERS) --at mode=0,1 && \
+	run bias --corner $(CROSS_CORNERS) --at mode=0,1 && \
+	run settle --corner $(CROSS_CORNERS) --at mode=1 && \
+	run switches --corner ss_cold --at mode=0,1 && \
+	if [ "$(WAKE)" = 1 ]; then run wake --corner $(CROSS_CORNERS) --at mode=1; \
+	else echo "crossings: wake left out (WAKE=0)"; fi
+	@echo "figures of each run stand in build/crossings/*.figures"
+
 # Project tests, then sign-off of every configuration
 test: netlist pytest signoff
 

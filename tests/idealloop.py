@@ -5,15 +5,18 @@ K = 0.2
 FS = 0.5
 
 
-def ideal(x, cycles):
-    """States and bits of the ideal loop from the reset state."""
+def ideal(x, cycles, offset=0.0):
+    """States and bits of the ideal loop from the reset state.
+
+    offset, in FS, is added to the input of the first integrator alone.
+    """
     v1, v2, y_prev = 0.0, 0.0, 0
     states = []
     for _ in range(cycles):
         v2 = v2 + v1 + x - y_prev
         y = 1 if v2 >= 0 else -1
         states.append((v1, v2, y))
-        v1 = v1 + x - y
+        v1 = v1 + x + offset - y
         y_prev = y
     return states
 

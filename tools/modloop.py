@@ -8,6 +8,11 @@ next CLK rise. The loop equations are
 
     v1[n+1] = v1[n] + x - y[n]
     v2[n]   = v2[n-1] + v1[n] + x - y[n-1]
+
+An input-referred offset of the first integrator adds to x in the first
+equation alone, so the mean error of that equation over the window is the
+offset, switch charge injection included. 1 FS at the input is FS_VOLTS
+differential, as the bench drives VINP - VINN = x * FS_VOLTS.
 """
 
 from dataclasses import dataclass
@@ -82,6 +87,8 @@ def figures(run, x, settle=32, window=256):
 
     At x = 0.25 the ideal loop gives five ones in every block of eight bits
     counted from the start of the window; blocks_off counts the blocks that do not.
+    offset_mv is the mean of the first equation's error, in mV differential at
+    the input.
     """
     if len(run.bits) < settle + window + 1:
         raise ValueError(f"{len(run.bits)} cycles, need {settle + window + 1}")
@@ -103,5 +110,6 @@ def figures(run, x, settle=32, window=256):
         "v2_peak_fs": worst([run.v2[n] for n in span]),
         "loop1_err_fs": worst(loop1),
         "loop2_err_fs": worst(loop2),
+        "offset_mv": 1e3 * FS_VOLTS * sum(loop1) / window,
         "blocks_off": sum(1 for ones in blocks if ones != 5),
     }
