@@ -57,8 +57,10 @@ corners: check-args netlist
 	@echo "misses against the specification's 0.02 FS stand in the lines above"
 
 # Corner crossings, outside CI: the short benches at the crossing corners of
-# crossings/crossings.toml, and the switch sweep at ss_cold. The wake runs
-# take about ten minutes each, so WAKE=0 leaves them out.
+# crossings/crossings.toml, and the switch sweep at ss_cold. Every bench runs
+# even when an earlier one misses a row. The settle row always reads not
+# measured here, because it judges the drawn int1. The wake runs take about
+# ten minutes each, so WAKE=0 leaves them out.
 CROSS_CONFIG := crossings/crossings.toml
 CROSS_CORNERS := ss_cold_typ,ff_hot_low,ss_cold_fastrc,ff_hot_slowrc
 WAKE ?= 1
@@ -67,20 +69,23 @@ WAKE ?= 1
 
 crossings: netlist
 	@mkdir -p build/crossings
-	@run() { bench=$$1; shift; \
+	@missed=""; \
+	run() { bench=$$1; runs=$$2; shift 2; \
 	  echo "crossings: $$bench $$*"; \
 	  signoff sim $(CROSS_CONFIG) $$bench --samples 0 -j 2 --out build/crossings/$$bench "$$@" \
-	    | tee build/crossings/$$bench.log || exit 1; \
-	  grep -H '^[a-z0-9_]* = ' build/crossings/$$bench/spec/$$bench/*/run.log \
-	    > build/crossings/$$bench.figures || { echo "no figures from $$bench" >&2; exit 1; }; }; \
-	run comp --corner $(CROSS_CORNERS) --at mode=0,1 && \
-	run loop --corner $(CROSS_CORNERS) --at mode=0,1 && \
-	run bias --corner $(CROSS_CORNERS) --at mode=0,1 && \
-	run settle --corner $(CROSS_CORNERS) --at mode=1 && \
-	run switches --corner ss_cold --at mode=0,1 && \
-	if [ "$(WAKE)" = 1 ]; then run wake --corner $(CROSS_CORNERS) --at mode=1; \
-	else echo "crossings: wake left out (WAKE=0)"; fi
-	@echo "figures of each run stand in build/crossings/*.figures"
+	    | tee build/crossings/$$bench.log || missed="$$missed $$bench"; \
+	  logs=$$(grep -l '^[a-z0-9_]* *= ' build/crossings/$$bench/spec/$$bench/*/run.log 2>/dev/null | wc -l); \
+	  if [ "$$logs" != "$$runs" ]; then echo "crossings: $$bench gave figures in $$logs of $$runs runs" >&2; exit 1; fi; \
+	  grep -H '^[a-z0-9_]* *= ' build/crossings/$$bench/spec/$$bench/*/run.log > build/crossings/$$bench.figures; }; \
+	run comp 8 --corner $(CROSS_CORNERS) --at mode=0,1; \
+	run loop 8 --corner $(CROSS_CORNERS) --at mode=0,1; \
+	run bias 8 --corner $(CROSS_CORNERS) --at mode=0,1; \
+	run settle 4 --corner $(CROSS_CORNERS) --at mode=1; \
+	run switches 2 --corner ss_cold --at mode=0,1; \
+	if [ "$(WAKE)" = 1 ]; then run wake 4 --corner $(CROSS_CORNERS) --at mode=1; \
+	else echo "crossings: wake left out (WAKE=0)"; fi; \
+	echo "figures of each run stand in build/crossings/BENCH.figures"; \
+	if [ -n "$$missed" ]; then echo "crossings: a row is missed or not measured in:$$missed"; exit 1; fi
 
 # Project tests, then sign-off of every configuration
 test: netlist pytest signoff

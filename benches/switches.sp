@@ -80,14 +80,12 @@ xcap2 cap2 0 cap_cmim w=7u l=7u m=1
 .control
 set num_threads=1
 
-* Read the CMFB references and VOCM
+* Read the CMFB references
 op
 let vbn_v = v(xo1.vbn)
 let cmref_v = v(xo2.cmref)
-let vocm_v = v(vocm)
 echo vbn_v = $&vbn_v
 echo cmref_v = $&cmref_v
-echo vocm_v = $&vocm_v
 set vbn = $&vbn_v
 set cmref = $&cmref_v
 
