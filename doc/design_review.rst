@@ -175,3 +175,177 @@ Output switches (DR-10)
 
 Window edges (DR-11)
     The mod bench prints v1 at the first and the last cycle of the 256-bit window. At tt they are 0.0021 FS and 0.0189 FS in fast mode and 0.0022 FS and 0.0225 FS in slow mode, so the window placement moves the density by less than 0.0001 FS. At ss_cold and ff_hot in fast mode they are 0.0037 and 0.0320 FS, and -0.0009 and -0.0096 FS. In the six mismatch samples v1 drifts by up to 0.67 FS across the window (sample 4, -0.092 to -0.763 FS), which moves a density by up to 0.0026 FS, and every sample gives exactly 0.25.
+
+Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
+    Before the corners count as closed, each block's shortest bench runs once at the crossings that the specification's ranges allow. ``make crossings`` runs them from crossings/crossings.toml, which CI does not read, together with the switch sweep at ss_cold. The figures below come from one such run (``make crossings``, 2026-12-23, 12:57 to 13:20 UTC, wake runs included). The crossing corners are:
+
+    - ss_cold_typ: ss transistors at 1.14 V and -40 °C with typical resistors and capacitors
+    - ff_hot_low: ff transistors at 1.14 V and 85 °C with fast passives (res and cap bcs)
+    - ss_cold_fastrc: ss_cold with fast passives (res and cap bcs)
+    - ff_hot_slowrc: ff_hot with slow passives (res and cap wcs)
+
+    A phase margin is the lower of both networks and both modes, the comparator figures are the worst of both modes, and the other figures are for fast mode unless the line says otherwise. The switch sweep passes 1 mV through a replica of each switch with its gates fully on, at levels from 0.05 to 0.60 V, and reads VBN (ota1) and CMREF (ota2) from the bias cell with both OTAs in reset.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure
+         - Limit or budget
+         - ss_cold_typ
+         - ff_hot_low
+         - ss_cold_fastrc
+         - ff_hot_slowrc
+         - ss_cold
+       * - Gap margin at 1 mV (ns)
+         - ≥ 0
+         - 0.831
+         - 1.060
+         - 0.831
+         - 0.893
+         -
+       * - Decision over gap
+         - ≤ 0.6
+         - 0.536
+         - 0.353
+         - 0.536
+         - 0.367
+         -
+       * - Window, DP or DN rise to P2E fall (ns)
+         - ≥ 28
+         - 28.76
+         - 28.95
+         - 28.76
+         - 29.18
+         -
+       * - OTA1 / OTA2 phase margin (deg)
+         - ≥ 60
+         - 82.2 / 79.9
+         - 78.4 / 79.0
+         - 81.3 / 79.2
+         - 78.5 / 80.2
+         -
+       * - OTA1 gain at ±0.25 V per side, fast / slow (dB)
+         - 55 (plan)
+         - 62.2 / 69.4
+         - **48.7** / 63.2
+         - 61.4 / 69.2
+         - 58.7 / 65.2
+         -
+       * - OTA2 gain at ±0.25 V per side, fast / slow (dB)
+         - 40 (plan)
+         - 48.9 / 50.7
+         - **36.1** / 42.9
+         - 48.5 / 50.8
+         - 44.2 / 43.9
+         -
+       * - int1 error 28 ns after a full-scale step, schematic (%)
+         - ≤ 0.1
+         - 0.00014
+         - 0.0165
+         - 0.00068
+         - 0.00034
+         -
+       * - Bias cell: IB1 (µA) and VOCM (V)
+         -
+         - 7.34, 0.521
+         - 14.59, 0.522
+         - 8.45, 0.520
+         - 11.80, 0.578
+         -
+       * - Bias cell: error 0.5 µs after PD release, worst mode (%)
+         - 2 (plan)
+         - 0.049
+         - 0.0001
+         - 0.075
+         - 0.0047
+         -
+       * - Bias cell: bias-good after PD release, worst mode (ns)
+         - 500 (plan)
+         - 299
+         - 105
+         - 240
+         - 150
+         -
+       * - Wake: bias 1.5 µs after PD release (%)
+         - ≤ 2
+         - 0.030
+         - 0.019
+         - 0.0037
+         - 0.015
+         -
+       * - Wake: first / second integrator CM 1.5 µs after PD release (mV)
+         - ≤ 10
+         - 7.28 / 2.57
+         - 5.04 / 2.32
+         - 6.55 / 2.46
+         - 0.77 / 0.36
+         -
+       * - Wake: bias after the supply ramp, against its own final value / the fast-mode bias (%)
+         - ≤ 2
+         - 0.22 / 0.057
+         - 0.16 / 0.033
+         - 0.20 / 0.083
+         - 0.21 / 0.059
+         -
+       * - Wake: bias moved by a MODE toggle while running (%)
+         - ≤ 2
+         - 0.0081
+         - 0.026
+         - 0.079
+         - 0.0001
+         -
+       * - Switch sweep: VBN / CMREF, fast mode (slow mode) (V)
+         -
+         -
+         -
+         -
+         -
+         - 0.353 / 0.343 (0.289 / 0.276)
+       * - Switch sweep: CMFB control-side NMOS (0.5 µm/0.13 µm) at 0.30 / 0.50 / 0.55 / 0.60 V (kΩ)
+         -
+         -
+         -
+         -
+         -
+         - 5.20 / 42.7 / 144 / 856
+       * - Switch sweep: the same at VBN / CMREF, fast mode (kΩ), and its time constant into the sense capacitor of ota1 / ota2 (ns)
+         -
+         -
+         -
+         -
+         -
+         - 7.47 / 6.94, 0.50 / 0.57
+       * - Switch sweep: CMFB sense-side gate (1 µm/1 µm NMOS, 2 µm/0.13 µm PMOS) and output reset gate, worst (kΩ)
+         -
+         -
+         -
+         -
+         -
+         - 13.1 and 7.06
+       * - Switch sweep: int1 input gate at 0.05 / 0.30 / 0.55 V, worst (kΩ)
+         -
+         -
+         -
+         -
+         -
+         - 0.071 / 0.171 / 2.27, 4.57 at 0.60 V
+       * - Switch sweep: int2 C_FF input gate at 0.05 / 0.30 / 0.55 V, worst (kΩ)
+         -
+         -
+         -
+         -
+         -
+         - 0.350 / 0.565 / 1.77, 2.55 at 0.60 V
+       * - Switch sweep: DAC gates, int1 VREFP at 0.55 V / VREFN at 0.05 V, int2 the same (kΩ)
+         -
+         -
+         -
+         -
+         -
+         - 0.805 / 0.071, 1.77 / 0.391
+
+    Every row of the specification that these benches judge holds at every crossing, the wake rows included. At ss_cold_typ and ss_cold_fastrc the wake runs finish, while the sign-off run at ss_cold stops on a NaN Newton solution, so that stop needs the slow passives too. The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold.
+
+    The one miss is the plan's gain budget at ff_hot_low in fast mode (bold above), where OTA1 loses 7.5 dB and OTA2 6.3 dB against ff_hot on the 1.26 V supply (doc/failures.md). It stands open, because the fix lies in the OTA cells.
+
+    The CMFB control-side NMOS reads 42.7 kΩ at 0.50 V and 856 kΩ at 0.60 V at ss_cold. Against the 60 fF sense capacitor that would be 2.6 ns and 51 ns, and a fast-mode phase lasts about 29 ns (half of the 62.5 ns period less the gap), so the switch would not settle within a phase at 0.60 V. The switch only passes the CMFB reference, though, and VBN and CMREF read 0.35 V at ss_cold in fast mode. There the switch reads 7.5 kΩ, and the measured time constant into the sense capacitor is 0.50 ns in ota1 and 0.57 ns in ota2, about a sixtieth of the phase.

@@ -36,6 +36,10 @@ When RST fell after PD release, the first integrator's output common mode rose f
 
 OTA1 holds its cascodes off during reset. With that forcing removed, to soften the release, both OTAs ran into their reset switches and pulled the VOCM divider from 0.55 V to 0.75 V, and the first integrator's common mode then took 1.3 µs to settle at tt instead of 1.05 µs. The forcing was put back.
 
+### Both OTAs lose their swing gain when fast and hot on the low supply
+
+At the crossing of ff transistors, 85 °C, fast passives and a 1.14 V supply (corner ff_hot_low of `make crossings`), the loop bench gives 48.7 dB of gain for OTA1 and 36.1 dB for OTA2 at ±0.25 V per side in fast mode, against the plan's 55 dB and 40 dB. Phase margin, settling and the comparator still pass there. The same transistors on the 1.26 V supply (ff_hot) give 56.2 dB and 42.4 dB in the sign-off run, so the loss comes from the supply alone, most likely as headroom in the output stacks. VOCM is 0.46 VDD, so both the PMOS stack above the output and the NMOS stack below it lose part of the 120 mV. Which device leaves saturation first was not found, and no fix is in the circuit yet. The case is listed with the crossing runs in the Design review.
+
 ## Simulation
 
 ### The whole-modulator run took longer than 8 minutes
@@ -55,3 +59,7 @@ The whole-modulator run spends almost all of its time evaluating devices, and cl
 Many whole-modulator runs stopped with 'timestep too small, trouble with node vdd': the slow-mode runs at ss_cold and ff_hot, five of the six mismatch samples and two of the wake runs. With `set ngdebug` ngspice reports that the solution at vdd is NaN, and once it is NaN every smaller step fails too. A 1 TΩ shunt on every node, pivot limits, the KLU solver, a 1 fF shunt capacitor on every node, extra capacitance on clkgen's inner nodes, tighter abstol or vntol, trapezoidal integration and a longer or shorter step limit each moved the stop but did not remove it, and the kit's MOS models gave no NaN for one transistor driven to ±1000 V on every terminal. Almost every stop fell where the slow output of one of clkgen's long-channel delay inverters (P2 to p2_done, P1B to p1_busy) was half-way through its edge at the input of a three-input gate. Two short inverters now follow each delay inverter, so that the gates see a sharp edge, and every mod run at every corner and every mismatch sample finishes. With reltol = 1e-4 the runs had also got past their stops, at about twice the run time.
 
 The wake run at ss_cold still stops, 0.57 µs in, where BGOOD rises slowly into clkgen's reset gate. Buffering BGOOD the same way moved the stop to 0.99 µs, where p1_slow, the delay inverter's output with only the buffer as load, was kicked to 1.9 V by the P1B edge through the long channel. Replacing the delay inverters by current-starved ones removed that kick but cut the non-overlap gap to 1.3 ns at ss_cold, because the inner node of the starved inverter shares its charge with the output, so the decision took 73% of the gap. Neither change is in the circuit, and the wake rows at ss_cold stand in signoff/pending.
+
+### A planted schematic fault was not simulated
+
+Planted without a build step, the comparator tail fault (comp_tail_min_width) patched xschem/comp.sch in signoff's copy of the project, and comp_gap still passed. The copy carries the built netlists, and signoff simulates build/netlist/comp.spice, which nothing had remade from the patched schematic. The [[fault]] entry now rebuilds it (`make -B build/netlist/comp.spice`), and the fault is caught.
