@@ -38,7 +38,7 @@ OTA1 holds its cascodes off during reset. With that forcing removed, to soften t
 
 ### Both OTAs lose their swing gain when fast and hot on the low supply
 
-At the crossing of ff transistors, 85 °C, fast passives and a 1.14 V supply (corner ff_hot_low of `make crossings`), the loop bench gives 48.7 dB of gain for OTA1 and 36.1 dB for OTA2 at ±0.25 V per side in fast mode, against the plan's 55 dB and 40 dB. Phase margin, settling and the comparator still pass there. The same transistors on the 1.26 V supply (ff_hot) give 56.2 dB and 42.4 dB in the sign-off run, so the loss comes from the supply alone, most likely as headroom in the output stacks. VOCM is 0.46 VDD, so both the PMOS stack above the output and the NMOS stack below it lose part of the 120 mV. Which device leaves saturation first was not found, and no fix is in the circuit yet. The case is listed with the crossing runs in the Design review.
+At the crossing of ff transistors, 85 °C, fast passives and a 1.14 V supply (corner ff_hot_low of `make crossings`), the loop bench gives 48.7 dB of gain for OTA1 and 36.1 dB for OTA2 at ±0.25 V per side in fast mode, against the plan's 55 dB and 40 dB. Phase margin, settling and the comparator still pass there. The same transistors on the 1.26 V supply (ff_hot) give 56.2 dB and 42.4 dB in the sign-off run, so the loss comes from the supply alone. VOCM is 0.46 VDD, so both stacks lose headroom. An operating point of the loop bench's circuit at ff_hot_low, with each output 0.25 V from VOCM, puts both cascodes out of saturation: the NMOS cascode on the low output (M16) sits 49 mV (OTA1) and 68 mV (OTA2) below its saturation voltage, and the PMOS cascode on the high output (M17) 42 mV and 44 mV. At ff_hot the same devices are within 7 mV of the edge, except OTA2's M16 at 23 mV below it. No fix is in the circuit yet. It needs about 70 mV more room in both output stacks at 1.14 V, from lower overdrive in the sinks, sources or cascodes. The case is listed with the crossing runs in the Design review.
 
 ## Simulation
 
