@@ -201,10 +201,11 @@ let ib = @n.xdut.xint1.xota.xm1.nsg13_lv_pmos[ids]
 let ibm = i(vrefm1)
 meas tran ib_ramp find ib at=11.5u
 meas tran ib_end find ib at=13.1u
+let half = vdd_c/2
 meas tran tbg when v(xdut.bgood)=$&half rise=1
 meas tran ib_bg find ib at=tbg
 meas tran ibm_bg find ibm at=tbg
-let bgood_bias_err_pct = max(bgood_bias_err_pct, 100*abs(ib_bg/ibm_bg - 1))
+let bgood_bias_err_pct = max(tran1.bgood_bias_err_pct, 100*abs(ib_bg/ibm_bg - 1))
 let ramp_bias_err_pct = 100*abs(ib_ramp/ib_end - 1)
 let ramp_mode_err_pct = 100*abs(ib_end/tran1.ib_run - 1)
 echo "ramp_bias_err_pct = $&ramp_bias_err_pct"
