@@ -19,6 +19,27 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $< >/dev/null
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no subcircuit" >&2; rm -f $@; exit 1; }
 
+# First integrator as one file for LVS: int1, int1net and ota1
+build/int1/int1.spice: spice/int1.spice build/netlist/ota1.spice
+	@mkdir -p $(@D)
+	{ echo '* int1, int1net and ota1, made by make from spice/int1.spice and xschem/ota1.sch'; \
+	  grep -v '^\.end$$' spice/int1.spice | tail -n +2; cat build/netlist/ota1.spice; } > $@
+
+# Draw int1 in Magic, sign it off, and print its settling on the extraction at tt
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/layout/int1.gds: layout/int1.tcl
+	@mkdir -p $(@D)
+	INT1_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+.PHONY: layout
+layout: netlist build/int1/int1.spice build/layout/int1.gds
+	signoff run signoff/int1.toml | tee build/int1.signoff.log
+	@case "$$(tail -n 1 build/int1.signoff.log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1 ;; esac
+	signoff sim signoff/int1.toml settle --corner tt --samples 0 -j 1 --out build/int1_settle_tt \
+	  | tee build/int1_settle_tt.log
+	@grep -q 'err_pct' build/int1_settle_tt.log || { echo "no settling figure in the run" >&2; exit 1; }
+
 # Whole modulator at one corner or at all of them
 CONFIG := signoff/enscif.toml
 MODE ?= fast

@@ -50,14 +50,4 @@ xstsn TOPN P2E SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 xsrst_p SUMN RST VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xsrst_n SUMP RST VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
-* Wire estimates
-cwbp BOTP VSS 15f
-cwbn BOTN VSS 15f
-cwtp TOPP VSS 10f
-cwtn TOPN VSS 10f
-cwsp SUMP VSS 10f
-cwsn SUMN VSS 10f
-cwop OUTP VSS 15f
-cwon OUTN VSS 15f
-
 .ends int1net

@@ -359,23 +359,3 @@ C {lab_pin.sym} 220 1370 0 0 {name=l222 lab=VDD}
 C {lab_pin.sym} 180 1400 0 0 {name=l223 lab=RSTB}
 C {lab_pin.sym} 220 1400 0 0 {name=l224 lab=VDD}
 T {PMOS cascodes off in reset, so that the OTA does not pull VOCM} 180 1445 0 0 0.2 0.2 {}
-C {capa.sym} 400 1400 0 0 {name=C10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1370 0 0 {name=l225 lab=FOLDP}
-C {lab_pin.sym} 400 1430 0 0 {name=l226 lab=VSS}
-T {wire estimate} 380 1445 0 0 0.2 0.2 {}
-C {capa.sym} 600 1400 0 0 {name=C11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1370 0 0 {name=l227 lab=FOLDN}
-C {lab_pin.sym} 600 1430 0 0 {name=l228 lab=VSS}
-T {wire estimate} 580 1445 0 0 0.2 0.2 {}
-C {capa.sym} 800 1400 0 0 {name=C12 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1370 0 0 {name=l229 lab=OUTP}
-C {lab_pin.sym} 800 1430 0 0 {name=l230 lab=VSS}
-T {wire estimate} 780 1445 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1400 0 0 {name=C13 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 1370 0 0 {name=l231 lab=OUTN}
-C {lab_pin.sym} 1000 1430 0 0 {name=l232 lab=VSS}
-T {wire estimate} 980 1445 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1400 0 0 {name=C14 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1370 0 0 {name=l233 lab=CMC}
-C {lab_pin.sym} 1200 1430 0 0 {name=l234 lab=VSS}
-T {wire estimate} 1180 1445 0 0 0.2 0.2 {}
