@@ -38,10 +38,13 @@ cinn vinn 0 1p
 * alternating bring the output back to zero with the CMFB running, then the
 * ninth cycle samples +FS in P1 and integrates with the DAC at -FS in a
 * 300 ns P2.
+* P1 and P1E are held through reset so that every capacitor plate has a DC
+* path at the operating point. They open just before reset ends.
 vrst rsts 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 vrstb rstbs 0 pwl(0 0 200n 0 200.1n {vdd})
 vp1 p1s 0 pwl(
-+ 0n 0 300n 0 300.1n {vdd} 330n {vdd} 330.1n 0 362.5n 0
++ 0n {vdd} 199.5n {vdd} 199.6n 0
++ 300n 0 300.1n {vdd} 330n {vdd} 330.1n 0 362.5n 0
 + 362.6n {vdd} 392.5n {vdd} 392.6n 0 425n 0 425.1n {vdd} 455n {vdd}
 + 455.1n 0 487.5n 0 487.6n {vdd} 517.5n {vdd} 517.6n 0 550n 0
 + 550.1n {vdd} 580n {vdd} 580.1n 0 612.5n 0 612.6n {vdd} 642.5n {vdd}
@@ -49,7 +52,8 @@ vp1 p1s 0 pwl(
 + 737.6n {vdd} 767.5n {vdd} 767.6n 0 800n 0 800.1n {vdd} 830n {vdd}
 + 830.1n 0)
 vp1b p1bs 0 pwl(
-+ 0n {vdd} 300n {vdd} 300.1n 0 330n 0 330.1n {vdd} 362.5n {vdd}
++ 0n 0 199.5n 0 199.6n {vdd}
++ 300n {vdd} 300.1n 0 330n 0 330.1n {vdd} 362.5n {vdd}
 + 362.6n 0 392.5n 0 392.6n {vdd} 425n {vdd} 425.1n 0 455n 0
 + 455.1n {vdd} 487.5n {vdd} 487.6n 0 517.5n 0 517.6n {vdd} 550n {vdd}
 + 550.1n 0 580n 0 580.1n {vdd} 612.5n {vdd} 612.6n 0 642.5n 0
@@ -57,7 +61,8 @@ vp1b p1bs 0 pwl(
 + 737.6n 0 767.5n 0 767.6n {vdd} 800n {vdd} 800.1n 0 830n 0
 + 830.1n {vdd})
 vp1e p1es 0 pwl(
-+ 0n 0 300n 0 300.1n {vdd} 329.5n {vdd} 329.6n 0 362.5n 0
++ 0n {vdd} 199n {vdd} 199.1n 0
++ 300n 0 300.1n {vdd} 329.5n {vdd} 329.6n 0 362.5n 0
 + 362.6n {vdd} 392n {vdd} 392.1n 0 425n 0 425.1n {vdd} 454.5n {vdd}
 + 454.6n 0 487.5n 0 487.6n {vdd} 517n {vdd} 517.1n 0 550n 0
 + 550.1n {vdd} 579.5n {vdd} 579.6n 0 612.5n 0 612.6n {vdd} 642n {vdd}
@@ -65,7 +70,8 @@ vp1e p1es 0 pwl(
 + 737.6n {vdd} 767n {vdd} 767.1n 0 800n 0 800.1n {vdd} 829.5n {vdd}
 + 829.6n 0)
 vp1eb p1ebs 0 pwl(
-+ 0n {vdd} 300n {vdd} 300.1n 0 329.5n 0 329.6n {vdd} 362.5n {vdd}
++ 0n 0 199n 0 199.1n {vdd}
++ 300n {vdd} 300.1n 0 329.5n 0 329.6n {vdd} 362.5n {vdd}
 + 362.6n 0 392n 0 392.1n {vdd} 425n {vdd} 425.1n 0 454.5n 0
 + 454.6n {vdd} 487.5n {vdd} 487.6n 0 517n 0 517.1n {vdd} 550n {vdd}
 + 550.1n 0 579.5n 0 579.6n {vdd} 612.5n {vdd} 612.6n 0 642n 0
