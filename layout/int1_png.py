@@ -12,7 +12,7 @@ view.load_layout(gds, 0)
 view.load_layer_props(os.path.join(pdk, "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 
 # Show the layers that tell the floorplan, not the implants and markers
-shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (31, 0), (36, 0), (67, 0), (126, 0), (30, 25)}
+shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (36, 0), (50, 0), (67, 0), (126, 0), (31, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()

@@ -65,6 +65,29 @@ To build the netlists from the schematics, run the project's own tests and sign 
 
 `make corners MODE=slow` runs the whole modulator at every corner and the seeded mismatch samples at typical. Misses against the specification's 0.02 FS show in its printed figures. `.ci/run` installs what the project uses and calls `make test`.
 
+## Layout of the first integrator
+
+int1 is drawn by one Magic script, layout/int1.tcl, which writes build/layout/int1.gds. The devices of ota1 and the switches of int1net stand in rows, one row for each kind and well, with their gates on Metal2 straps above the row and their sources, drains and taps on straps below it. Every strap runs left to a Metal3 spine of its net, and the ports are labelled on the spines. The input pair is an ABBA row in pairs of fingers with two dummies at each end. The sinks, both cascode pairs, the PMOS current sources and the booster pairs are interleaved. The six 1 pF MIM units of C_S1 and C_I1 form a 2 by 3 array in a ring of dummy units on VSS. The C_I1 units are cross-coupled about its centre and the two C_S1 units take its middle column. The plates are wired on Metal4 lines in the channels between the units, and each summing-node line, strap and spine has a VSS line on both sides. The int1net switches stand in the rows just above the array.
+
+![int1 layout](doc/int1_layout.png)
+
+The picture is made by `klayout -zz -r layout/int1_png.py -rd gds=build/layout/int1.gds -rd png=doc/int1_layout.png`.
+
+To draw int1, check it and print its settling on the extraction at tt:
+
+    make layout
+
+This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout deck, LVS in netgen, the extraction with capacitance only and the settle bench on that extraction at every corner, and then reruns the settle bench at tt. The run of this tree on 2026-12-23 gave the figures below. The settle bench still takes the bias cell as a schematic, because bias is not drawn yet, so the settle_int1 row stands in signoff/pending.
+
+| Check | Result |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 80 devices and 25 ports match |
+| Area (int1.area_um2) | 61,123 µm² (228 µm by 268 µm) |
+| Wiring capacitance (int1.wiring_fF) | 2,520 fF |
+| settle_int1 at tt, ss_cold, ff_hot | 0.0029 %, 0.017 %, 0.0035 % (limit 0.1 %) |
+| Planted fault (a C_I1 unit on the wrong summing node) | caught by LVS |
+
 ## Ports
 
 | Port | Direction | Level | Use |
@@ -85,9 +108,10 @@ MODE is latched while PD is high or the bias is not yet good, and held through a
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: ota1, ota2, comp, clkgen, bias, dacgate |
+| layout/ | the Magic script that draws int1, and the command for its picture |
 | spice/ | int1, int2 and the top level enscif |
 | benches/ | ngspice testbenches, one per bench of signoff/enscif.toml, and the bias cell's own bench (bias.sp) |
 | tools/ | the whole-modulator bench's measurement |
-| tests/ | tests of that measurement, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of that measurement, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | pin lists, the design review and the design failures |

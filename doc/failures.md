@@ -55,3 +55,17 @@ The whole-modulator run spends almost all of its time evaluating devices, and cl
 Many whole-modulator runs stopped with 'timestep too small, trouble with node vdd': the slow-mode runs at ss_cold and ff_hot, five of the six mismatch samples and two of the wake runs. With `set ngdebug` ngspice reports that the solution at vdd is NaN, and once it is NaN every smaller step fails too. A 1 TΩ shunt on every node, pivot limits, the KLU solver, a 1 fF shunt capacitor on every node, extra capacitance on clkgen's inner nodes, tighter abstol or vntol, trapezoidal integration and a longer or shorter step limit each moved the stop but did not remove it, and the kit's MOS models gave no NaN for one transistor driven to ±1000 V on every terminal. Almost every stop fell where the slow output of one of clkgen's long-channel delay inverters (P2 to p2_done, P1B to p1_busy) was half-way through its edge at the input of a three-input gate. Two short inverters now follow each delay inverter, so that the gates see a sharp edge, and every mod run at every corner and every mismatch sample finishes. With reltol = 1e-4 the runs had also got past their stops, at about twice the run time.
 
 The wake run at ss_cold still stops, 0.57 µs in, where BGOOD rises slowly into clkgen's reset gate. Buffering BGOOD the same way moved the stop to 0.99 µs, where p1_slow, the delay inverter's output with only the buffer as load, was kicked to 1.9 V by the P1B edge through the long channel. Replacing the delay inverters by current-starved ones removed that kick but cut the non-overlap gap to 1.3 ns at ss_cold, because the inner node of the starved inverter shares its charge with the output, so the decision took 73% of the gap. Neither change is in the circuit, and the wake rows at ss_cold stand in signoff/pending.
+
+### The settle bench had floating capacitor plates at its operating point
+
+With P1, P1E, P2, P2E and the DAC phases all low at t = 0, the plates of C_S1 and the load capacitor C_12 had no DC path, and the operating point converged only through ngspice's transient fallback at tt and ss_cold. P1 and P1E are now held high through reset and open just before it ends, so that every plate is tied to the input, VCM or the output. The operating point then converges by Newton at tt and by gmin stepping at ss_cold and ff_hot.
+
+## Layout
+
+### Dummy transistors showed up as extra devices in LVS
+
+The first drawing of int1 put the dummies inside the diffusion of the matched devices, with their gates on the rail and their source and drain on the strip beside them, for example FOLDP beside the sinks. LVS counted them as real transistors (48 NMOS in the layout against 41 in the schematic) and they loaded FOLDP with their gate capacitance. Every dummy is now either its own diffusion island with gate, source, drain and body on the rail, or, in the input pair, sits beside a TAIL strip with all three terminals on TAIL. LVS drops both kinds as shorted.
+
+### A capacitor landing crowded its neighbour's top plate
+
+The TopMetal1 landing of a dummy capacitor unit was placed over the first VSS line of its channel, which lies next to the neighbouring unit, and came 0.48 µm from that unit's TopMetal1 and 0.28 µm from its MIM, against the 1.64 µm of TM1.b and the 0.6 µm of MIM.e. Top-plate landings now take a line from the third slot of the channel on. In the same run the Metal3 pads of the stacked vias under the array straps were 0.09 µm², below the 0.144 µm² of M3.d, and were made 0.4 µm square.
