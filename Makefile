@@ -32,9 +32,13 @@ build/layout/int1.gds: layout/int1.tcl
 	@mkdir -p $(@D)
 	INT1_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
+# Picture of the layout for the README
+doc/int1_layout.png: build/layout/int1.gds layout/int1_png.py
+	klayout -zz -r layout/int1_png.py -rd gds=$< -rd png=$@
+
 .PHONY: layout
-layout: netlist build/int1/int1.spice build/layout/int1.gds
-	signoff run signoff/int1.toml | tee build/int1.signoff.log
+layout: netlist build/int1/int1.spice build/layout/int1.gds doc/int1_layout.png
+	signoff run -j 2 signoff/int1.toml | tee build/int1.signoff.log
 	@case "$$(tail -n 1 build/int1.signoff.log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1 ;; esac
 	signoff sim signoff/int1.toml settle --corner tt --samples 0 -j 1 --out build/int1_settle_tt \
 	  | tee build/int1_settle_tt.log
