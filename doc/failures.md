@@ -63,3 +63,17 @@ The wake run at ss_cold still stops, 0.57 µs in, where BGOOD rises slowly into 
 ### A planted schematic fault was not simulated
 
 Planted without a build step, the comparator tail fault (comp_tail_min_width) patched xschem/comp.sch in signoff's copy of the project, and comp_gap still passed. The copy carries the built netlists, and signoff simulates build/netlist/comp.spice, which nothing had remade from the patched schematic. The [[fault]] entry now rebuilds it (`make -B build/netlist/comp.spice`), and the fault is caught.
+
+### The settle bench had floating capacitor plates at its operating point
+
+With P1, P1E, P2, P2E and the DAC phases all low at t = 0, the plates of C_S1 and the load capacitor C_12 had no DC path, and the operating point converged only through ngspice's transient fallback at tt and ss_cold. P1 and P1E are now held high through reset and open just before it ends, so that every plate is tied to the input, VCM or the output. The operating point then converges by Newton at tt and by gmin stepping at ss_cold and ff_hot.
+
+## Layout
+
+### Dummy transistors showed up as extra devices in LVS
+
+The first drawing of int1 put the dummies inside the diffusion of the matched devices, with their gates on the rail and their source and drain on the strip beside them, for example FOLDP beside the sinks. LVS counted them as real transistors (48 NMOS in the layout against 41 in the schematic) and they loaded FOLDP with their gate capacitance. Every dummy is now either its own diffusion island with gate, source, drain and body on the rail, or, in the input pair, sits beside a TAIL strip with all three terminals on TAIL. LVS drops both kinds as shorted.
+
+### A capacitor landing crowded its neighbour's top plate
+
+The TopMetal1 landing of a dummy capacitor unit was placed over the first VSS line of its channel, which lies next to the neighbouring unit, and came 0.48 µm from that unit's TopMetal1 and 0.28 µm from its MIM, against the 1.64 µm of TM1.b and the 0.6 µm of MIM.e. Top-plate landings now take a line from the third slot of the channel on. In the same run the Metal3 pads of the stacked vias under the array straps were 0.09 µm², below the 0.144 µm² of M3.d, and were made 0.4 µm square.
