@@ -122,7 +122,7 @@ crossings: netlist
 	if [ -n "$$missed" ]; then echo "crossings: a row is missed or not measured in:$$missed"; exit 1; fi
 
 # Project tests, then sign-off of every configuration
-test: netlist pytest signoff
+test: netlist build/int1/int1.spice build/layout/int1.gds pytest signoff
 
 pytest:
 	python3 -m pytest -q tests

@@ -44,8 +44,9 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 * runs stopped at phase edges with timestep too small. It leaks 0.3 nA at
 * VCM, alike on both sides, which moves the input by under 0.2 mV.
 * trtol=40 lets the step grow between edges, where only the OTAs settle
-* slowly. It halves the run time and leaves the loop figures within 2%.
-.options method=gear reltol=1e-3 trtol=40 rshunt=1e9
+* slowly, and leaves the loop figures within 2%. Backward Euler (maxord=1)
+* because second-order gear still stopped a run at a CLK edge now and then.
+.options method=gear maxord=1 reltol=1e-3 trtol=40 rshunt=1e9
 
 .control
 set num_threads=1

@@ -68,8 +68,9 @@ xrefo2 refo2 refo2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
 * runs stopped at phase edges with timestep too small. It leaks 0.3 nA at
 * VCM, alike on both sides, which moves the input by under 0.2 mV.
 * trtol=40 lets the step grow between edges, where only the OTAs settle
-* slowly. It halves the run time and leaves the loop figures within 2%.
-.options method=gear reltol=1e-3 trtol=40 rshunt=1e9
+* slowly, and leaves the loop figures within 2%. Backward Euler (maxord=1)
+* because second-order gear still stopped a run at a CLK edge now and then.
+.options method=gear maxord=1 reltol=1e-3 trtol=40 rshunt=1e9
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed against the specification before the circuit was built. Each finding below names the case that breaks the plan, how serious it is, the fix that went into the plan or the circuit, and the bench or run that covers it in this project. Findings DR-1 to DR-11 come from the review of the plan; DR-12 and DR-13 come from a second reading of the plan and the specification.
+The plan of the modulator was reviewed against the specification before the circuit was built. Each finding below names the case that breaks the plan, how serious it is, the fix that went into the plan or the circuit, and the bench or run that covers it in this project. Findings DR-1 to DR-11 come from the review of the plan; DR-12 and DR-13 come from a second reading of the plan and the specification, and DR-14 to DR-20 from the review of the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,41 @@ The plan of the modulator was reviewed against the specification before the circ
      - serious
      - The mod bench checks both loop equations on every cycle of the window from BIT, v1 and v2; the missing path gives an error of 0.25 FS.
      - mod: rows loop_eq1 and loop_eq2 (at most 0.1 FS), both modes, every corner
+   * - DR-14
+     - The wake run stopped 0.57 µs in at ss_cold, where BGOOD, the output of a slow ramp inverter, crossed clkgen's reset gate half-way, so the wake rows were not measured there.
+     - serious
+     - A Schmitt trigger reads the bias-good ramp, so reset ends on one sub-nanosecond edge. Each non-overlap delay is a chain of five 0.5 µm stages with sub-nanosecond edges in place of one long-channel inverter.
+     - wake: rows wake_bias, wake_cm1, wake_cm2, startup_ramp, ramp_mode and mode_toggle at every corner
+   * - DR-15
+     - Both output common modes rose during reset (0.74 V at ss_cold, 0.86 V at tt, 1.07 V at ff_hot before the first P1, VOCM 0.55 V), and bias-good could rise before OTA1's mirror had settled.
+     - serious
+     - OTA2 holds its cascodes off in reset as OTA1 does, the VOCM divider carries 100 µA so that it settles within reset, and the bias-good ramp current is a 2 µm mirror of the core, with eight times the ramp capacitance in slow mode.
+     - wake: rows wake_cm1, wake_cm2 and bgood_bias (bias within 2% when BGOOD rises, every release and the supply ramp)
+   * - DR-16
+     - With the cores shared, the whole-modulator runs took 17 to 19 minutes, and the slow-mode run at ss_cold passed the mod bench's 20-minute time-out.
+     - serious
+     - trtol = 40 in the whole-modulator benches, the long benches at 30 minutes.
+     - the run times of each corner in the recorded runs below
+   * - DR-17
+     - ``.options interp`` made v(clk) in the mod table read +20 V and -13 V at its edges.
+     - minor
+     - No interp. The mod measurement takes the simulator's own points, and the wake bench measures with ``meas ... find ... at=``.
+     - mod: rows loop_eq1 and loop_eq2
+   * - DR-18
+     - The settle bench's operating point converged only through ngspice's transient fallback.
+     - minor
+     - P1 and P1E are held high through reset, so every plate has a DC path.
+     - settle: no fallback in the run log
+   * - DR-19
+     - Long whole-modulator runs stopped with 'timestep too small, trouble with node vdd' just after a CLK edge.
+     - serious
+     - The delay nodes, kicked 0.9 V past the rails by their own input edge, were replaced by short stages, and the benches put breakpoints where the phases switch, because the step had grown over a phase edge (doc/failures.md). A kit-model cause was not found.
+     - make sine: 4,096 cycles after settling at tt
+   * - DR-20
+     - The wake bench judged each release against its own later value, so a mode latch that ignored MODE during PD read 0%.
+     - serious
+     - Two reference bias cells with the mode wired stand beside the modulator, and each release is judged against the one of the mode on the pin. The bench releases into the other mode after a long power-down and back after a short one.
+     - wake: row release_mode (bias at the end of each release, at most 2%)
 
 Recorded runs
 -------------
@@ -158,17 +193,49 @@ Settling window (DR-3) and comparator (DR-4)
          - 0.366
          - 0.895
 
-Wake-up and mode (DR-6, DR-8, DR-12)
-    The wake bench starts the whole modulator from its operating point with PD high, releases PD at 0.2 µs, toggles MODE while running at 3 µs, holds PD high for 50 µs while MODE returns to its first level, and releases it again. A second run ramps the supply over 10 µs with PD low and MODE on the pin. At tt:
+Wake-up and mode (DR-6, DR-8, DR-12, DR-14, DR-15, DR-20)
+    The wake bench starts the whole modulator from its operating point with PD high, releases PD at 0.2 µs into the run's mode, toggles MODE while running at 3 µs, holds PD high for 50 µs with CLK stopped while MODE stays at the other level, releases into the other mode at 54.5 µs, and after a short power-down with MODE back releases into the run's mode at 63.5 µs. The host's CLK follows the MODE pin. Two reference bias cells with the mode wired stand beside the modulator. A second run ramps the supply over 10 µs with PD low and MODE on the pin. From ``signoff sim signoff/enscif.toml wake --corner tt,ss_cold,ff_hot --at mode=1`` on the repaired circuit (2026-12-23, second-order gear, trtol = 40, 1 GΩ shunt), all three runs finishing:
 
-    - bias 1.5 µs after release 0.025% from its final value, common modes 3.3 mV (first integrator) and 1.8 mV (second), within 10 mV after 1.10 µs and 0.92 µs
-    - bias moved 0.040% by the MODE toggle while running
-    - bias 1.5 µs after the supply ramp 0.19% from its final value, and 0.019% from the fast-mode bias after a PD release (row ramp_mode)
+    .. list-table::
+       :header-rows: 1
 
-    At ff_hot, where the second release follows 50 µs of power-down, the figures are 0.011%, 3.9 mV and 1.9 mV (within 10 mV after 1.17 µs and 0.98 µs), 0.0008% for the MODE toggle, 0.18% after the ramp and 0.064% against the fast-mode bias. At ss_cold the run stops 0.57 µs in, as reset ends after the first release, where the Newton solution turns NaN (doc/failures.md). Those rows stand in signoff/pending.
+       * - Figure
+         - tt
+         - ss_cold
+         - ff_hot
+       * - bias 1.5 µs after release, against the mode's reference (wake_bias)
+         - 0.073 %
+         - 0.083 %
+         - 0.090 %
+       * - first and second integrator CM 1.5 µs after release (wake_cm1, wake_cm2)
+         - 2.7 / 0.89 mV
+         - 3.6 / 3.0 mV
+         - 4.4 / 6.4 mV
+       * - time to 10 mV, first and second integrator
+         - 1.05 / 1.05 µs
+         - 1.11 / 1.22 µs
+         - 1.05 / 1.10 µs
+       * - bias at the end of each release against the mode on the pin (release_mode)
+         - 0.44 %
+         - 0.54 %
+         - 0.34 %
+       * - bias when BGOOD rises, the three releases (bgood_bias)
+         - 0.54 %
+         - 1.36 %
+         - 1.34 %
+       * - bias moved by the MODE toggle (mode_toggle)
+         - 0.15 %
+         - 0.19 %
+         - 0.22 %
+       * - bias 1.5 µs after the supply ramp (startup_ramp), and against the fast-mode bias (ramp_mode)
+         - 0.14 / 0.020 %
+         - 0.19 / 0.028 %
+         - 0.16 / 0.056 %
 
-Run time (DR-9)
-    Timed alone on one thread each (``signoff sim signoff/enscif.toml mod --corner tt --samples 0 -j 1``, the fast and the slow run side by side on an otherwise idle machine): 8 min 35 s for the fast-mode mod run at tt and 9 min 21 s for the slow-mode one, against the 8 minutes that the plan allows. The budget is missed by 35 s and 81 s, and the miss stands open. In the sign-off run, with the eight cores shared, the same runs took 8 min 55 s and 9 min 35 s, the wake run at tt 8 min 19 s and the power run 1 min 56 s, and the whole sign-off run 19.5 minutes. A trtol of 20 ran the fast-mode case in under 5 minutes, but before the delay edges were squared up it stopped more runs on a NaN solution, and it has not been tried since.
+    BGOOD rises 0.40, 0.67 and 0.25 µs after the first release (tt, ss_cold, ff_hot), and 2.7 to 4.6 µs after the release into slow mode. The bias at BGOOD in the supply-ramp run was not printed by that run (a bench slip since mended), so bgood_bias is first judged whole by the sign-off run of this tree.
+
+Run time (DR-9, DR-16)
+    Timed alone on one thread before the repairs: 8 min 35 s for the fast-mode mod run at tt and 9 min 21 s for the slow-mode one. With trtol = 40 and second-order gear, the fast-mode run at tt took 4 min of CPU (tt, 2026-12-23, loaded machine) and 44 s for its first 3 µs. Second-order gear stopped four of six whole-modulator runs of the repaired circuit at a CLK edge (doc/failures.md), so the benches use backward Euler, which took 9 min of CPU for 12 µs at ss_cold in fast mode, about 14 minutes for a whole run. The plan's 8 minutes is missed (row run_time in signoff/pending). With int1's extraction in place of its schematic, the first 3 µs at tt took 2 min 33 s with second-order gear, so the extraction is not yet simulated in the whole-modulator benches. Every time-out is doubled (patience = 2), so a mod or wake run may take 60 minutes. The full sign-off run of this tree was not timed here, because it did not finish within this working session.
 
 Output switches (DR-10)
     The loop bench sweeps replicas of the OTA-output switches over a passed level of 0.30 to 0.85 V. At ss_cold the CMFB switch (1 µm/1 µm NMOS with a 2 µm/0.13 µm PMOS) is worst, at 13.1 kΩ near 0.59 V; the C_12 switch reaches 1.65 kΩ and the reset switch 7.50 kΩ. At tt the same switches give 6.34, 0.59 and 3.42 kΩ. The power bench gives 1.109 mW in fast mode at tt, switching included, against the 2.4 mW limit.
@@ -344,8 +411,11 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          -
          - 0.805 / 0.071, 1.77 / 0.391
 
-    Every row of the specification that these benches judge holds at every crossing, the wake rows included. At ss_cold_typ and ss_cold_fastrc the wake runs finish, while the sign-off run at ss_cold stops on a NaN Newton solution, so that stop needs the slow passives too. The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold.
+    Every row of the specification that these benches judge holds at every crossing, the wake rows included. At ss_cold_typ and ss_cold_fastrc the wake runs finish, while the sign-off run at ss_cold stops on a NaN Newton solution, so that stop needs the slow passives too. The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold. These crossing runs were made on the circuit before the repairs of DR-14, DR-15 and DR-19 (the bias-good Schmitt trigger, OTA2's reset forcing, the VOCM divider, the delay chains) and with int1 as a schematic. They have not been repeated on this tree.
 
     The one miss is the plan's gain budget at ff_hot_low in fast mode (bold above), where OTA1 loses 7.5 dB and OTA2 6.3 dB against ff_hot on the 1.26 V supply (doc/failures.md). It stands open, because the fix lies in the OTA cells.
 
     The CMFB control-side NMOS reads 42.7 kΩ at 0.50 V and 856 kΩ at 0.60 V at ss_cold. Against the 60 fF sense capacitor that would be 2.6 ns and 51 ns, and a fast-mode phase lasts about 29 ns (half of the 62.5 ns period less the gap), so the switch would not settle within a phase at 0.60 V. The switch only passes the CMFB reference, though, and VBN and CMREF read 0.35 V at ss_cold in fast mode. There the switch reads 7.5 kΩ, and the measured time constant into the sense capacitor is 0.50 ns in ota1 and 0.57 ns in ota2, about a sixtieth of the phase. Over the seven corners of both configurations in both modes (``signoff sim crossings/crossings.toml switches --corner tt,ss_cold,ff_hot,ss_cold_typ,ff_hot_low,ss_cold_fastrc,ff_hot_slowrc --at mode=0,1 --samples 0 -j 2``, run of 2026-12-23), the references are highest at ss_cold_fastrc in fast mode (VBN 0.364 V), where the time constant is 0.44 ns in ota1 and 0.51 ns in ota2.
+
+Offset (specification, untrimmed offset)
+    The mod bench prints offset_mv, the mean of the first loop equation's error over the 256-cycle window, referred differentially to the input, switch charge injection included. ``signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6 -j 2`` on the tree before the reset and delay repairs (2026-12-23, 35 minutes) gave +0.033 mV without mismatch and -0.371, -0.442, -0.554, -1.309, -1.225 and +0.799 mV for samples 1 to 6: the largest magnitude is 1.31 mV, the mean -0.52 mV and the standard deviation 0.76 mV. Every sample gave a density of exactly 0.25. The repaired circuit gives -0.026 mV at tt in fast mode and -0.030 mV in slow mode without mismatch (``signoff sim`` of each mod run, 2026-12-23, second-order gear); its six samples come with the sign-off run of this tree.

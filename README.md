@@ -23,33 +23,39 @@ The first integrator samples the input on C_S1 in P1 and integrates it with the 
 
 ## Results
 
-The table is taken from spec/table.md of `signoff run signoff/enscif.toml`, run on the schematics of this tree on 2026-12-23 (the run that CI repeats). Every figure comes from a transistor-level ngspice run of the schematics with junction areas and estimated wire loads; nothing is extracted yet. A row that is not measured had at least one run that gave no value. Its figure is the worst of the runs that finished, and its reason stands in signoff/pending.
+The table is taken from spec/table.md of `signoff run signoff/enscif.toml` on the schematics of the tree before the reset and delay repairs (2026-12-23), except the wake rows, which come from `signoff sim signoff/enscif.toml wake --corner tt,ss_cold,ff_hot --at mode=1` on the repaired circuit (2026-12-23, second-order gear, before the benches moved to backward Euler). Every figure comes from a transistor-level ngspice run of the schematics with junction areas. The whole-modulator runs do not simulate int1's extraction yet, and int1 carries no estimated wire loads of its own, since its layout gives the real ones (see the layout section). A row that is not measured had at least one run that gave no value. Its reason stands in signoff/pending.
 
 | Row | Measures | Limit | Worst figure | Status | Note |
 |---|---|---|---|---|---|
 | density_typ | whole modulator at tt, fast mode, 0.25 FS DC: 256-bit density error | ≤ 0.02 FS | 0 FS | met, schematic |  |
 | density | the same at every corner, both modes | ≤ 0.02 FS | 0 FS | met, schematic |  |
 | density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0 FS | met, schematic |  |
-| settle_int1 | int1 settling 28 ns after a full-scale step, extracted | ≤ 0.1 % | 0.0020 % on the schematic (ss_cold) | not measured | int1 is not drawn |
+| settle_int1 | int1 settling 28 ns after a full-scale step, extracted | ≤ 0.1 % | 0.017 % at ss_cold, int1 extracted | not measured | the bias cell in the bench is not drawn |
 | pm_ota1 | OTA1 phase margin, both networks and modes | ≥ 60 deg | 77.0 deg at ff_hot, fast | met, schematic |  |
 | pm_ota2 | OTA2 phase margin, both networks and modes | ≥ 60 deg | 78.8 deg at ff_hot, fast | met, schematic |  |
 | comp_gap | gap minus decision time at 1 mV | ≥ 0 ns | 0.834 ns at ss_cold | met, schematic |  |
-| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.025 % (tt, ff_hot) | not measured | the ss_cold run stops in ngspice |
-| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 3.9 mV (tt, ff_hot) | not measured | as wake_bias |
-| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 1.9 mV (tt, ff_hot) | not measured | as wake_bias |
-| startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.19 % (tt, ff_hot) | not measured | as wake_bias |
+| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.090 % at ff_hot | met, schematic | against a reference bias cell of the mode on the pin |
+| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 4.4 mV at ff_hot | met, schematic |  |
+| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 6.4 mV at ff_hot | met, schematic |  |
+| startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.19 % at ss_cold | met, schematic |  |
 | power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.109 mW | met, schematic |  |
 | sndr, model_density, sndr_stretch, hd3_stretch | behavioural model rows |  |  | not measured | model not built |
 | logic_bench, logic_reset, flow_* | decimator rows |  |  | not measured | decimator not built |
 | loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0031 FS at ss_cold | met, schematic |  |
 | loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.037 FS at ss_cold | met, schematic |  |
 | pattern_typ | blocks of eight bits without five ones, tt | ≤ 0 | 0 | met, schematic |  |
-| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.064 % (tt, ff_hot) | not measured | as wake_bias |
-| mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.040 % (tt, ff_hot) | not measured | as wake_bias |
+| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.056 % at ff_hot | met, schematic |  |
+| mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.22 % at ff_hot | met, schematic |  |
+| release_mode | bias at the end of each release against the reference of the mode on the pin, one release into each mode | ≤ 2 % | 0.54 % at ss_cold | met, schematic | row of the project's own |
+| bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 1.36 % at ss_cold, release into slow mode | met on the three releases, schematic | row of the project's own; the supply-ramp case was first judged after that run |
 | comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.76 ns at ss_cold | met, schematic |  |
 | comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.534 at ss_cold | met, schematic |  |
 
-Slow-mode power is 0.177 mW and power-down current 0.108 µA at tt, against aims of 0.3 mW and 2 µA (same run, power bench).
+Slow-mode power is 0.177 mW and power-down current 0.108 µA at tt, against aims of 0.3 mW and 2 µA (same run, power bench). The VOCM divider now carries 100 µA instead of 25 µA, which adds about 90 µW in both modes; the power bench has not been rerun on the repaired circuit.
+
+The untrimmed offset, referred to the input, was -0.37, -0.44, -0.55, -1.31, -1.23 and +0.80 mV in the six seeded mismatch samples at tt in fast mode (largest 1.31 mV, spread 0.76 mV standard deviation), from `signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6` on the tree before the reset and delay repairs (2026-12-23).
+
+The drawn area of int1 is 61,123 µm² (int1.area_um2 of `signoff run signoff/int1.toml`, 2026-12-23). The rest of the modulator (int2, clkgen, comp, dacgate, bias) is not drawn, so its area is not known yet.
 
 ## Running it
 

@@ -58,7 +58,23 @@ The whole-modulator run spends almost all of its time evaluating devices, and cl
 
 Many whole-modulator runs stopped with 'timestep too small, trouble with node vdd': the slow-mode runs at ss_cold and ff_hot, five of the six mismatch samples and two of the wake runs. With `set ngdebug` ngspice reports that the solution at vdd is NaN, and once it is NaN every smaller step fails too. A 1 TΩ shunt on every node, pivot limits, the KLU solver, a 1 fF shunt capacitor on every node, extra capacitance on clkgen's inner nodes, tighter abstol or vntol, trapezoidal integration and a longer or shorter step limit each moved the stop but did not remove it, and the kit's MOS models gave no NaN for one transistor driven to ±1000 V on every terminal. Almost every stop fell where the slow output of one of clkgen's long-channel delay inverters (P2 to p2_done, P1B to p1_busy) was half-way through its edge at the input of a three-input gate. Two short inverters now follow each delay inverter, so that the gates see a sharp edge, and every mod run at every corner and every mismatch sample finishes. With reltol = 1e-4 the runs had also got past their stops, at about twice the run time.
 
-The wake run at ss_cold still stops, 0.57 µs in, where BGOOD rises slowly into clkgen's reset gate. Buffering BGOOD the same way moved the stop to 0.99 µs, where p1_slow, the delay inverter's output with only the buffer as load, was kicked to 1.9 V by the P1B edge through the long channel. Replacing the delay inverters by current-starved ones removed that kick but cut the non-overlap gap to 1.3 ns at ss_cold, because the inner node of the starved inverter shares its charge with the output, so the decision took 73% of the gap. Neither change is in the circuit, and the wake rows at ss_cold stand in signoff/pending.
+The wake run at ss_cold still stopped, 0.57 µs in, where BGOOD rose slowly into clkgen's reset gate. That edge now comes from a Schmitt trigger (next entry).
+
+### Whole-modulator runs stopped at phase edges
+
+With the edges of the entries above and below cleaned up, the stops came back more often: four of six mod runs of one set stopped (ss_cold and ff_hot, both modes), most of them 1.6 to 1.9 ns after a CLK edge, where one delay node crossed the threshold of the gate it feeds and the next phase rose. The long-channel delay inverters were kicked 0.9 V past both rails by their own input edge (p1_slow read 2.13 V and -0.93 V in the comparator bench), because the channel charge of a 2.8 µm device dumps onto a node of a few femtofarads. A 55 fF load capacitor held the kick to 0.1 V, and a chain of five 0.5 µm inverter stages in place of each delay inverter keeps every node to a sub-nanosecond edge (in the circuit now), but neither removed the stops. The stops did not move when reltol was 1e-4 with trtol = 40, itl4 was 100, gmin was 1e-10, the integration was trapezoidal, the supply resistor was 1 mΩ or every MIM capacitor was ideal. A save-all run of one stop (ff_hot, fast mode, 7.486 µs) showed the last accepted step growing to 0.215 ns across the rise of P2, during which P2 went from 0 to 0.76 V, and every later step failing. Two pulse sources that put breakpoints from 0.3 ns to 2.6 ns after every CLK edge, so that the step restarts small where the phases switch, let the three runs that had stopped finish (ss_cold and ff_hot fast to 12 µs, ss_cold slow to 30 µs), but a later run of the same deck with int1 extracted stopped 0.06 ns after a CLK fall. Backward Euler (maxord = 1) passed every run that had stopped, at 9 to 22 minutes of CPU for 12 µs, and the whole-modulator benches now use it with trtol = 40 and a 1 GΩ shunt in place of the 1 TΩ one. A kit-model cause was not found.
+
+### Bias-good rose on a slow edge
+
+BGOOD came from a plain inverter on a 0.2 µs ramp, so it crossed the reset NAND in clkgen slowly, and the wake run stopped there at ss_cold. A Schmitt trigger now reads the ramp (trip near 0.7 V, 0.3 to 0.4 ns edge), and the wake runs finish at every corner.
+
+### Bias-good rose before OTA1's mirror had settled
+
+The wake bench read IB 11% from its final value at the moment BGOOD rose at ff_hot, 0.15 µs after release. The bias cell's own bench did not show it, because its load is one small diode, while IB1 charges about 4 pF of OTA1 mirror gates. The ramp current source was 0.5 µm long against the 2 µm core, so its share of the core current changed over corners. At 2 µm and 1/10 of the core current, BGOOD rises 0.25, 0.39 and 0.65 µs after release (ff_hot, tt, ss_cold), against 0.16, 0.26 and 0.30 µs for IB1 to come within 2%. In slow mode the mirrors charge with 1/8 of the current, so seven more ramp units are switched in with the mode.
+
+### Both output common modes rose during reset
+
+Before the first P1 the output common modes reached 0.86 V at tt and 1.07 V at ff_hot (VOCM 0.55 V). OTA2 ran during reset and pushed about 10 µA through its reset switches into VOCM, whose divider has about 12 kΩ of source resistance. OTA2 now holds its cascodes off in reset, as OTA1 does, through switches in their gate lines. VOCM then rose with a 0.17 µs time constant, because in reset it charges the integrating capacitors through the reset switches, and reset ended before it had settled. The divider now carries 100 µA instead of 25 µA, and the outputs follow VOCM within a few millivolts through reset.
 
 ### A planted schematic fault was not simulated
 
