@@ -38,9 +38,7 @@ xhost vdds vinps vinns vrefps vrefns vcms clks modes pds
 + vdd vinp vinn vrefp vrefn vcm clk mode pd bit host
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
-* trtol=40 lets the step grow between edges, where only the OTAs settle
-* slowly, and leaves the loop figures within 2%. Backward Euler (maxord=1)
-* because second-order gear still stopped a run at a CLK edge now and then.
+* Options as in the mod bench
 .options method=gear maxord=1 reltol=1e-3 trtol=40 rshunt=1e9
 
 .control

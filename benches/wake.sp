@@ -64,12 +64,13 @@ vrefo1 refo1d refo1 0
 xrefo2 refo2 refo2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
 
 * The 1 Gohm shunt gives the plates between open switches and the nearly
-* floating nodes of the static logic a DC path. Without it, or with 1 Tohm,
-* runs stopped at phase edges with timestep too small. It leaks 0.3 nA at
-* VCM, alike on both sides, which moves the input by under 0.2 mV.
+* floating nodes of the static logic a DC path. With 1 Tohm more runs
+* stopped at phase edges with timestep too small, and with 1 Gohm some
+* still do. It leaks 0.3 nA at VCM, alike on both sides.
 * trtol=40 lets the step grow between edges, where only the OTAs settle
-* slowly, and leaves the loop figures within 2%. Backward Euler (maxord=1)
-* because second-order gear still stopped a run at a CLK edge now and then.
+* slowly; with second-order gear it left the loop figures within 2%.
+* Backward Euler (maxord=1) passed the runs that second-order gear stopped,
+* but it has not removed every stop.
 .options method=gear maxord=1 reltol=1e-3 trtol=40 rshunt=1e9
 
 .control
