@@ -3,6 +3,7 @@
 .include spice/int2.spice
 .include spice/enscif.spice
 .include benches/host.spice
+.include benches/edges.spice
 
 .param mode=1
 .param tclk={mode > 0.5 ? 62.5n : 500n}
@@ -29,6 +30,7 @@ vrefps vrefps 0 {vcm0 + fs/2}
 vrefns vrefns 0 {vcm0 - fs/2}
 vcms vcms 0 {vcm0}
 vclks clks 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2 - 200p} {tclk})
+xedges 0 edgebreaks tdel={tclk/4} tper={tclk}
 vmodes modes 0 {mode*vdd}
 vpds pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 200p} 0)
 
@@ -40,14 +42,13 @@ xhost vdds vinps vinns vrefps vrefns vcms clks modes pds
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
 * The 1 Gohm shunt gives the plates between open switches and the nearly
-* floating nodes of the static logic a DC path. With 1 Tohm more runs
-* stopped at phase edges with timestep too small, and with 1 Gohm some
-* still do. It leaks 0.3 nA at VCM, alike on both sides.
+* floating nodes of the static logic a DC path. It leaks 0.3 nA at VCM,
+* alike on both sides.
 * trtol=40 lets the step grow between edges, where only the OTAs settle
 * slowly; with second-order gear it left the loop figures within 2%.
-* Backward Euler (maxord=1) passed the runs that second-order gear stopped,
-* but it has not removed every stop.
-.options method=gear maxord=1 reltol=1e-3 trtol=40 rshunt=1e9
+* The stops at clock edges came from steps that crossed clkgen's chain at
+* once, and the time points of benches/edges.spice keep them short there.
+.options method=gear reltol=1e-3 trtol=40 rshunt=1e9
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 .include spice/int2.spice
 .include spice/enscif.spice
 .include benches/host.spice
+.include benches/edges.spice
 
 .param mode=1
 .param tclk={mode > 0.5 ? 62.5n : 500n}
@@ -30,6 +31,7 @@ vrefps vrefps 0 {vcm0 + fs/2}
 vrefns vrefns 0 {vcm0 - fs/2}
 vcms vcms 0 {vcm0}
 vclks clks 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2 - 200p} {tclk})
+xedges 0 edgebreaks tdel={tclk/4} tper={tclk}
 vmodes modes 0 {mode*vdd}
 vpds pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 200p} 0)
 vxin xin 0 sin(0 {amp} {ftone})
@@ -39,7 +41,7 @@ xhost vdds vinps vinns vrefps vrefns vcms clks modes pds
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
 * Options as in the mod bench
-.options method=gear maxord=1 reltol=1e-3 trtol=40 rshunt=1e9
+.options method=gear reltol=1e-3 trtol=40 rshunt=1e9
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 .include spice/int2.spice
 .include spice/enscif.spice
 .include benches/host.spice
+.include benches/edges.spice
 
 .param mode=1
 .param tclk={mode > 0.5 ? 62.5n : 500n}
@@ -35,6 +36,10 @@ vrefns vrefns 0 {vcm0 - fs/2}
 vcms vcms 0 {vcm0}
 vckfast ckfast 0 pulse(0 {vdd} {tfast/4} 200p 200p {tfast/2 - 200p} {tfast})
 vckslow ckslow 0 pulse(0 {vdd} {tslow/4} 200p 200p {tslow/2 - 200p} {tslow})
+* The supply-ramp run starts both clocks 10 us late, a whole number of
+* periods, so these time points fall on its edges too.
+xedgef 0 edgebreaks tdel={tfast/4} tper={tfast}
+xedges 0 edgebreaks tdel={tslow/4} tper={tslow}
 vclkon clkon 0 pwl(0 1 5u 1 5.0002u 0 54.4u 0 54.4002u 1)
 bclks clks 0 v = v(clkon)*(v(modes) > {vdd/2} ? v(ckfast) : v(ckslow))
 vmodes modes 0 pwl(0 {mode*vdd} 3u {mode*vdd} 3.0002u {(1 - mode)*vdd}
@@ -64,14 +69,13 @@ vrefo1 refo1d refo1 0
 xrefo2 refo2 refo2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
 
 * The 1 Gohm shunt gives the plates between open switches and the nearly
-* floating nodes of the static logic a DC path. With 1 Tohm more runs
-* stopped at phase edges with timestep too small, and with 1 Gohm some
-* still do. It leaks 0.3 nA at VCM, alike on both sides.
+* floating nodes of the static logic a DC path. It leaks 0.3 nA at VCM,
+* alike on both sides.
 * trtol=40 lets the step grow between edges, where only the OTAs settle
 * slowly; with second-order gear it left the loop figures within 2%.
-* Backward Euler (maxord=1) passed the runs that second-order gear stopped,
-* but it has not removed every stop.
-.options method=gear maxord=1 reltol=1e-3 trtol=40 rshunt=1e9
+* The stops at clock edges came from steps that crossed clkgen's chain at
+* once, and the time points of benches/edges.spice keep them short there.
+.options method=gear reltol=1e-3 trtol=40 rshunt=1e9
 
 .control
 set num_threads=1

@@ -105,7 +105,7 @@ The plan of the modulator was reviewed against the specification before the circ
    * - DR-19
      - Long whole-modulator runs stopped with 'timestep too small, trouble with node vdd' just after a CLK edge.
      - serious
-     - The delay nodes, kicked 0.9 V past the rails by their own input edge, were replaced by short stages, and the benches put breakpoints where the phases switch, because the step had grown over a phase edge (doc/failures.md). A kit-model cause was not found.
+     - The first step after a CLK edge crossed clkgen's whole P2 chain at once. The kit's MOS model, loaded through OSDI, limits no terminal voltage between Newton iterations, and ngspice restarts a rejected step from the failed iterate, so the iterate ran tens of volts off the rails and every smaller step failed (doc/failures.md). The whole-modulator benches put breakpoints from 20 ps to 3.5 ns after every CLK edge, and the delay nodes, kicked 0.9 V past the rails by their own input edge, were replaced by short stages.
      - make sine: 4,096 cycles after settling at tt
    * - DR-20
      - The wake bench judged each release against its own later value, so a mode latch that ignored MODE during PD read 0%.
@@ -418,4 +418,4 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
     The CMFB control-side NMOS reads 42.7 kΩ at 0.50 V and 856 kΩ at 0.60 V at ss_cold. Against the 60 fF sense capacitor that would be 2.6 ns and 51 ns, and a fast-mode phase lasts about 29 ns (half of the 62.5 ns period less the gap), so the switch would not settle within a phase at 0.60 V. The switch only passes the CMFB reference, though, and VBN and CMREF read 0.35 V at ss_cold in fast mode. There the switch reads 7.5 kΩ, and the measured time constant into the sense capacitor is 0.50 ns in ota1 and 0.57 ns in ota2, about a sixtieth of the phase. Over the seven corners of both configurations in both modes (``signoff sim crossings/crossings.toml switches --corner tt,ss_cold,ff_hot,ss_cold_typ,ff_hot_low,ss_cold_fastrc,ff_hot_slowrc --at mode=0,1 --samples 0 -j 2``, run of 2026-12-23), the references are highest at ss_cold_fastrc in fast mode (VBN 0.364 V), where the time constant is 0.44 ns in ota1 and 0.51 ns in ota2.
 
 Offset (specification, untrimmed offset)
-    The mod bench prints offset_mv, the mean of the first loop equation's error over the 256-cycle window, referred differentially to the input, switch charge injection included. ``signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6 -j 2`` on the tree before the reset and delay repairs (2026-12-23, 35 minutes) gave +0.033 mV without mismatch and -0.371, -0.442, -0.554, -1.309, -1.225 and +0.799 mV for samples 1 to 6: the largest magnitude is 1.31 mV, the mean -0.52 mV and the standard deviation 0.76 mV. Every sample gave a density of exactly 0.25. The repaired circuit gives -0.026 mV at tt in fast mode and -0.030 mV in slow mode without mismatch (``signoff sim`` of each mod run, 2026-12-23, second-order gear); its six samples come with the sign-off run of this tree.
+    The mod bench prints offset_mv, the mean of the first loop equation's error over the 256-cycle window, referred differentially to the input, switch charge injection included. ``signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6 -j 6`` on the circuit of this tree (2026-12-23, second-order gear, trtol 40, the clock-edge time points of benches/edges.spice written out in the deck) gave +0.025 mV without mismatch and -1.579, +1.316, +0.444, -4.263, -1.253 and +2.273 mV for samples 1 to 6: the largest magnitude is 4.26 mV, the mean -0.51 mV and the standard deviation 2.36 mV. The densities of the samples lay within 0.0078 FS of 0.25 (sample 2). The same run on the tree before the reset and delay repairs had given -0.371, -0.442, -0.554, -1.309, -1.225 and +0.799 mV; the samples draw the same seeds, but the repaired bias cell and clock generator change the operating points that the mismatch acts on, so the two sets are not alike sample by sample.

@@ -53,7 +53,7 @@ The table is taken from spec/table.md of `signoff run signoff/enscif.toml` on th
 
 Slow-mode power is 0.177 mW and power-down current 0.108 µA at tt, against aims of 0.3 mW and 2 µA (same run, power bench). The VOCM divider now carries 100 µA instead of 25 µA, which adds about 90 µW in both modes; the power bench has not been rerun on the repaired circuit.
 
-The untrimmed offset, referred to the input, was -0.37, -0.44, -0.55, -1.31, -1.23 and +0.80 mV in the six seeded mismatch samples at tt in fast mode (largest 1.31 mV, spread 0.76 mV standard deviation), from `signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6` on the tree before the reset and delay repairs (2026-12-23).
+The untrimmed offset, referred to the input, was -1.58, +1.32, +0.44, -4.26, -1.25 and +2.27 mV in the six seeded mismatch samples at tt in fast mode (largest 4.26 mV, mean -0.51 mV, standard deviation 2.36 mV), and +0.025 mV without mismatch, from `signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6 -j 6` on the circuit of this tree with second-order gear (2026-12-23; the deck carried the clock-edge time points of benches/edges.spice written out in place of the include).
 
 The drawn area of int1 is 61,123 µm² (int1.area_um2 of `signoff run signoff/int1.toml`, 2026-12-23). The rest of the modulator (int2, clkgen, comp, dacgate, bias) is not drawn, so its area is not known yet.
 

@@ -62,7 +62,11 @@ The wake run at ss_cold still stopped, 0.57 µs in, where BGOOD rose slowly into
 
 ### Whole-modulator runs stopped at phase edges
 
-With the edges of the entries above and below cleaned up, the stops came back more often: four of six mod runs of one set stopped (ss_cold and ff_hot, both modes), most of them 1.6 to 1.9 ns after a CLK edge, where one delay node crossed the threshold of the gate it feeds and the next phase rose. The long-channel delay inverters were kicked 0.9 V past both rails by their own input edge (p1_slow read 2.13 V and -0.93 V in the comparator bench), because the channel charge of a 2.8 µm device dumps onto a node of a few femtofarads. A 55 fF load capacitor held the kick to 0.1 V, and a chain of five 0.5 µm inverter stages in place of each delay inverter keeps every node to a sub-nanosecond edge (in the circuit now), but neither removed the stops. The stops did not move when reltol was 1e-4 with trtol = 40, itl4 was 100, gmin was 1e-10, the integration was trapezoidal, the supply resistor was 1 mΩ or every MIM capacitor was ideal. A save-all run of one stop (ff_hot, fast mode, 7.486 µs) showed the last accepted step growing to 0.215 ns across the rise of P2, during which P2 went from 0 to 0.76 V, and every later step failing. Two pulse sources that put breakpoints from 0.3 ns to 2.6 ns after every CLK edge, so that the step restarts small where the phases switch, let the three runs that had stopped finish (ss_cold and ff_hot fast to 12 µs, ss_cold slow to 30 µs), but a later run of the same deck with int1 extracted stopped 0.06 ns after a CLK fall. Backward Euler (maxord = 1) passed every run that had stopped, at 9 to 22 minutes of CPU for 12 µs, and the whole-modulator benches now use it with trtol = 40 and a 1 GΩ shunt in place of the 1 TΩ one. A kit-model cause was not found.
+With the edges of the entries above and below cleaned up, the stops came back more often: four of six mod runs of one set stopped (ss_cold and ff_hot, both modes), most of them 1.6 to 1.9 ns after a CLK edge, where one delay node crossed the threshold of the gate it feeds and the next phase rose. The long-channel delay inverters were kicked 0.9 V past both rails by their own input edge (p1_slow read 2.13 V and -0.93 V in the comparator bench), because the channel charge of a 2.8 µm device dumps onto a node of a few femtofarads. A 55 fF load capacitor held the kick to 0.1 V, and a chain of five 0.5 µm inverter stages in place of each delay inverter keeps every node to a sub-nanosecond edge (in the circuit now), but neither removed the stops. The stops did not move when reltol was 1e-4 with trtol = 40, itl4 was 100, gmin was 1e-10, the integration was trapezoidal, the supply resistor was 1 mΩ or every MIM capacitor was ideal. A save-all run of one stop (ff_hot, fast mode, 7.486 µs) showed the last accepted step growing to 0.215 ns across the rise of P2, during which P2 went from 0 to 0.76 V, and every later step failing. Two pulse sources that put breakpoints from 0.3 ns to 2.6 ns after every CLK edge, so that the step restarts small where the phases switch, let the three runs that had stopped finish (ss_cold and ff_hot fast to 12 µs, ss_cold slow to 30 µs), but a later run of the same deck with int1 extracted stopped 0.06 ns after a CLK fall. Backward Euler (maxord = 1) passed every run that had stopped, at 9 to 22 minutes of CPU for 12 µs, and the whole-modulator benches used it for a while with trtol = 40 and a 1 GΩ shunt in place of the 1 TΩ one, until more runs stopped (next entry).
+
+### Whole-modulator runs stopped where a step crossed the clock chain
+
+The cause of the stops of the two entries above was found on a deck that stopped at the same instant each time (ss_cold, slow mode, 18.125 µs, exactly at a CLK rise). With floating-point traps armed in a diagnostic run, the first NaN of the transient came from the kit's MOS model (PSP103, loaded through OSDI), a square root of -3.9e-9 in the junction part of one DAC switch of int2. Watching the node voltages that the OSDI models are handed showed what came before it: the first step after the CLK edge was 0.5 ns long, a tenth of the 5 ns step limit, so Newton had to flip clkgen's whole P2 chain (req2, late2b, late2, P2B, P2, p2em, P2E) in one step. By its fifth iteration P2E stood at -5 V, and soon late2 at -62 V and p1em_s at hundreds of volts. The OSDI models limit no terminal voltage between iterations, as the simulator's own MOS models do, and ngspice restarts a rejected step from the iterate that failed rather than from the last accepted point, so every smaller step started from that iterate and failed too, down to 6e-21 s. Neither the circuit's edges nor the integration method was the cause: second-order gear with the default trtol stopped on the same circuit, and backward Euler stopped four of six runs. The whole-modulator benches now carry unloaded pulse sources (benches/edges.spice) whose corners are breakpoints from 20 ps to 3.5 ns after every CLK edge, so the step after each edge starts at a few picoseconds. The deck that stopped ran to its end. With the breakpoints, six mod runs with backward Euler (three corners, both modes) finished, and so did thirteen with second-order gear and trtol = 40 (the six, and the nominal and six mismatch samples at tt), 8 to 14 minutes each with the thirteen sharing the eight cores (`signoff sim`, 2026-12-23). The benches are back on second-order gear, which takes about a third of backward Euler's time.
 
 ### Bias-good rose on a slow edge
 
