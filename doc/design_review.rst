@@ -232,13 +232,13 @@ Wake-up and mode (DR-6, DR-8, DR-12, DR-14, DR-15, DR-20)
          - 0.19 / 0.028 %
          - 0.16 / 0.056 %
 
-    BGOOD rises 0.40, 0.67 and 0.25 µs after the first release (tt, ss_cold, ff_hot), and 2.7 to 4.6 µs after the release into slow mode. The bias at BGOOD in the supply-ramp run was not printed by that run (a bench slip since mended), so bgood_bias is first judged whole by the sign-off run of this tree.
+    BGOOD rises 0.40, 0.67 and 0.25 µs after the first release (tt, ss_cold, ff_hot), and 2.7 to 4.6 µs after the release into slow mode. The bias at BGOOD in the supply-ramp run was not printed by that run (a bench slip since mended). Judged at tt (``signoff sim signoff/enscif.toml wake --corner tt``, 2026-12-23, with the clock-edge time points), BGOOD rises 5.0 µs into the 10 µs supply ramp, with VDD near 0.6 V, and IB is 3.6 % below the reference cell and 43 % below its final value, so bgood_bias is missed (doc/failures.md, signoff/pending).
 
 Run time (DR-9, DR-16)
-    Timed alone on one thread before the repairs: 8 min 35 s for the fast-mode mod run at tt and 9 min 21 s for the slow-mode one. With trtol = 40 and second-order gear, the fast-mode run at tt took 4 min of CPU (tt, 2026-12-23, loaded machine) and 44 s for its first 3 µs. Second-order gear stopped four of six whole-modulator runs of the repaired circuit at a CLK edge (doc/failures.md), so the benches use backward Euler, which took 9 min of CPU for 12 µs at ss_cold in fast mode, about 14 minutes for a whole run. The plan's 8 minutes is missed (row run_time in signoff/pending). With int1's extraction in place of its schematic, the first 3 µs at tt took 2 min 33 s with second-order gear, so the extraction is not yet simulated in the whole-modulator benches. Every time-out is doubled (patience = 2), so a mod or wake run may take 60 minutes. The full sign-off run of this tree was not timed here, because it did not finish within this working session.
+    Timed alone on one thread before the repairs: 8 min 35 s for the fast-mode mod run at tt and 9 min 21 s for the slow-mode one. On the repaired circuit, with second-order gear, trtol = 40 and the clock-edge time points of benches/edges.spice, the mod run at tt took 7 min 48 s in fast mode and 9 min 54 s in slow mode, each on one thread with four or five other runs on the eight cores (``signoff sim signoff/enscif.toml mod --corner tt``, 2026-12-23). With thirteen mod runs sharing the eight cores (three corners in both modes, and the nominal and six mismatch samples at tt) each took 8 to 14 minutes. The wake run at tt took 19 min 36 s beside four other runs. The slow-mode run misses the plan's 8 minutes (row run_time in signoff/pending); the other corners were not timed alone. Backward Euler, which the benches used for a while, took about three times as long. With int1's extraction in place of its schematic, the first 3 µs at tt took 2 min 33 s against 44 s, so the extraction is not yet simulated in the whole-modulator benches. Every time-out is doubled (patience = 2), so a mod or wake run may take 60 minutes.
 
 Output switches (DR-10)
-    The loop bench sweeps replicas of the OTA-output switches over a passed level of 0.30 to 0.85 V. At ss_cold the CMFB switch (1 µm/1 µm NMOS with a 2 µm/0.13 µm PMOS) is worst, at 13.1 kΩ near 0.59 V; the C_12 switch reaches 1.65 kΩ and the reset switch 7.50 kΩ. At tt the same switches give 6.34, 0.59 and 3.42 kΩ. The power bench gives 1.109 mW in fast mode at tt, switching included, against the 2.4 mW limit.
+    The loop bench sweeps replicas of the OTA-output switches over a passed level of 0.30 to 0.85 V. At ss_cold the CMFB switch (1 µm/1 µm NMOS with a 2 µm/0.13 µm PMOS) is worst, at 13.1 kΩ near 0.59 V; the C_12 switch reaches 1.65 kΩ and the reset switch 7.50 kΩ. At tt the same switches give 6.34, 0.59 and 3.42 kΩ. The power bench gives 1.199 mW in fast mode and 0.265 mW in slow mode at tt, switching included, against the 2.4 mW limit (``signoff sim signoff/enscif.toml power --corner tt``, 2026-12-23, with the 100 µA VOCM divider).
 
 Window edges (DR-11)
     The mod bench prints v1 at the first and the last cycle of the 256-bit window. At tt they are 0.0021 FS and 0.0189 FS in fast mode and 0.0022 FS and 0.0225 FS in slow mode, so the window placement moves the density by less than 0.0001 FS. At ss_cold and ff_hot in fast mode they are 0.0037 and 0.0320 FS, and -0.0009 and -0.0096 FS. In the six mismatch samples v1 drifts by up to 0.67 FS across the window (sample 4, -0.092 to -0.763 FS), which moves a density by up to 0.0026 FS, and every sample gives exactly 0.25.

@@ -23,35 +23,35 @@ The first integrator samples the input on C_S1 in P1 and integrates it with the 
 
 ## Results
 
-The table is taken from spec/table.md of `signoff run signoff/enscif.toml` on the schematics of the tree before the reset and delay repairs (2026-12-23), except the wake rows, which come from `signoff sim signoff/enscif.toml wake --corner tt,ss_cold,ff_hot --at mode=1` on the repaired circuit (2026-12-23, second-order gear, before the benches moved to backward Euler). Every figure comes from a transistor-level ngspice run of the schematics with junction areas. The whole-modulator runs do not simulate int1's extraction yet, and int1 carries no estimated wire loads of its own, since its layout gives the real ones (see the layout section). A row that is not measured had at least one run that gave no value. Its reason stands in signoff/pending.
+The figures come from `signoff sim` runs of the benches of this tree on the repaired circuit (2026-12-23), not from one sign-off run: the mod rows from the six corner and mode runs and the six mismatch samples at tt, with second-order gear and the clock-edge time points of benches/edges.spice written out in the deck; the wake rows from `signoff sim signoff/enscif.toml wake --corner tt,ss_cold,ff_hot --at mode=1` (second-order gear, before the clock-edge time points were added); the comparator rows from the comp bench at tt, ss_cold and ff_hot after the delay chains were redrawn; power from the power bench at tt. The phase-margin and settling rows come from the sign-off run of the tree before the reset and delay repairs, which did not touch the OTAs' signal paths or int1. Every figure comes from a transistor-level ngspice run of the schematics with junction areas. The whole-modulator runs do not simulate int1's extraction yet, and int1 carries no estimated wire loads of its own, since its layout gives the real ones (see the layout section). A row that is not measured had at least one run that gave no value. Its reason stands in signoff/pending.
 
 | Row | Measures | Limit | Worst figure | Status | Note |
 |---|---|---|---|---|---|
 | density_typ | whole modulator at tt, fast mode, 0.25 FS DC: 256-bit density error | ≤ 0.02 FS | 0 FS | met, schematic |  |
 | density | the same at every corner, both modes | ≤ 0.02 FS | 0 FS | met, schematic |  |
-| density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0 FS | met, schematic |  |
+| density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0.0078 FS, sample 2 | met, schematic |  |
 | settle_int1 | int1 settling 28 ns after a full-scale step, extracted | ≤ 0.1 % | 0.017 % at ss_cold, int1 extracted | not measured | the bias cell in the bench is not drawn |
 | pm_ota1 | OTA1 phase margin, both networks and modes | ≥ 60 deg | 77.0 deg at ff_hot, fast | met, schematic |  |
 | pm_ota2 | OTA2 phase margin, both networks and modes | ≥ 60 deg | 78.8 deg at ff_hot, fast | met, schematic |  |
-| comp_gap | gap minus decision time at 1 mV | ≥ 0 ns | 0.834 ns at ss_cold | met, schematic |  |
+| comp_gap | gap minus decision time at 1 mV | ≥ 0 ns | 0.90 ns at ss_cold | met, schematic |  |
 | wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.090 % at ff_hot | met, schematic | against a reference bias cell of the mode on the pin |
 | wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 4.4 mV at ff_hot | met, schematic |  |
 | wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 6.4 mV at ff_hot | met, schematic |  |
 | startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.19 % at ss_cold | met, schematic |  |
-| power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.109 mW | met, schematic |  |
+| power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.199 mW | met, schematic |  |
 | sndr, model_density, sndr_stretch, hd3_stretch | behavioural model rows |  |  | not measured | model not built |
 | logic_bench, logic_reset, flow_* | decimator rows |  |  | not measured | decimator not built |
-| loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0031 FS at ss_cold | met, schematic |  |
-| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.037 FS at ss_cold | met, schematic |  |
+| loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0032 FS at ss_cold, fast | met, schematic |  |
+| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.037 FS at ss_cold, fast | met, schematic |  |
 | pattern_typ | blocks of eight bits without five ones, tt | ≤ 0 | 0 | met, schematic |  |
 | ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.056 % at ff_hot | met, schematic |  |
 | mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.22 % at ff_hot | met, schematic |  |
 | release_mode | bias at the end of each release against the reference of the mode on the pin, one release into each mode | ≤ 2 % | 0.54 % at ss_cold | met, schematic | row of the project's own |
-| bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 1.36 % at ss_cold, release into slow mode | met on the three releases, schematic | row of the project's own; the supply-ramp case was first judged after that run |
-| comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.76 ns at ss_cold | met, schematic |  |
-| comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.534 at ss_cold | met, schematic |  |
+| bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 3.56 % at tt, supply ramp | missed | row of the project's own; BGOOD rises half-way up the supply ramp; the three PD releases give at most 1.36 % (ss_cold, release into slow mode) |
+| comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.69 ns at ss_cold | met, schematic |  |
+| comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.51 at ss_cold | met, schematic |  |
 
-Slow-mode power is 0.177 mW and power-down current 0.108 µA at tt, against aims of 0.3 mW and 2 µA (same run, power bench). The VOCM divider now carries 100 µA instead of 25 µA, which adds about 90 µW in both modes; the power bench has not been rerun on the repaired circuit.
+Slow-mode power is 0.265 mW and power-down current 0.098 µA at tt, against aims of 0.3 mW and 2 µA (`signoff sim signoff/enscif.toml power --corner tt`, 2026-12-23). The VOCM divider carries 100 µA, which holds the output common modes at VOCM through reset (doc/failures.md) and about 90 µW of either figure is the divider's.
 
 The untrimmed offset, referred to the input, was -1.58, +1.32, +0.44, -4.26, -1.25 and +2.27 mV in the six seeded mismatch samples at tt in fast mode (largest 4.26 mV, mean -0.51 mV, standard deviation 2.36 mV), and +0.025 mV without mismatch, from `signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6 -j 6` on the circuit of this tree with second-order gear (2026-12-23; the deck carried the clock-edge time points of benches/edges.spice written out in place of the include).
 

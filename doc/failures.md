@@ -76,6 +76,10 @@ BGOOD came from a plain inverter on a 0.2 µs ramp, so it crossed the reset NAND
 
 The wake bench read IB 11% from its final value at the moment BGOOD rose at ff_hot, 0.15 µs after release. The bias cell's own bench did not show it, because its load is one small diode, while IB1 charges about 4 pF of OTA1 mirror gates. The ramp current source was 0.5 µm long against the 2 µm core, so its share of the core current changed over corners. At 2 µm and 1/10 of the core current, BGOOD rises 0.25, 0.39 and 0.65 µs after release (ff_hot, tt, ss_cold), against 0.16, 0.26 and 0.30 µs for IB1 to come within 2%. In slow mode the mirrors charge with 1/8 of the current, so seven more ramp units are switched in with the mode.
 
+### Bias-good rose half-way up the supply ramp
+
+Judged for the first time in the supply-ramp run of the wake bench (PD low, a 10 µs ramp from 0 V), BGOOD rose 5.0 µs into the ramp at tt, with VDD near 0.6 V. IB was then 5.98 µA against 6.20 µA in the reference cell (3.6 %, row bgood_bias) and 10.45 µA at the end of the run. The bias-good ramp charges in 0.4 µs once the core runs, and the Schmitt trigger's thresholds scale with VDD, so nothing holds BGOOD low until the supply is up. The three PD releases with the supply up stay within 1.36 %. Not mended yet: bias-good needs a supply-level condition that trips below 1.14 V at ss_cold and above the level where the bias core is within 2 % at ff_hot; the row stands in signoff/pending.
+
 ### Both output common modes rose during reset
 
 Before the first P1 the output common modes reached 0.86 V at tt and 1.07 V at ff_hot (VOCM 0.55 V). OTA2 ran during reset and pushed about 10 µA through its reset switches into VOCM, whose divider has about 12 kΩ of source resistance. OTA2 now holds its cascodes off in reset, as OTA1 does, through switches in their gate lines. VOCM then rose with a 0.17 µs time constant, because in reset it charges the integrating capacitors through the reset switches, and reset ended before it had settled. The divider now carries 100 µA instead of 25 µA, and the outputs follow VOCM within a few millivolts through reset.
