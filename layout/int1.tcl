@@ -179,6 +179,15 @@ proc add_strap {net y x1 x2} {
     lappend straps($net) [list $y $x1 $x2]
 }
 
+# One tap column 0.30 wide at tx over the band's full height, its contact
+# strip joined to the body net by a strap pin in sdx.
+proc tapcol {tap tcont body tx y0 wmax sdxvar} {
+    upvar $sdxvar sdx
+    rect $tap $tx $y0 [expr {$tx + 0.30}] [expr {$y0 + $wmax}]
+    rect $tcont [expr {$tx + 0.07}] [expr {$y0 + 0.07}] [expr {$tx + 0.23}] [expr {$y0 + $wmax - 0.07}]
+    lappend sdx [list $body [expr {$tx + 0.15}] [expr {$y0 + $wmax - 0.02}]]
+}
+
 # One band of diffusion islands of one type on one body net, gates on
 # straps above, sources, drains and taps on straps below.
 proc band {type body ybot x0 islands} {
@@ -248,12 +257,9 @@ proc band {type body ybot x0 islands} {
 
         # Tap column where the last one is too far for latch-up
         if {$x + $width - $lasttap > $lu_span || $lasttap < $x0} {
-            set tx $x
-            rect $tap $tx $y0 [expr {$tx + 0.30}] [expr {$y0 + $wmax}]
-            rect $tcont [expr {$tx + 0.07}] [expr {$y0 + 0.07}] [expr {$tx + 0.23}] [expr {$y0 + $wmax - 0.07}]
-            lappend sdx [list $body [expr {$tx + 0.15}] [expr {$y0 + $wmax - 0.02}]]
-            set lasttap $tx
-            set x [expr {$tx + 0.30 + 0.40}]
+            tapcol $tap $tcont $body $x $y0 $wmax sdx
+            set lasttap $x
+            set x [expr {$x + 0.30 + 0.40}]
         }
 
         # Diffusion, gates and contact strips
@@ -275,23 +281,17 @@ proc band {type body ybot x0 islands} {
         }
         set x [expr {$x + $width + 0.40}]
         if {$x - $lasttap > $lu_span} {
-            set tx $x
-            rect $tap $tx $y0 [expr {$tx + 0.30}] [expr {$y0 + $wmax}]
-            rect $tcont [expr {$tx + 0.07}] [expr {$y0 + 0.07}] [expr {$tx + 0.23}] [expr {$y0 + $wmax - 0.07}]
-            lappend sdx [list $body [expr {$tx + 0.15}] [expr {$y0 + $wmax - 0.02}]]
-            set lasttap $tx
-            set x [expr {$tx + 0.30 + 0.40}]
+            tapcol $tap $tcont $body $x $y0 $wmax sdx
+            set lasttap $x
+            set x [expr {$x + 0.30 + 0.40}]
         }
         set x [expr {$x + 0.10}]
     }
 
     # Closing tap
     if {$lasttap < $x - 1.2} {
-        set tx $x
-        rect $tap $tx $y0 [expr {$tx + 0.30}] [expr {$y0 + $wmax}]
-        rect $tcont [expr {$tx + 0.07}] [expr {$y0 + 0.07}] [expr {$tx + 0.23}] [expr {$y0 + $wmax - 0.07}]
-        lappend sdx [list $body [expr {$tx + 0.15}] [expr {$y0 + $wmax - 0.02}]]
-        set x [expr {$tx + 0.30}]
+        tapcol $tap $tcont $body $x $y0 $wmax sdx
+        set x [expr {$x + 0.30}]
     }
 
     # Well around the whole band
