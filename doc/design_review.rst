@@ -105,7 +105,7 @@ The plan of the modulator was reviewed against the specification before the circ
    * - DR-19
      - Long whole-modulator runs stopped with 'timestep too small, trouble with node vdd' just after a CLK edge.
      - serious
-     - The first step after a CLK edge crossed clkgen's whole P2 chain at once. The kit's MOS model, loaded through OSDI, limits no terminal voltage between Newton iterations, and ngspice restarts a rejected step from the failed iterate, so the iterate ran tens of volts off the rails and every smaller step failed (doc/failures.md). The whole-modulator benches put breakpoints from 20 ps to 3.5 ns after every CLK edge, and the delay nodes, kicked 0.9 V past the rails by their own input edge, were replaced by short stages.
+     - The first step after a CLK edge crossed clkgen's whole P2 chain at once. The kit's MOS model, loaded through OSDI, limits no terminal voltage between Newton iterations, and ngspice restarts a rejected step from the failed iterate, so the iterate ran tens of volts off the rails and every smaller step failed (doc/failures.md). The whole-modulator benches put breakpoints every 0.2 ns from 20 ps to 3.5 ns after every CLK edge, and the delay nodes, kicked 0.9 V past the rails by their own input edge, were replaced by short stages.
      - make sine: 4,096 cycles after settling at tt
    * - DR-20
      - The wake bench judged each release against its own later value, so a mode latch that ignored MODE during PD read 0%.
@@ -235,7 +235,7 @@ Wake-up and mode (DR-6, DR-8, DR-12, DR-14, DR-15, DR-20)
     BGOOD rises 0.40, 0.67 and 0.25 µs after the first release (tt, ss_cold, ff_hot), and 2.7 to 4.6 µs after the release into slow mode. The bias at BGOOD in the supply-ramp run was not printed by that run (a bench slip since mended). Judged at tt (``signoff sim signoff/enscif.toml wake --corner tt``, 2026-12-23, with the clock-edge time points), BGOOD rises 5.0 µs into the 10 µs supply ramp, with VDD near 0.6 V, and IB is 3.6 % below the reference cell and 43 % below its final value, so bgood_bias is missed (doc/failures.md, signoff/pending).
 
 Run time (DR-9, DR-16)
-    Timed alone on one thread before the repairs: 8 min 35 s for the fast-mode mod run at tt and 9 min 21 s for the slow-mode one. On the repaired circuit, with second-order gear, trtol = 40 and the clock-edge time points of benches/edges.spice, the mod run at tt took 7 min 48 s in fast mode and 9 min 54 s in slow mode, each on one thread with four or five other runs on the eight cores (``signoff sim signoff/enscif.toml mod --corner tt``, 2026-12-23). With thirteen mod runs sharing the eight cores (three corners in both modes, and the nominal and six mismatch samples at tt) each took 8 to 14 minutes. The wake run at tt took 19 min 36 s beside four other runs. The slow-mode run misses the plan's 8 minutes (row run_time in signoff/pending); the other corners were not timed alone. Backward Euler, which the benches used for a while, took about three times as long. With int1's extraction in place of its schematic, the first 3 µs at tt took 2 min 33 s against 44 s, so the extraction is not yet simulated in the whole-modulator benches. Every time-out is doubled (patience = 2), so a mod or wake run may take 60 minutes.
+    Timed alone on one thread before the repairs: 8 min 35 s for the fast-mode mod run at tt and 9 min 21 s for the slow-mode one. On the repaired circuit, with second-order gear, trtol = 40 and the earlier, sparser clock-edge time points (up to four per edge), the mod run at tt took 7 min 48 s in fast mode and 9 min 54 s in slow mode, each on one thread with four or five other runs on the eight cores (``signoff sim signoff/enscif.toml mod --corner tt``, 2026-12-23); with thirteen mod runs sharing the eight cores (three corners in both modes, and the nominal and six mismatch samples at tt) each took 8 to 14 minutes. With the present time points, every 0.2 ns through 3.5 ns after each edge, the six corner and mode runs took 18.5 to 20.7 minutes each with twelve runs on the eight cores. The wake run at tt took 19 min 36 s beside four other runs. The runs miss the plan's 8 minutes (row run_time in signoff/pending); none was timed alone with the present time points. Backward Euler, which the benches used for a while, took about three times as long. With int1's extraction in place of its schematic, the first 3 µs at tt took 2 min 33 s against 44 s, so the extraction is not yet simulated in the whole-modulator benches. Every time-out is doubled (patience = 2), so a mod or wake run may take 60 minutes.
 
 Output switches (DR-10)
     The loop bench sweeps replicas of the OTA-output switches over a passed level of 0.30 to 0.85 V. At ss_cold the CMFB switch (1 µm/1 µm NMOS with a 2 µm/0.13 µm PMOS) is worst, at 13.1 kΩ near 0.59 V; the C_12 switch reaches 1.65 kΩ and the reset switch 7.50 kΩ. At tt the same switches give 6.34, 0.59 and 3.42 kΩ. The power bench gives 1.199 mW in fast mode and 0.265 mW in slow mode at tt, switching included, against the 2.4 mW limit (``signoff sim signoff/enscif.toml power --corner tt``, 2026-12-23, with the 100 µA VOCM divider).
@@ -265,31 +265,31 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          - ss_cold
        * - Gap margin at 1 mV (ns)
          - ≥ 0
-         - 0.831
-         - 1.060
-         - 0.831
-         - 0.893
+         - 0.901
+         - 1.074
+         - 0.901
+         - 0.933
          -
        * - Decision over gap
          - ≤ 0.6
-         - 0.536
-         - 0.353
-         - 0.536
-         - 0.367
+         - 0.516
+         - 0.350
+         - 0.516
+         - 0.357
          -
        * - Window, DP or DN rise to P2E fall (ns)
          - ≥ 28
-         - 28.76
-         - 28.95
-         - 28.76
-         - 29.18
+         - 28.69
+         - 28.93
+         - 28.69
+         - 29.14
          -
        * - OTA1 / OTA2 phase margin (deg)
          - ≥ 60
-         - 82.2 / 79.9
-         - 78.4 / 79.0
+         - 82.2 / 80.0
+         - 78.7 / 79.0
          - 81.3 / 79.2
-         - 78.5 / 80.2
+         - 78.7 / 80.2
          -
        * - OTA1 gain at ±0.25 V per side, fast / slow (dB)
          - 55 (plan)
@@ -307,31 +307,31 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          -
        * - int1 error 28 ns after a full-scale step, schematic (%)
          - ≤ 0.1
-         - 0.00014
-         - 0.0165
-         - 0.00068
-         - 0.00034
+         - 0.00026
+         - 0.0024
+         - 0.00072
+         - 0.00038
          -
        * - Bias cell: IB1 (µA) and VOCM (V)
          -
-         - 7.34, 0.521
-         - 14.59, 0.522
-         - 8.45, 0.520
-         - 11.80, 0.578
+         - 7.34, 0.523
+         - 14.59, 0.523
+         - 8.45, 0.522
+         - 11.80, 0.580
          -
        * - Bias cell: error 0.5 µs after PD release, worst mode (%)
          - 2 (plan)
-         - 0.049
-         - 0.0001
          - 0.075
-         - 0.0047
+         - 0.121
+         - 0.082
+         - 0.069
          -
-       * - Bias cell: bias-good after PD release, worst mode (ns)
+       * - Bias cell: bias-good after PD release, fast / slow mode (ns)
          - 500 (plan)
-         - 299
-         - 105
-         - 240
-         - 150
+         - **537** / 3646
+         - 243 / 1559
+         - 435 / 2844
+         - 384 / 2712
          -
        * - Wake: bias 1.5 µs after PD release (%)
          - ≤ 2
@@ -418,4 +418,4 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
     The CMFB control-side NMOS reads 42.7 kΩ at 0.50 V and 856 kΩ at 0.60 V at ss_cold. Against the 60 fF sense capacitor that would be 2.6 ns and 51 ns, and a fast-mode phase lasts about 29 ns (half of the 62.5 ns period less the gap), so the switch would not settle within a phase at 0.60 V. The switch only passes the CMFB reference, though, and VBN and CMREF read 0.35 V at ss_cold in fast mode. There the switch reads 7.5 kΩ, and the measured time constant into the sense capacitor is 0.50 ns in ota1 and 0.57 ns in ota2, about a sixtieth of the phase. Over the seven corners of both configurations in both modes (``signoff sim crossings/crossings.toml switches --corner tt,ss_cold,ff_hot,ss_cold_typ,ff_hot_low,ss_cold_fastrc,ff_hot_slowrc --at mode=0,1 --samples 0 -j 2``, run of 2026-12-23), the references are highest at ss_cold_fastrc in fast mode (VBN 0.364 V), where the time constant is 0.44 ns in ota1 and 0.51 ns in ota2.
 
 Offset (specification, untrimmed offset)
-    The mod bench prints offset_mv, the mean of the first loop equation's error over the 256-cycle window, referred differentially to the input, switch charge injection included. ``signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6 -j 6`` on the circuit of this tree (2026-12-23, second-order gear, trtol 40, the clock-edge time points of benches/edges.spice written out in the deck) gave +0.025 mV without mismatch and -1.579, +1.316, +0.444, -4.263, -1.253 and +2.273 mV for samples 1 to 6: the largest magnitude is 4.26 mV, the mean -0.51 mV and the standard deviation 2.36 mV. The densities of the samples lay within 0.0078 FS of 0.25 (sample 2). The same run on the tree before the reset and delay repairs had given -0.371, -0.442, -0.554, -1.309, -1.225 and +0.799 mV; the samples draw the same seeds, but the repaired bias cell and clock generator change the operating points that the mismatch acts on, so the two sets are not alike sample by sample.
+    The mod bench prints offset_mv, the mean of the first loop equation's error over the 256-cycle window, referred differentially to the input, switch charge injection included. ``signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6 -j 6`` on the circuit of this tree (2026-12-23, second-order gear, trtol 40, with an earlier, sparser set of the clock-edge time points of benches/edges.spice, at 20, 50, 100 and 400 ps and 0.8, 1.5, 2.5 and 3.5 ns after each edge) gave +0.025 mV without mismatch and -1.579, +1.316, +0.444, -4.263, -1.253 and +2.273 mV for samples 1 to 6: the largest magnitude is 4.26 mV, the mean -0.51 mV and the standard deviation 2.36 mV. The densities of the samples lay within 0.0078 FS of 0.25 (sample 2). The same run on the tree before the reset and delay repairs had given -0.371, -0.442, -0.554, -1.309, -1.225 and +0.799 mV; the samples draw the same seeds, but the repaired bias cell and clock generator change the operating points that the mismatch acts on, so the two sets are not alike sample by sample.

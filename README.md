@@ -23,7 +23,7 @@ The first integrator samples the input on C_S1 in P1 and integrates it with the 
 
 ## Results
 
-The figures come from `signoff sim` runs of the benches of this tree on the repaired circuit (2026-12-23), not from one sign-off run: the mod rows from the six corner and mode runs and the six mismatch samples at tt, with second-order gear and the clock-edge time points of benches/edges.spice written out in the deck; the wake rows from `signoff sim signoff/enscif.toml wake --corner tt,ss_cold,ff_hot --at mode=1` (second-order gear, before the clock-edge time points were added); the comparator rows from the comp bench at tt, ss_cold and ff_hot after the delay chains were redrawn; power from the power bench at tt. The phase-margin and settling rows come from the sign-off run of the tree before the reset and delay repairs, which did not touch the OTAs' signal paths or int1. Every figure comes from a transistor-level ngspice run of the schematics with junction areas. The whole-modulator runs do not simulate int1's extraction yet, and int1 carries no estimated wire loads of its own, since its layout gives the real ones (see the layout section). A row that is not measured had at least one run that gave no value. Its reason stands in signoff/pending.
+The figures come from `signoff sim` runs of the benches of this tree on the repaired circuit (2026-12-23), not from one sign-off run: the mod rows from the six corner and mode runs with the clock-edge time points of benches/edges.spice (every 0.2 ns after each edge), and density_mismatch from the nominal and six mismatch samples at tt with an earlier, sparser set of those time points (20 ps to 3.5 ns); the wake rows from `signoff sim signoff/enscif.toml wake --corner tt,ss_cold,ff_hot --at mode=1` (second-order gear, before the clock-edge time points were added); the comparator rows from the comp bench at tt, ss_cold and ff_hot after the delay chains were redrawn; power from the power bench at tt. The phase-margin and settling rows come from the sign-off run of the tree before the reset and delay repairs, which did not touch the OTAs' signal paths or int1. Every figure comes from a transistor-level ngspice run of the schematics with junction areas. The whole-modulator runs do not simulate int1's extraction yet, and int1 carries no estimated wire loads of its own, since its layout gives the real ones (see the layout section). A row that is not measured had at least one run that gave no value. Its reason stands in signoff/pending.
 
 | Row | Measures | Limit | Worst figure | Status | Note |
 |---|---|---|---|---|---|
@@ -41,8 +41,8 @@ The figures come from `signoff sim` runs of the benches of this tree on the repa
 | power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.199 mW | met, schematic |  |
 | sndr, model_density, sndr_stretch, hd3_stretch | behavioural model rows |  |  | not measured | model not built |
 | logic_bench, logic_reset, flow_* | decimator rows |  |  | not measured | decimator not built |
-| loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0032 FS at ss_cold, fast | met, schematic |  |
-| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.037 FS at ss_cold, fast | met, schematic |  |
+| loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0035 FS at ss_cold, fast | met, schematic |  |
+| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.041 FS at ss_cold, fast | met, schematic |  |
 | pattern_typ | blocks of eight bits without five ones, tt | ≤ 0 | 0 | met, schematic |  |
 | ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.056 % at ff_hot | met, schematic |  |
 | mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.22 % at ff_hot | met, schematic |  |
@@ -53,7 +53,7 @@ The figures come from `signoff sim` runs of the benches of this tree on the repa
 
 Slow-mode power is 0.265 mW and power-down current 0.098 µA at tt, against aims of 0.3 mW and 2 µA (`signoff sim signoff/enscif.toml power --corner tt`, 2026-12-23). The VOCM divider carries 100 µA, which holds the output common modes at VOCM through reset (doc/failures.md) and about 90 µW of either figure is the divider's.
 
-The untrimmed offset, referred to the input, was -1.58, +1.32, +0.44, -4.26, -1.25 and +2.27 mV in the six seeded mismatch samples at tt in fast mode (largest 4.26 mV, mean -0.51 mV, standard deviation 2.36 mV), and +0.025 mV without mismatch, from `signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6 -j 6` on the circuit of this tree with second-order gear (2026-12-23; the deck carried the clock-edge time points of benches/edges.spice written out in place of the include).
+The untrimmed offset, referred to the input, was -1.58, +1.32, +0.44, -4.26, -1.25 and +2.27 mV in the six seeded mismatch samples at tt in fast mode (largest 4.26 mV, mean -0.51 mV, standard deviation 2.36 mV), and +0.025 mV without mismatch, from `signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6 -j 6` on the circuit of this tree with second-order gear (2026-12-23; the deck carried an earlier, sparser set of the clock-edge time points of benches/edges.spice, at 20, 50, 100 and 400 ps and 0.8, 1.5, 2.5 and 3.5 ns after each edge). The six corner and mode runs with the present time points give -0.045 to +0.077 mV without mismatch.
 
 The drawn area of int1 is 61,123 µm² (int1.area_um2 of `signoff run signoff/int1.toml`, 2026-12-23). The rest of the modulator (int2, clkgen, comp, dacgate, bias) is not drawn, so its area is not known yet.
 
