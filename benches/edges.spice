@@ -13,18 +13,19 @@
 * 2 ns after CLK. With corners only at 0.8, 1.5 and 2.5 ns a wake run still
 * stopped: a 0.2 ns step across the rise of P1 sent req1b to -5.7 V.
 *
-* tdel is the time of the first CLK rise, tper the CLK period. Both edges of
-* the clock are covered, since the pulses are half a period wide.
-.subckt edgebreaks ref tdel=0 tper=1u
-vbp0 bp0 ref pulse(0 1 {tdel + 20p} 30p 30p {tper/2 - 30p} {tper})
-vbp1 bp1 ref pulse(0 1 {tdel + 100p} 200p 200p {tper/2 - 200p} {tper})
-vbp2 bp2 ref pulse(0 1 {tdel + 500p} 200p 200p {tper/2 - 200p} {tper})
-vbp3 bp3 ref pulse(0 1 {tdel + 900p} 200p 200p {tper/2 - 200p} {tper})
-vbp4 bp4 ref pulse(0 1 {tdel + 1300p} 200p 200p {tper/2 - 200p} {tper})
-vbp5 bp5 ref pulse(0 1 {tdel + 1700p} 200p 200p {tper/2 - 200p} {tper})
-vbp6 bp6 ref pulse(0 1 {tdel + 2100p} 200p 200p {tper/2 - 200p} {tper})
-vbp7 bp7 ref pulse(0 1 {tdel + 2500p} 300p 300p {tper/2 - 300p} {tper})
-vbp8 bp8 ref pulse(0 1 {tdel + 3100p} 400p 400p {tper/2 - 400p} {tper})
+* tdel is the time of the first CLK rise, tper the CLK period and np the
+* number of periods covered (0: all). Both edges of the clock are covered,
+* since the pulses are half a period wide.
+.subckt edgebreaks ref tdel=0 tper=1u np=0
+vbp0 bp0 ref pulse(0 1 {tdel + 20p} 30p 30p {tper/2 - 30p} {tper} {np})
+vbp1 bp1 ref pulse(0 1 {tdel + 100p} 200p 200p {tper/2 - 200p} {tper} {np})
+vbp2 bp2 ref pulse(0 1 {tdel + 500p} 200p 200p {tper/2 - 200p} {tper} {np})
+vbp3 bp3 ref pulse(0 1 {tdel + 900p} 200p 200p {tper/2 - 200p} {tper} {np})
+vbp4 bp4 ref pulse(0 1 {tdel + 1300p} 200p 200p {tper/2 - 200p} {tper} {np})
+vbp5 bp5 ref pulse(0 1 {tdel + 1700p} 200p 200p {tper/2 - 200p} {tper} {np})
+vbp6 bp6 ref pulse(0 1 {tdel + 2100p} 200p 200p {tper/2 - 200p} {tper} {np})
+vbp7 bp7 ref pulse(0 1 {tdel + 2500p} 300p 300p {tper/2 - 300p} {tper} {np})
+vbp8 bp8 ref pulse(0 1 {tdel + 3100p} 400p 400p {tper/2 - 400p} {tper} {np})
 rbp0 bp0 ref 1meg
 rbp1 bp1 ref 1meg
 rbp2 bp2 ref 1meg

@@ -36,10 +36,16 @@ vrefns vrefns 0 {vcm0 - fs/2}
 vcms vcms 0 {vcm0}
 vckfast ckfast 0 pulse(0 {vdd} {tfast/4} 200p 200p {tfast/2 - 200p} {tfast})
 vckslow ckslow 0 pulse(0 {vdd} {tslow/4} 200p 200p {tslow/2 - 200p} {tslow})
-* The supply-ramp run starts both clocks 10 us late, a whole number of
-* periods, so these time points fall on its edges too.
-xedgef 0 edgebreaks tdel={tfast/4} tper={tfast}
-xedges 0 edgebreaks tdel={tslow/4} tper={tslow}
+* Time points after the edges of the clock that runs: the run's mode up to
+* 13.3 us (the supply-ramp run starts its clocks 10 us late, a whole number
+* of periods) and from 62.9 us, the other mode from 2.9 to 5.1 us and from
+* 54.3 to 63.1 us. Time points on a stopped clock only cost time.
+.param trun={mode > 0.5 ? tfast : tslow}
+.param toth={mode > 0.5 ? tslow : tfast}
+xedgea 0 edgebreaks tdel={trun/4} tper={trun} np={ceil(13.3u/trun)}
+xedgeb 0 edgebreaks tdel={floor(62.9u/trun)*trun + trun/4} tper={trun} np={ceil(3.5u/trun) + 1}
+xedgec 0 edgebreaks tdel={floor(2.9u/toth)*toth + toth/4} tper={toth} np={ceil(2.2u/toth) + 1}
+xedged 0 edgebreaks tdel={floor(54.3u/toth)*toth + toth/4} tper={toth} np={ceil(8.8u/toth) + 1}
 vclkon clkon 0 pwl(0 1 5u 1 5.0002u 0 54.4u 0 54.4002u 1)
 bclks clks 0 v = v(clkon)*(v(modes) > {vdd/2} ? v(ckfast) : v(ckslow))
 vmodes modes 0 pwl(0 {mode*vdd} 3u {mode*vdd} 3.0002u {(1 - mode)*vdd}
