@@ -241,10 +241,10 @@ Output switches (DR-10)
     The loop bench sweeps replicas of the OTA-output switches over a passed level of 0.30 to 0.85 V. At ss_cold the CMFB switch (1 µm/1 µm NMOS with a 2 µm/0.13 µm PMOS) is worst, at 13.1 kΩ near 0.59 V; the C_12 switch reaches 1.65 kΩ and the reset switch 7.50 kΩ. At tt the same switches give 6.34, 0.59 and 3.42 kΩ. The power bench gives 1.199 mW in fast mode and 0.265 mW in slow mode at tt, switching included, against the 2.4 mW limit (``signoff sim signoff/enscif.toml power --corner tt``, 2026-12-23, with the 100 µA VOCM divider).
 
 Window edges (DR-11)
-    The mod bench prints v1 at the first and the last cycle of the 256-bit window. At tt they are 0.0021 FS and 0.0189 FS in fast mode and 0.0022 FS and 0.0225 FS in slow mode, so the window placement moves the density by less than 0.0001 FS. At ss_cold and ff_hot in fast mode they are 0.0037 and 0.0320 FS, and -0.0009 and -0.0096 FS. In the six mismatch samples v1 drifts by up to 0.67 FS across the window (sample 4, -0.092 to -0.763 FS), which moves a density by up to 0.0026 FS, and every sample gives exactly 0.25.
+    The mod bench prints v1 at the first and the last cycle of the 256-bit window. At tt they are 0.0021 FS and 0.0189 FS in fast mode and 0.0022 FS and 0.0225 FS in slow mode, so the window placement moves the density by less than 0.0001 FS. At ss_cold and ff_hot in fast mode they are 0.0037 and 0.0320 FS, and -0.0009 and -0.0096 FS. In the six mismatch samples of the tree before the repairs v1 drifted by up to 0.67 FS across the window (sample 4, -0.092 to -0.763 FS), which moves a density by up to 0.0026 FS, and every sample gave exactly 0.25. On the repaired circuit v1 ends the window between -1.24 and +0.26 FS over the six samples, and sample 2 gives a density 0.0078 FS (two bits) off.
 
 Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
-    Before the corners count as closed, each block's shortest bench runs once at the crossings that the specification's ranges allow. ``make crossings`` runs them from crossings/crossings.toml, which CI does not read, together with the switch sweep at ss_cold. The figures below come from one such run (``make crossings``, 2026-12-23, 12:57 to 13:20 UTC, wake runs included). The crossing corners are:
+    Before the corners count as closed, each block's shortest bench runs once at the crossings that the specification's ranges allow. ``make crossings`` runs them from crossings/crossings.toml, which CI does not read, together with the switch sweep at ss_cold. The figures below come from one such run on the repaired circuit (``make crossings``, 2026-12-23, 20:47 to 21:48 UTC, wake runs included), except where the text after the table says otherwise. The crossing corners are:
 
     - ss_cold_typ: ss transistors at 1.14 V and -40 °C with typical resistors and capacitors
     - ff_hot_low: ff transistors at 1.14 V and 85 °C with fast passives (res and cap bcs)
@@ -335,31 +335,45 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          -
        * - Wake: bias 1.5 µs after PD release (%)
          - ≤ 2
-         - 0.030
-         - 0.019
-         - 0.0037
-         - 0.015
+         - 0.084
+         - 0.061
+         - 0.078
+         - 0.085
          -
        * - Wake: first / second integrator CM 1.5 µs after PD release (mV)
          - ≤ 10
-         - 7.28 / 2.57
-         - 5.04 / 2.32
-         - 6.55 / 2.46
-         - 0.77 / 0.36
+         - 2.18 / 1.00
+         - 1.19 / 0.73
+         - 1.53 / 0.39
+         - 3.52 / 1.27
          -
        * - Wake: bias after the supply ramp, against its own final value / the fast-mode bias (%)
          - ≤ 2
-         - 0.22 / 0.057
-         - 0.16 / 0.033
-         - 0.20 / 0.083
-         - 0.21 / 0.059
+         - 0.18 / 0.023
+         - 0.16 / 0.048
+         - 0.24 / 0.015
+         - 0.22 / 0.020
          -
        * - Wake: bias moved by a MODE toggle while running (%)
          - ≤ 2
-         - 0.0081
-         - 0.026
-         - 0.079
-         - 0.0001
+         - 0.15
+         - 0.21
+         - 0.26
+         - 0.24
+         -
+       * - Wake: bias at each release against the reference of the mode on the pin (%)
+         - ≤ 2
+         - 0.50
+         - 0.30
+         - 0.44
+         - 0.44
+         -
+       * - Wake: bias when BGOOD rises, worst of the releases and the supply ramp (%)
+         - ≤ 2
+         - **6.37**
+         - **2.91**
+         - **11.5**
+         - 1.29
          -
        * - Switch sweep: VBN / CMREF, fast mode (slow mode) (V)
          -
@@ -411,7 +425,7 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          -
          - 0.805 / 0.071, 1.77 / 0.391
 
-    Every row of the specification that these benches judge holds at every crossing, the wake rows included. At ss_cold_typ and ss_cold_fastrc the wake runs finish, while the sign-off run at ss_cold stops on a NaN Newton solution, so that stop needs the slow passives too. The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold. These crossing runs were made on the circuit before the repairs of DR-14, DR-15 and DR-19 (the bias-good Schmitt trigger, OTA2's reset forcing, the VOCM divider, the delay chains) and with int1 as a schematic. They have not been repeated on this tree.
+    Every row of the specification that these benches judge holds at every crossing, the wake rows included; the project's own row bgood_bias is missed at ss_cold_typ, ff_hot_low and ss_cold_fastrc, where BGOOD rises before the supply ramp is over (doc/failures.md). The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold. These figures come from ``make crossings`` on the repaired circuit (2026-12-23, 20:47 to 21:48 UTC), whose wake runs had the earlier, sparser clock-edge time points; there the wake run at ss_cold_fastrc stopped 1.9 ns after a CLK rise (doc/failures.md), and its column comes from ``signoff sim crossings/crossings.toml wake --corner ss_cold_fastrc`` with the present time points (2026-12-23). int1 is a schematic in all of them.
 
     The one miss is the plan's gain budget at ff_hot_low in fast mode (bold above), where OTA1 loses 7.5 dB and OTA2 6.3 dB against ff_hot on the 1.26 V supply (doc/failures.md). It stands open, because the fix lies in the OTA cells.
 
