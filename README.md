@@ -47,7 +47,7 @@ The figures come from `signoff sim` runs of the benches of this tree on the repa
 | ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.056 % at ff_hot | met, schematic |  |
 | mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.22 % at ff_hot | met, schematic |  |
 | release_mode | bias at the end of each release against the reference of the mode on the pin, one release into each mode | ≤ 2 % | 0.54 % at ss_cold | met, schematic | row of the project's own |
-| bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 3.84 % at ss_cold, supply ramp | missed | row of the project's own; BGOOD rises half-way up the supply ramp; the three PD releases give at most 1.36 % (ss_cold, release into slow mode) |
+| bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 3.84 % at ss_cold, supply ramp | missed | row of the project's own; BGOOD rises half-way up the supply ramp; the three PD releases give at most 1.43 % (ff_hot, release into slow mode) |
 | comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.69 ns at ss_cold | met, schematic |  |
 | comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.51 at ss_cold | met, schematic |  |
 

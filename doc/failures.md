@@ -78,7 +78,7 @@ The wake bench read IB 11% from its final value at the moment BGOOD rose at ff_h
 
 ### Bias-good rose half-way up the supply ramp
 
-Judged for the first time in the supply-ramp run of the wake bench (PD low, a 10 µs ramp from 0 V), BGOOD rose 5.0 µs into the ramp at tt, with VDD near 0.6 V. IB was then 5.98 µA against 6.20 µA in the reference cell (3.6 %, row bgood_bias) and 10.45 µA at the end of the run. The bias-good ramp charges in 0.4 µs once the core runs, and the Schmitt trigger's thresholds scale with VDD, so nothing holds BGOOD low until the supply is up. The three PD releases with the supply up stay within 1.36 %. Not mended yet: bias-good needs a supply-level condition that trips below 1.14 V at ss_cold and above the level where the bias core is within 2 % at ff_hot; the row stands in signoff/pending.
+Judged for the first time in the supply-ramp run of the wake bench (PD low, a 10 µs ramp from 0 V), BGOOD rose 5.0 µs into the ramp at tt, with VDD near 0.6 V. IB was then 5.98 µA against 6.20 µA in the reference cell (3.6 %, row bgood_bias) and 10.45 µA at the end of the run. The bias-good ramp charges in 0.4 µs once the core runs, and the Schmitt trigger's thresholds scale with VDD, so nothing holds BGOOD low until the supply is up. The three PD releases with the supply up stay within 1.5 % (1.43 % at ff_hot, release into slow mode). Not mended yet: bias-good needs a supply-level condition that trips below 1.14 V at ss_cold and above the level where the bias core is within 2 % at ff_hot; the row stands in signoff/pending.
 
 ### Both output common modes rose during reset
 
