@@ -23,7 +23,7 @@ The first integrator samples the input on C_S1 in P1 and integrates it with the 
 
 ## Results
 
-The figures come from `signoff sim` runs of the benches of this tree on the repaired circuit (2026-12-23), not from one sign-off run: the mod rows from the six corner and mode runs with the clock-edge time points of benches/edges.spice (every 0.2 ns after each edge), and density_mismatch from the nominal and six mismatch samples at tt with an earlier, sparser set of those time points (20 ps to 3.5 ns); the wake rows from `signoff sim signoff/enscif.toml wake --corner tt,ss_cold,ff_hot --at mode=1` (second-order gear, before the clock-edge time points were added); the comparator rows from the comp bench at tt, ss_cold and ff_hot after the delay chains were redrawn; power from the power bench at tt. The phase-margin and settling rows come from the sign-off run of the tree before the reset and delay repairs, which did not touch the OTAs' signal paths or int1. Every figure comes from a transistor-level ngspice run of the schematics with junction areas. The whole-modulator runs do not simulate int1's extraction yet, and int1 carries no estimated wire loads of its own, since its layout gives the real ones (see the layout section). A row that is not measured had at least one run that gave no value. Its reason stands in signoff/pending.
+The figures come from `signoff sim` runs of the benches of this tree on the repaired circuit (2026-12-23), not from one sign-off run: the mod rows from the six corner and mode runs with the clock-edge time points of benches/edges.spice (every 0.2 ns after each edge), and density_mismatch from the nominal and six mismatch samples at tt with an earlier, sparser set of those time points (20 ps to 3.5 ns); the wake rows from `signoff sim signoff/enscif.toml wake` at tt, ss_cold and ff_hot with the present clock-edge time points; the comparator rows from the comp bench at tt, ss_cold and ff_hot after the delay chains were redrawn; power from the power bench at tt. The phase-margin and settling rows come from the sign-off run of the tree before the reset and delay repairs, which did not touch the OTAs' signal paths or int1. Every figure comes from a transistor-level ngspice run of the schematics with junction areas. The whole-modulator runs do not simulate int1's extraction yet, and int1 carries no estimated wire loads of its own, since its layout gives the real ones (see the layout section). A row that is not measured had at least one run that gave no value. Its reason stands in signoff/pending.
 
 | Row | Measures | Limit | Worst figure | Status | Note |
 |---|---|---|---|---|---|
@@ -34,19 +34,19 @@ The figures come from `signoff sim` runs of the benches of this tree on the repa
 | pm_ota1 | OTA1 phase margin, both networks and modes | ≥ 60 deg | 77.0 deg at ff_hot, fast | met, schematic |  |
 | pm_ota2 | OTA2 phase margin, both networks and modes | ≥ 60 deg | 78.8 deg at ff_hot, fast | met, schematic |  |
 | comp_gap | gap minus decision time at 1 mV | ≥ 0 ns | 0.90 ns at ss_cold | met, schematic |  |
-| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.090 % at ff_hot | met, schematic | against a reference bias cell of the mode on the pin |
-| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 4.4 mV at ff_hot | met, schematic |  |
-| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 6.4 mV at ff_hot | met, schematic |  |
-| startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.19 % at ss_cold | met, schematic |  |
+| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.086 % at tt | met, schematic | against a reference bias cell of the mode on the pin |
+| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 3.18 mV at ss_cold | met, schematic |  |
+| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 1.64 mV at ss_cold | met, schematic |  |
+| startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.20 % at ss_cold | met, schematic |  |
 | power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.199 mW | met, schematic |  |
 | sndr, model_density, sndr_stretch, hd3_stretch | behavioural model rows |  |  | not measured | model not built |
 | logic_bench, logic_reset, flow_* | decimator rows |  |  | not measured | decimator not built |
 | loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0035 FS at ss_cold, fast | met, schematic |  |
 | loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.041 FS at ss_cold, fast | met, schematic |  |
 | pattern_typ | blocks of eight bits without five ones, tt | ≤ 0 | 0 | met, schematic |  |
-| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.056 % at ff_hot | met, schematic |  |
-| mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.22 % at ff_hot | met, schematic |  |
-| release_mode | bias at the end of each release against the reference of the mode on the pin, one release into each mode | ≤ 2 % | 0.54 % at ss_cold | met, schematic | row of the project's own |
+| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.064 % at ff_hot | met, schematic |  |
+| mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.23 % at ff_hot | met, schematic |  |
+| release_mode | bias at the end of each release against the reference of the mode on the pin, one release into each mode | ≤ 2 % | 0.52 % at ss_cold | met, schematic | row of the project's own |
 | bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 3.84 % at ss_cold, supply ramp | missed | row of the project's own; BGOOD rises half-way up the supply ramp; the three PD releases give at most 1.43 % (ff_hot, release into slow mode) |
 | comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.69 ns at ss_cold | met, schematic |  |
 | comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.51 at ss_cold | met, schematic |  |
