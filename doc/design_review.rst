@@ -194,7 +194,7 @@ Settling window (DR-3) and comparator (DR-4)
          - 0.895
 
 Wake-up and mode (DR-6, DR-8, DR-12, DR-14, DR-15, DR-20)
-    The wake bench starts the whole modulator from its operating point with PD high, releases PD at 0.2 µs into the run's mode, toggles MODE while running at 3 µs, holds PD high for 50 µs with CLK stopped while MODE stays at the other level, releases into the other mode at 54.5 µs, and after a short power-down with MODE back releases into the run's mode at 63.5 µs. The host's CLK follows the MODE pin. Two reference bias cells with the mode wired stand beside the modulator. A second run ramps the supply over 10 µs with PD low and MODE on the pin. From ``signoff sim signoff/enscif.toml wake --corner tt,ss_cold,ff_hot --at mode=1`` on the repaired circuit (2026-12-23, second-order gear, trtol = 40, 1 GΩ shunt), all three runs finishing:
+    The wake bench starts the whole modulator from its operating point with PD high, releases PD at 0.2 µs into the run's mode, toggles MODE while running at 3 µs, holds PD high for 50 µs with CLK stopped while MODE stays at the other level, releases into the other mode at 54.5 µs, and after a short power-down with MODE back releases into the run's mode at 63.5 µs. The host's CLK follows the MODE pin. Two reference bias cells with the mode wired stand beside the modulator. A second run ramps the supply over 10 µs with PD low and MODE on the pin. From ``signoff sim signoff/enscif.toml wake --corner tt``, ``--corner ss_cold`` and ``--corner ff_hot`` on the repaired circuit (2026-12-23, second-order gear, trtol = 40, 1 GΩ shunt, the clock-edge time points of benches/edges.spice), all three runs finishing:
 
     .. list-table::
        :header-rows: 1
@@ -204,35 +204,35 @@ Wake-up and mode (DR-6, DR-8, DR-12, DR-14, DR-15, DR-20)
          - ss_cold
          - ff_hot
        * - bias 1.5 µs after release, against the mode's reference (wake_bias)
-         - 0.073 %
-         - 0.083 %
-         - 0.090 %
+         - 0.086 %
+         - 0.079 %
+         - 0.075 %
        * - first and second integrator CM 1.5 µs after release (wake_cm1, wake_cm2)
-         - 2.7 / 0.89 mV
-         - 3.6 / 3.0 mV
-         - 4.4 / 6.4 mV
+         - 2.3 / 0.65 mV
+         - 3.2 / 1.6 mV
+         - 2.5 / 0.25 mV
        * - time to 10 mV, first and second integrator
-         - 1.05 / 1.05 µs
-         - 1.11 / 1.22 µs
-         - 1.05 / 1.10 µs
+         - 1.10 / 1.05 µs
+         - 1.11 / 1.23 µs
+         - 1.05 / 0.97 µs
        * - bias at the end of each release against the mode on the pin (release_mode)
          - 0.44 %
-         - 0.54 %
+         - 0.52 %
          - 0.34 %
-       * - bias when BGOOD rises, the three releases (bgood_bias)
-         - 0.54 %
-         - 1.36 %
-         - 1.34 %
+       * - bias when BGOOD rises, the three releases / the supply ramp (bgood_bias)
+         - 0.52 / **3.56** %
+         - 0.60 / **3.84** %
+         - 1.43 / 1.81 %
        * - bias moved by the MODE toggle (mode_toggle)
-         - 0.15 %
-         - 0.19 %
-         - 0.22 %
+         - 0.20 %
+         - 0.20 %
+         - 0.23 %
        * - bias 1.5 µs after the supply ramp (startup_ramp), and against the fast-mode bias (ramp_mode)
-         - 0.14 / 0.020 %
-         - 0.19 / 0.028 %
-         - 0.16 / 0.056 %
+         - 0.19 / 0.022 %
+         - 0.20 / 0.032 %
+         - 0.17 / 0.064 %
 
-    BGOOD rises 0.40, 0.67 and 0.25 µs after the first release (tt, ss_cold, ff_hot), and 2.7 to 4.6 µs after the release into slow mode. The bias at BGOOD in the supply-ramp run was not printed by that run (a bench slip since mended). Judged at tt (``signoff sim signoff/enscif.toml wake --corner tt``, 2026-12-23, with the clock-edge time points), BGOOD rises 5.0 µs into the 10 µs supply ramp, with VDD near 0.6 V, and IB is 3.6 % below the reference cell and 43 % below its final value, so bgood_bias is missed (doc/failures.md, signoff/pending).
+    In the earlier runs without the clock-edge time points BGOOD rose 0.40, 0.67 and 0.25 µs after the first release (tt, ss_cold, ff_hot), and 2.7 to 4.6 µs after the release into slow mode. The bias at BGOOD in the supply-ramp run was not printed by that run (a bench slip since mended). Judged at tt (``signoff sim signoff/enscif.toml wake --corner tt``, 2026-12-23, with the clock-edge time points), BGOOD rises 5.0 µs into the 10 µs supply ramp, with VDD near 0.6 V, and IB is 3.6 % below the reference cell and 43 % below its final value, so bgood_bias is missed (doc/failures.md, signoff/pending).
 
 Run time (DR-9, DR-16)
     Timed alone on one thread before the repairs: 8 min 35 s for the fast-mode mod run at tt and 9 min 21 s for the slow-mode one. On the repaired circuit, with second-order gear, trtol = 40 and the earlier, sparser clock-edge time points (up to four per edge), the mod run at tt took 7 min 48 s in fast mode and 9 min 54 s in slow mode, each on one thread with four or five other runs on the eight cores (``signoff sim signoff/enscif.toml mod --corner tt``, 2026-12-23); with thirteen mod runs sharing the eight cores (three corners in both modes, and the nominal and six mismatch samples at tt) each took 8 to 14 minutes. With the present time points, every 0.2 ns through 3.5 ns after each edge, the six corner and mode runs took 18.5 to 20.7 minutes each with twelve runs on the eight cores. The wake run at tt took 19 min 36 s beside four other runs. The runs miss the plan's 8 minutes (row run_time in signoff/pending); none was timed alone with the present time points. Backward Euler, which the benches used for a while, took about three times as long. With int1's extraction in place of its schematic, the first 3 µs at tt took 2 min 33 s against 44 s, so the extraction is not yet simulated in the whole-modulator benches. Every time-out is doubled (patience = 2), so a mod or wake run may take 60 minutes.
