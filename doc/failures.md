@@ -68,6 +68,10 @@ With the edges of the entries above and below cleaned up, the stops came back mo
 
 The cause of the stops of the two entries above was found on a deck that stopped at the same instant each time (ss_cold, slow mode, 18.125 µs, exactly at a CLK rise). With floating-point traps armed in a diagnostic run, the first NaN of the transient came from the kit's MOS model (PSP103, loaded through OSDI), a square root of -3.9e-9 in the junction part of one DAC switch of int2. Watching the node voltages that the OSDI models are handed showed what came before it: the first step after the CLK edge was 0.5 ns long, a tenth of the 5 ns step limit, so Newton had to flip clkgen's whole P2 chain (req2, late2b, late2, P2B, P2, p2em, P2E) in one step. By its fifth iteration P2E stood at -5 V, and soon late2 at -62 V and p1em_s at hundreds of volts. The OSDI models limit no terminal voltage between iterations, as the simulator's own MOS models do, and ngspice restarts a rejected step from the iterate that failed rather than from the last accepted point, so every smaller step started from that iterate and failed too, down to 6e-21 s. Neither the circuit's edges nor the integration method was the cause: second-order gear with the default trtol stopped on the same circuit, and backward Euler stopped four of six runs. The whole-modulator benches now carry unloaded pulse sources (benches/edges.spice) whose corners are breakpoints from 20 ps to 3.5 ns after every CLK edge, so the step after each edge starts at a few picoseconds. The deck that stopped ran to its end. With the breakpoints, six mod runs with backward Euler (three corners, both modes) finished, and so did thirteen with second-order gear and trtol = 40 (the six, and the nominal and six mismatch samples at tt), 8 to 14 minutes each with the thirteen sharing the eight cores (`signoff sim`, 2026-12-23). The benches are back on second-order gear, which takes about a third of backward Euler's time. Those first time points lay at 20, 50, 100 and 400 ps and 0.8, 1.5, 2.5 and 3.5 ns after each edge, and a wake run at ss_cold_fastrc (one of the crossings) still stopped 1.9 ns after a CLK rise: the step had grown to 0.2 ns across the rise of P1, and req1b stood at -5.7 V after the second iteration. The time points now fall every 0.2 ns from 20 ps to 3.5 ns after each edge.
 
+### The loop bench's operating point failed at ss_cold in slow mode
+
+In a fresh-clone CI run of the repaired circuit, the third operating point of the loop bench at ss_cold in slow mode (after the level shifts of the CMFB loops are trimmed from the second) failed dynamic and true gmin stepping, source stepping and the transient fallback, with NaN at every node, and the rows pm_ota1 and pm_ota2 had no value. The level shifts were sane (0.168 V and 0.178 V). A 1 TΩ shunt on every node, a gmin of 1e-11 or a reltol of 1e-4 each let it converge, to the same point within 0.003 µA of supply current, so the fault lies in the homotopy's path, not in the circuit. The bench now carries the 1 TΩ shunt, and the loop runs at tt, ss_cold and ff_hot in both modes give their figures.
+
 ### Bias-good rose on a slow edge
 
 BGOOD came from a plain inverter on a 0.2 µs ramp, so it crossed the reset NAND in clkgen slowly, and the wake run stopped there at ss_cold. A Schmitt trigger now reads the ramp (trip near 0.7 V, 0.3 to 0.4 ns edge), and the wake runs finish at every corner.
