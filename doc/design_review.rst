@@ -106,7 +106,7 @@ The plan of the modulator was reviewed against the specification before the circ
      - Long whole-modulator runs stopped with 'timestep too small, trouble with node vdd' just after a CLK edge.
      - serious
      - The first step after a CLK edge crossed clkgen's whole P2 chain at once. The kit's MOS model, loaded through OSDI, limits no terminal voltage between Newton iterations, and ngspice restarts a rejected step from the failed iterate, so the iterate ran tens of volts off the rails and every smaller step failed (doc/failures.md). The whole-modulator benches put breakpoints every 0.2 ns from 20 ps to 3.5 ns after every CLK edge, and the delay nodes, kicked 0.9 V past the rails by their own input edge, were replaced by short stages.
-     - make sine: 4,096 cycles after settling at tt
+     - make sine: 4,096 cycles after settling at tt ran to its end, SNDR 67.26 dB at -6 dBFS (2026-12-23, earlier sparser time points)
    * - DR-20
      - The wake bench judged each release against its own later value, so a mode latch that ignored MODE during PD read 0%.
      - serious
