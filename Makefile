@@ -139,3 +139,16 @@ signoff:
 
 clean:
 	rm -rf build
+
+# Behavioural model
+# The loop model runs its tones, the DC density and the noiseless sine on
+# the plan's parameter files until the block benches' file at tt is wired in.
+SPECTRUM_PARAMS = tests/cases/$(if $(filter slow,$(MODE)),plan_slow,plan).params
+
+.PHONY: spectrum
+
+spectrum: check-args
+	@mkdir -p build
+	@echo "model, MODE=$(MODE), $(SPECTRUM_PARAMS)"
+	python3 tools/model_run.py --params $(SPECTRUM_PARAMS) --mode $(MODE) --out build/spectrum_$(MODE) \
+	  | tee build/spectrum_$(MODE).log

@@ -5,7 +5,7 @@ package enscif_model_pkg;
   localparam real PI = 3.14159265358979323846;
   localparam real BOLTZMANN = 1.380649e-23;
 
-  // Names of the parameter file, every one required
+  // List the parameter file's names, every one required
   localparam int PARAM_COUNT = 22;
   localparam string PARAM_NAMES[PARAM_COUNT] = '{
     "mode", "fclk", "temp", "vref",
@@ -61,7 +61,7 @@ package enscif_model_pkg;
     return 0;
   endfunction
 
-  // Read NAME = VALUE lines; stop the run on anything else
+  // Read NAME = VALUE lines and stop the run on anything else
   function automatic void read_params(string path, ref real value[string]);
     int file;
     int line_number = 0;
@@ -99,7 +99,7 @@ package enscif_model_pkg;
       text = trim(line.substr(equals + 1, line.len() - 1));
 
       if (!is_known(name)) $fatal(1, "enscif_model: %s:%0d: unknown name '%s'", path, line_number, name);
-      if (value.exists(name)) $fatal(1, "enscif_model: %s:%0d: '%s' is given twice", path, line_number, name);
+      if (value.exists(name) != 0) $fatal(1, "enscif_model: %s:%0d: '%s' is given twice", path, line_number, name);
       if (!is_number(text))
         $fatal(1, "enscif_model: %s:%0d: '%s' is not a number: '%s'", path, line_number, name, text);
       void'($sscanf(text, "%f", number));
@@ -108,11 +108,11 @@ package enscif_model_pkg;
     $fclose(file);
 
     foreach (PARAM_NAMES[index])
-      if (!value.exists(PARAM_NAMES[index]))
+      if (value.exists(PARAM_NAMES[index]) == 0)
         $fatal(1, "enscif_model: %s: '%s' is missing", path, PARAM_NAMES[index]);
   endfunction
 
-  // Seeded Gaussian source: xorshift64* and Box-Muller
+  // Seeded Gaussian source (xorshift64* and Box-Muller)
   class gauss_source;
     longint unsigned state;
 

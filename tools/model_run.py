@@ -122,7 +122,7 @@ def main(argv):
         out.mkdir(parents=True, exist_ok=True)
         build()
 
-        # Tones at -6 dBFS
+        # Run the tones at -6 dBFS
         results = {}
         seconds = []
         for index, fast_frequency in enumerate(TONES_FAST):
@@ -137,13 +137,13 @@ def main(argv):
             seconds.append(time.monotonic() - start)
             results[name] = tone(bits[SETTLE:], tone_bin, band_bins)
 
-        # DC from the reset state, without noise like the transistor runs
+        # Run DC from the reset state, without noise like the transistor runs
         log(f"DC {DC_LEVEL} FS for {DC_CYCLES} cycles from reset, noise off")
         dc_bits = run(params, out / "dc.bits", DC_CYCLES,
                       {"dc": DC_LEVEL, "noise": 0, "states": out / "dc.states"})
         density = density_fs(dc_bits, DC_SKIP, DC_WINDOW)
 
-        # Tone of the transistor sine run, without noise
+        # Run the tone of the transistor sine run, without noise
         log(f"sine in bin {SINE_BIN} of {SINE_CYCLES} after {SINE_SKIP} cycles, noise off")
         sine_bits = run(params, out / "sine.bits", SINE_SKIP + SINE_CYCLES,
                         {"amplitude": AMPLITUDE, "frequency": f"{SINE_BIN * fclk / SINE_CYCLES:.12g}",
@@ -153,7 +153,7 @@ def main(argv):
         log(str(error))
         return 1
 
-    # Figures
+    # Print the figures
     print(f"# model, {args.mode} mode, {params.name}, noise {args.noise}, -6 dBFS, "
           f"Hann window, {args.points} points after {SETTLE} settling cycles, "
           f"band {band / 1e3:g} kHz, {len(results)} tones")
