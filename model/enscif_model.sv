@@ -41,7 +41,7 @@ module enscif_model;
   int y;
 
   function automatic real ktc(real capacitance);
-    // both plates' switches, both phases, both sides
+    // 4kT/C: both sides and both phases
     return noise_on != 0 ? noise.normal($sqrt(4.0 * kt / capacitance)) : 0.0;
   endfunction
 
@@ -112,7 +112,8 @@ module enscif_model;
                      param["cff"] * (vdac_last - vin + noise_ff) + param["c12"] * (0.0 - v1 + noise_12), window);
 
       // Strobe at the end of phi1. OTA2 inverts, so the comparator's
-      // positive input is its negative output.
+      // positive input is its negative output. comp_vos is the input
+      // (OUT2N - OUT2P) at which the comparator trips.
       y = -int2.ended - param["comp_vos"] >= 0.0 ? 1 : -1;
       vdac = y * vref;
 
