@@ -139,3 +139,24 @@ signoff:
 
 clean:
 	rm -rf build
+
+# Decimator logic and its flow
+# BITS names a bit stream for the logic bench, one 0 or 1 a line; without it
+# the ideal loop's stream is made.
+BITS ?=
+
+.PHONY: logic flow
+
+logic:
+	@mkdir -p build
+	python3 tools/logic_bench.py $(if $(BITS),--bits $(BITS)) --out build/logic | tee build/logic.log
+	@grep -qx 'failures = 0' build/logic.log && grep -qx 'unknown_outputs = 0' build/logic.log \
+	  || { echo "logic: the bench or the reset test failed" >&2; exit 1; }
+
+flow:
+	@mkdir -p build
+	SIGNOFF_DIR= bash flow/run.sh | tee build/flow.log
+	@awk -F' = ' '/^route_violations = / { v = ($$2 == 0) } \
+	  /^(setup|hold)_slack_(slow|fast)_ns = / { n++; if ($$2 < 0) bad = 1 } \
+	  END { exit !(v && n == 4 && !bad) }' build/flow.log \
+	  || { echo "flow: a routing violation or a negative slack" >&2; exit 1; }

@@ -12,7 +12,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 # Repair at both timing corners
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
 export CORE_UTILIZATION = 40
