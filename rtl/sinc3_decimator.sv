@@ -27,22 +27,22 @@ module sinc3_decimator (
     // Integrators at fs
     // They wrap modulo 2^19, which the combs undo, because every word lies
     // between 0 and 2^18.
-    logic [Width-1:0] integ1, integ2, integ3;
-    logic [Width-1:0] integ1_next, integ2_next, integ3_next;
+    logic [Width-1:0] integrator1, integrator2, integrator3;
+    logic [Width-1:0] integrator1_next, integrator2_next, integrator3_next;
 
-    assign integ1_next = integ1 + Width'(bit_in);
-    assign integ2_next = integ2 + integ1_next;
-    assign integ3_next = integ3 + integ2_next;
+    assign integrator1_next = integrator1 + Width'(bit_in);
+    assign integrator2_next = integrator2 + integrator1_next;
+    assign integrator3_next = integrator3 + integrator2_next;
 
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
-            integ1 <= '0;
-            integ2 <= '0;
-            integ3 <= '0;
+            integrator1 <= '0;
+            integrator2 <= '0;
+            integrator3 <= '0;
         end else begin
-            integ1 <= integ1_next;
-            integ2 <= integ2_next;
-            integ3 <= integ3_next;
+            integrator1 <= integrator1_next;
+            integrator2 <= integrator2_next;
+            integrator3 <= integrator3_next;
         end
     end
 
@@ -64,7 +64,7 @@ module sinc3_decimator (
             dump    <= 1'b0;
         end else begin
             dump <= (phase == 6'd63);
-            if (phase == 6'd63) sampled <= integ3_next;
+            if (phase == 6'd63) sampled <= integrator3_next;
         end
     end
 
