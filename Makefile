@@ -155,7 +155,7 @@ spectrum: check-args
 
 # Decimator logic and its flow
 # BITS names a bit stream for the logic bench, one 0 or 1 a line; without it
-# the ideal loop's stream is made.
+# the model's stream on the plan's parameters is made.
 BITS ?=
 
 .PHONY: logic flow

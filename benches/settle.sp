@@ -178,6 +178,12 @@ meas tran vstart find vout at=829n
 meas tran v28 find vout at=$&t28
 meas tran vfinal find vout at=1130n
 
+
+* Write the step for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat vout v(dn)
+
 let step = vfinal - vstart
 let err_pct = 100 * abs(v28 - vfinal) / abs(step)
 echo step_v = $&step

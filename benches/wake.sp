@@ -97,6 +97,13 @@ let ibm = i(vrefm1)
 let ibo = i(vrefo1)
 let cm1 = (v(xdut.out1p) + v(xdut.out1n))/2
 let cm2 = (v(xdut.out2p) + v(xdut.out2n))/2
+
+* Write the first run's waveforms for the datasheet's plots
+let wake_ib = ib
+let wake_bgood = v(xdut.bgood)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat wake_ib cm1 cm2 wake_bgood
 let bias_err_pct = 0
 let mode_bias_err_pct = 0
 let bgood_bias_err_pct = 0

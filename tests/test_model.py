@@ -26,9 +26,8 @@ IDEAL = {
 
 
 @pytest.fixture(scope="module")
-def binary():
-    model_run.build()
-    return model_run.BINARY
+def binary(tmp_path_factory):
+    return model_run.build(tmp_path_factory.mktemp("model") / "obj")
 
 
 def write_params(path, values):

@@ -13,6 +13,15 @@ RTL = [ROOT / "rtl" / "sinc3_decimator.sv"]
 BENCH = ROOT / "benches" / "sinc3_tb.sv"
 RESET_TEST = ROOT / "benches" / "sinc3_reset_tb.sv"
 
+# The model's stream on the plan's parameters: the words do not depend on
+# the corner, only on the bits
+PLAN = ROOT / "tests" / "cases" / "plan.params"
+MODEL_CYCLES = 8192
+MODEL_TONE = 11 * 16e6 / MODEL_CYCLES
+
+sys.path.insert(0, str(ROOT / "tools"))
+import model_run  # noqa: E402
+
 
 def run(command, log):
     """Run one step, keep its output in log, and return its exit code and text."""
@@ -80,24 +89,26 @@ def reset_test(out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bits", help="bit stream, one 0 or 1 a line; default: the ideal loop's")
+    parser.add_argument("--bits", help="bit stream, one 0 or 1 a line; default: the model's")
     parser.add_argument("--out", help="work folder; default: $SIGNOFF_DIR or build/logic")
     args = parser.parse_args()
 
     out = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     out.mkdir(parents=True, exist_ok=True)
 
-    # Make the stand-in bit stream unless one is given
+    # Run the model for the bit stream unless one is given
     if args.bits:
         bits = Path(args.bits).resolve()
     else:
-        bits = out / "ideal.bits"
-        status, text = run([sys.executable, ROOT / "tools" / "ideal_bits.py", bits],
-                           out / "ideal_bits.log")
-        echo(text, [])
-        if status != 0:
-            print("logic: the ideal loop gave no bit stream")
+        bits = out / "model.bits"
+        try:
+            binary = model_run.build(out / "model")
+            model_run.run(binary, PLAN, bits, MODEL_CYCLES,
+                          {"amplitude": 0.5, "frequency": f"{MODEL_TONE:.12g}", "seed": 1})
+        except (model_run.RunError, ValueError, OSError) as error:
+            print(f"logic: the model gave no bit stream: {error}")
             return 1
+        print(f"logic: {MODEL_CYCLES} bits of the model on {PLAN.name}, -6 dBFS at {MODEL_TONE:g} Hz")
 
     # Run the bench, then the reset test
     checked = bench(out, bits)

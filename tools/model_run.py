@@ -13,8 +13,6 @@ from spectrum import coherent_bin, density_fs, read_bits, sndr_db, tone, worst_h
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "enscif_model_pkg.sv", ROOT / "model" / "enscif_model.sv"]
-BUILD = ROOT / "build" / "model" / "obj"
-BINARY = BUILD / "enscif_model"
 
 OSR = 64
 FCLK = {"fast": 16e6, "slow": 2e6}
@@ -46,31 +44,34 @@ def log(message):
     print(f"model_run: {message}", file=sys.stderr, flush=True)
 
 
-def build():
-    """Verilate the model unless the binary is newer than its sources."""
+def build(folder):
+    """Verilate the model into folder and return the binary.
+
+    Every run folder gets its own build, because benches run in parallel
+    and share nothing.
+    """
     for source in SOURCES:
         if not source.is_file():
             raise RunError(f"missing model source {source}")
-    if BINARY.is_file() and all(BINARY.stat().st_mtime > source.stat().st_mtime for source in SOURCES):
-        log(f"using {BINARY.relative_to(ROOT)}")
-        return
-    log("building the model with Verilator")
-    BUILD.mkdir(parents=True, exist_ok=True)
+    binary = Path(folder).resolve() / "enscif_model"
+    log(f"building the model with Verilator in {folder}")
+    Path(folder).mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "-j", "2", "-Wall", "-Wno-DECLFILENAME", "-Wno-VARHIDDEN",
-               "--top-module", "enscif_model", "--Mdir", str(BUILD), "-o", "enscif_model",
+               "--top-module", "enscif_model", "--Mdir", str(folder), "-o", "enscif_model",
                *map(str, SOURCES)]
     try:
         done = subprocess.run(command, capture_output=True, text=True, check=False)
     except FileNotFoundError as error:
         raise RunError(f"verilator is not installed: {error}") from error
-    if done.returncode != 0 or not BINARY.is_file():
+    if done.returncode != 0 or not binary.is_file():
         sys.stderr.write(done.stdout[-4000:] + done.stderr[-4000:])
         raise RunError(f"the Verilator build failed with exit status {done.returncode}")
+    return binary
 
 
-def run(params, bits, cycles, plusargs):
+def run(binary, params, bits, cycles, plusargs):
     """Run the model for cycles and return its bits as +1 and -1."""
-    command = [str(BINARY), f"+params={params}", f"+bits={bits}", f"+cycles={cycles}",
+    command = [str(binary), f"+params={params}", f"+bits={bits}", f"+cycles={cycles}",
                *(f"+{name}={value}" for name, value in plusargs.items())]
     done = subprocess.run(command, capture_output=True, text=True, check=False)
     if done.returncode != 0:
@@ -120,7 +121,7 @@ def main(argv):
         if setting(params, "mode") != MODE_VALUE[args.mode] or setting(params, "fclk") != fclk:
             raise RunError(f"{params} is not a {args.mode}-mode file")
         out.mkdir(parents=True, exist_ok=True)
-        build()
+        binary = build(out / "obj")
 
         # Run the tones at -6 dBFS
         results = {}
@@ -131,7 +132,7 @@ def main(argv):
             name = label(frequency)
             log(f"tone {name} in bin {tone_bin} of {args.points}, noise {args.noise}")
             start = time.monotonic()
-            bits = run(params, out / f"tone_{name}.bits", SETTLE + args.points,
+            bits = run(binary, params, out / f"tone_{name}.bits", SETTLE + args.points,
                        {"amplitude": AMPLITUDE, "frequency": f"{tone_bin * fclk / args.points:.12g}",
                         "noise": noise, "seed": args.seed + index})
             seconds.append(time.monotonic() - start)
@@ -139,13 +140,13 @@ def main(argv):
 
         # Run DC from the reset state, without noise like the transistor runs
         log(f"DC {DC_LEVEL} FS for {DC_CYCLES} cycles from reset, noise off")
-        dc_bits = run(params, out / "dc.bits", DC_CYCLES,
+        dc_bits = run(binary, params, out / "dc.bits", DC_CYCLES,
                       {"dc": DC_LEVEL, "noise": 0, "states": out / "dc.states"})
         density = density_fs(dc_bits, DC_SKIP, DC_WINDOW)
 
         # Run the tone of the transistor sine run, without noise
         log(f"sine in bin {SINE_BIN} of {SINE_CYCLES} after {SINE_SKIP} cycles, noise off")
-        sine_bits = run(params, out / "sine.bits", SINE_SKIP + SINE_CYCLES,
+        sine_bits = run(binary, params, out / "sine.bits", SINE_SKIP + SINE_CYCLES,
                         {"amplitude": AMPLITUDE, "frequency": f"{SINE_BIN * fclk / SINE_CYCLES:.12g}",
                          "noise": 0})
         sine = sndr_db(sine_bits[SINE_SKIP:], SINE_BIN, SINE_CYCLES // (2 * OSR))

@@ -295,3 +295,34 @@ C {lab_pin.sym} 2500 2400 0 0 {name=l202 lab=MODEQ}
 C {lab_pin.sym} 2540 2430 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 2540 2400 0 0 {name=l204 lab=VSS}
 T {holds the unused units at VSS in fast mode rather than floating} 2560 2440 0 0 0.2 0.2 {}
+T {Supply detector: holds the ramp at VSS until VDD exceeds one PMOS and one NMOS gate voltage of the core, so bias-good never rises on a supply still too low for the bias} 0 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=M35 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 0 {name=l301 lab=dsa}
+C {lab_pin.sym} -20 2700 0 0 {name=l302 lab=gaten}
+C {lab_pin.sym} 20 2730 0 0 {name=l303 lab=VSS}
+C {lab_pin.sym} 20 2700 0 0 {name=l304 lab=VSS}
+T {one unit, 1.25 uA} 40 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2700 0 0 {name=M36 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 2730 0 0 {name=l305 lab=dsa}
+C {lab_pin.sym} 340 2700 0 0 {name=l306 lab=dsa}
+C {lab_pin.sym} 380 2670 0 0 {name=l307 lab=VDD}
+C {lab_pin.sym} 380 2700 0 0 {name=l308 lab=VDD}
+T {core PMOS density: VDD less its VSG} 400 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2700 0 0 {name=M37 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2670 0 0 {name=l309 lab=nok}
+C {lab_pin.sym} 700 2700 0 0 {name=l310 lab=dsa}
+C {lab_pin.sym} 740 2730 0 0 {name=l311 lab=VSS}
+C {lab_pin.sym} 740 2700 0 0 {name=l312 lab=VSS}
+T {core NMOS density, ten times the pull-up} 760 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2700 0 0 {name=M38 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 2730 0 0 {name=l313 lab=nok}
+C {lab_pin.sym} 1060 2700 0 0 {name=l314 lab=gatep}
+C {lab_pin.sym} 1100 2670 0 0 {name=l315 lab=VDD}
+C {lab_pin.sym} 1100 2700 0 0 {name=l316 lab=VDD}
+T {0.25 uA pull-up} 1120 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2700 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 2670 0 0 {name=l317 lab=ramp}
+C {lab_pin.sym} 1420 2700 0 0 {name=l318 lab=nok}
+C {lab_pin.sym} 1460 2730 0 0 {name=l319 lab=VSS}
+C {lab_pin.sym} 1460 2700 0 0 {name=l320 lab=VSS}
+T {holds the ramp while nok is high} 1480 2740 0 0 0.2 0.2 {}
