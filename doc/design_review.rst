@@ -194,7 +194,7 @@ Settling window (DR-3) and comparator (DR-4)
          - 0.895
 
 Wake-up and mode (DR-6, DR-8, DR-12, DR-14, DR-15, DR-20)
-    The wake bench starts the whole modulator from its operating point with PD high, releases PD at 0.2 µs into the run's mode, toggles MODE while running at 3 µs, holds PD high for 50 µs with CLK stopped while MODE stays at the other level, releases into the other mode at 54.5 µs, and after a short power-down with MODE back releases into the run's mode at 63.5 µs. The host's CLK follows the MODE pin. Two reference bias cells with the mode wired stand beside the modulator. A second run ramps the supply over 10 µs with PD low and MODE on the pin. From ``signoff sim signoff/enscif.toml wake --corner tt``, ``--corner ss_cold`` and ``--corner ff_hot`` on the repaired circuit (2026-12-23, second-order gear, trtol = 40, 1 GΩ shunt, the clock-edge time points of benches/edges.spice), all three runs finishing:
+    The wake bench starts the whole modulator from its operating point with PD high, releases PD at 0.2 µs into the run's mode, toggles MODE while running at 3 µs, holds PD high for 50 µs with CLK stopped while MODE stays at the other level, releases into the other mode at 54.5 µs, and after a short power-down with MODE back releases into the run's mode at 63.5 µs. The host's CLK follows the MODE pin. Two reference bias cells with the mode wired stand beside the modulator. A second run ramps the supply over 10 µs with PD low and MODE on the pin. From ``signoff sim signoff/enscif.toml wake --corner tt``, ``--corner ss_cold`` and ``--corner ff_hot`` with the supply detector in the bias cell (2026-12-24, second-order gear, trtol = 40, 1 GΩ shunt, the clock-edge time points of benches/edges.spice), all three runs finishing:
 
     .. list-table::
        :header-rows: 1
@@ -210,29 +210,33 @@ Wake-up and mode (DR-6, DR-8, DR-12, DR-14, DR-15, DR-20)
        * - first and second integrator CM 1.5 µs after release (wake_cm1, wake_cm2)
          - 2.3 / 0.65 mV
          - 3.2 / 1.6 mV
-         - 2.5 / 0.25 mV
+         - 2.6 / 0.25 mV
        * - time to 10 mV, first and second integrator
          - 1.10 / 1.05 µs
          - 1.11 / 1.23 µs
          - 1.05 / 0.97 µs
        * - bias at the end of each release against the mode on the pin (release_mode)
-         - 0.44 %
+         - 0.45 %
          - 0.52 %
          - 0.34 %
-       * - bias when BGOOD rises, the three releases / the supply ramp (bgood_bias)
-         - 0.52 / **3.56** %
-         - 0.60 / **3.84** %
-         - 1.43 / 1.81 %
+       * - bias when BGOOD rises, worst of the three releases and the supply ramp (bgood_bias)
+         - 0.86 %
+         - 0.60 %
+         - 0.95 %
        * - bias moved by the MODE toggle (mode_toggle)
          - 0.20 %
          - 0.20 %
          - 0.23 %
        * - bias 1.5 µs after the supply ramp (startup_ramp), and against the fast-mode bias (ramp_mode)
-         - 0.19 / 0.022 %
-         - 0.20 / 0.032 %
-         - 0.17 / 0.064 %
+         - 0.17 / 0.021 %
+         - 0.31 / 0.036 %
+         - 0.17 / 0.056 %
+       * - BGOOD in the supply-ramp run, and the bias there against the reference cell
+         - 7.4 µs, 0.29 %
+         - 8.7 µs, 0.28 %
+         - 6.4 µs, 0.15 %
 
-    In the earlier runs without the clock-edge time points BGOOD rose 0.40, 0.67 and 0.25 µs after the first release (tt, ss_cold, ff_hot), and 2.7 to 4.6 µs after the release into slow mode. The bias at BGOOD in the supply-ramp run was not printed by that run (a bench slip since mended). Judged at tt (``signoff sim signoff/enscif.toml wake --corner tt``, 2026-12-23, with the clock-edge time points), BGOOD rises 5.0 µs into the 10 µs supply ramp, with VDD near 0.6 V, and IB is 3.6 % below the reference cell and 43 % below its final value, so bgood_bias is missed (doc/failures.md, signoff/pending).
+    BGOOD rises 0.40, 0.67 and 0.26 µs after the first release (tt, ss_cold, ff_hot). In the supply-ramp run it rises once VDD has passed the bias cell's supply detector, 7.4, 8.7 and 6.4 µs into the 10 µs ramp, with the bias within 0.3 % of the reference cell on the same supply. Before the detector BGOOD rose 5.0 µs into the ramp, with VDD near 0.6 V, and the bias was 3.6 % from the reference at tt (doc/failures.md). The worst bgood_bias figures now come from the PD releases.
 
 Run time (DR-9, DR-16)
     Timed alone on one thread before the repairs: 8 min 35 s for the fast-mode mod run at tt and 9 min 21 s for the slow-mode one. On the repaired circuit, with second-order gear, trtol = 40 and the earlier, sparser clock-edge time points (up to four per edge), the mod run at tt took 7 min 48 s in fast mode and 9 min 54 s in slow mode, each on one thread with four or five other runs on the eight cores (``signoff sim signoff/enscif.toml mod --corner tt``, 2026-12-23); with thirteen mod runs sharing the eight cores (three corners in both modes, and the nominal and six mismatch samples at tt) each took 8 to 14 minutes. With the present time points, every 0.2 ns through 3.5 ns after each edge, the six corner and mode runs took 18.5 to 20.7 minutes each with twelve runs on the eight cores. The wake run at tt took 19 min 36 s beside four other runs. The runs miss the plan's 8 minutes (row run_time in signoff/pending); none was timed alone with the present time points. Backward Euler, which the benches used for a while, took about three times as long. With int1's extraction in place of its schematic, the first 3 µs at tt took 2 min 33 s against 44 s, so the extraction is not yet simulated in the whole-modulator benches. Every time-out is doubled (patience = 2), so a mod or wake run may take 60 minutes.
@@ -328,52 +332,52 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          -
        * - Bias cell: bias-good after PD release, fast / slow mode (ns)
          - 500 (plan)
-         - **537** / 3646
-         - 243 / 1559
-         - 435 / 2844
-         - 384 / 2712
+         - **543** / 3652
+         - 245 / 1564
+         - 438 / 2844
+         - 387 / 2718
          -
        * - Wake: bias 1.5 µs after PD release (%)
          - ≤ 2
-         - 0.084
-         - 0.061
+         - 0.075
+         - 0.067
          - 0.078
-         - 0.085
+         - 0.087
          -
        * - Wake: first / second integrator CM 1.5 µs after PD release (mV)
          - ≤ 10
-         - 2.18 / 1.00
-         - 1.19 / 0.73
-         - 1.53 / 0.39
-         - 3.52 / 1.27
+         - 2.25 / 0.97
+         - 1.51 / 0.08
+         - 1.57 / 0.60
+         - 3.15 / 0.27
          -
        * - Wake: bias after the supply ramp, against its own final value / the fast-mode bias (%)
          - ≤ 2
-         - 0.18 / 0.023
-         - 0.16 / 0.048
-         - 0.24 / 0.015
-         - 0.22 / 0.020
+         - 0.25 / 0.021
+         - 0.15 / 0.043
+         - 0.21 / 0.055
+         - 0.19 / 0.029
          -
        * - Wake: bias moved by a MODE toggle while running (%)
          - ≤ 2
          - 0.15
          - 0.21
-         - 0.26
+         - 0.29
          - 0.24
          -
        * - Wake: bias at each release against the reference of the mode on the pin (%)
          - ≤ 2
-         - 0.50
-         - 0.30
+         - 0.51
+         - 0.31
          - 0.44
          - 0.44
          -
        * - Wake: bias when BGOOD rises, worst of the releases and the supply ramp (%)
          - ≤ 2
-         - **6.37**
-         - **2.91**
-         - **11.5**
-         - 1.29
+         - 1.18
+         - 1.13
+         - 0.46
+         - 1.05
          -
        * - Switch sweep: VBN / CMREF, fast mode (slow mode) (V)
          -
@@ -425,7 +429,7 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          -
          - 0.805 / 0.071, 1.77 / 0.391
 
-    Every row of the specification that these benches judge holds at every crossing, the wake rows included; the project's own row bgood_bias is missed at ss_cold_typ, ff_hot_low and ss_cold_fastrc, where BGOOD rises before the supply ramp is over (doc/failures.md). The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold. These figures come from ``make crossings`` on the repaired circuit (2026-12-23, 20:47 to 21:48 UTC), whose wake runs had the earlier, sparser clock-edge time points; there the wake run at ss_cold_fastrc stopped 1.9 ns after a CLK rise (doc/failures.md), and its column comes from ``signoff sim crossings/crossings.toml wake --corner ss_cold_fastrc`` with the present time points (2026-12-23). int1 is a schematic in all of them.
+    Every row of the specification that these benches judge holds at every crossing, the wake rows and the project's own row bgood_bias included. The wake figures of the four crossings come from ``signoff sim crossings/crossings.toml wake`` with the supply detector in the bias cell (2026-12-24). Before the detector, bgood_bias was missed at ss_cold_typ (6.37 %), ff_hot_low (2.91 %) and ss_cold_fastrc (11.5 %), where BGOOD rose before the supply ramp was over (doc/failures.md). The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold. The bias cell's bias-good times come from its own bench at the four crossings with the detector (``signoff sim crossings/crossings.toml bias``, 2026-12-24). In fast mode at ss_cold_typ BGOOD rises 543 ns after release, over the plan's 500 ns (bold above), which costs nothing while the wake rows hold. The other figures come from ``make crossings`` on the repaired circuit (2026-12-23, 20:47 to 21:48 UTC), whose wake runs had the earlier, sparser clock-edge time points. There the wake run at ss_cold_fastrc stopped 1.9 ns after a CLK rise (doc/failures.md). int1 is a schematic in all of them.
 
     The one miss is the plan's gain budget at ff_hot_low in fast mode (bold above), where OTA1 loses 7.5 dB and OTA2 6.3 dB against ff_hot on the 1.26 V supply (doc/failures.md). It stands open, because the fix lies in the OTA cells.
 

@@ -82,7 +82,7 @@ The wake bench read IB 11% from its final value at the moment BGOOD rose at ff_h
 
 ### Bias-good rose half-way up the supply ramp
 
-Judged for the first time in the supply-ramp run of the wake bench (PD low, a 10 µs ramp from 0 V), BGOOD rose 5.0 µs into the ramp at tt, with VDD near 0.6 V. IB was then 5.98 µA against 6.20 µA in the reference cell (3.6 %, row bgood_bias) and 10.45 µA at the end of the run. The bias-good ramp charges in 0.4 µs once the core runs, and the Schmitt trigger's thresholds scale with VDD, so nothing holds BGOOD low until the supply is up. The three PD releases with the supply up stay within 1.5 % (1.43 % at ff_hot, release into slow mode). Not mended yet: bias-good needs a supply-level condition that trips below 1.14 V at ss_cold and above the level where the bias core is within 2 % at ff_hot; the row stands in signoff/pending.
+Judged for the first time in the supply-ramp run of the wake bench (PD low, a 10 µs ramp from 0 V), BGOOD rose 5.0 µs into the ramp at tt, with VDD near 0.6 V. IB was then 5.98 µA against 6.20 µA in the reference cell (3.6 %, row bgood_bias) and 10.45 µA at the end of the run. The bias-good ramp charges in 0.4 µs once the core runs, and the Schmitt trigger's thresholds scale with VDD, so nothing holds BGOOD low until the supply is up. The three PD releases with the supply up stay within 1.5 % (1.43 % at ff_hot, release into slow mode). A DC sweep of the bias cell showed why no fixed level would do: IB moves about 5 % for every 100 mV of VDD at all three corners, and the level that the core needs follows its own gate voltages. The fix is a supply detector in the bias cell that holds the bias-good ramp at VSS until VDD exceeds one PMOS and one NMOS gate voltage of the core, each device mirrored from the core at its own current density. In a DC sweep it trips at 0.84 V at tt, 0.92 V at ss_cold and 0.79 V at ff_hot. In the supply-ramp run BGOOD now rises 7.4 µs into the ramp at tt (8.7 µs at ss_cold, 6.4 µs at ff_hot), with IB within 0.3 % of the reference cell, and bgood_bias is met at every corner and crossing (worst 1.18 % at ss_cold_typ, on a PD release). Note that bias-good says the bias has settled for the supply present. While VDD is still ramping IB follows it, so IB is about 18 % below its final value when BGOOD rises 7.4 µs into the 10 µs ramp at tt.
 
 ### Both output common modes rose during reset
 
