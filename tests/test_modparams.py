@@ -1,0 +1,151 @@
+"""Tests of the model bench's measurements."""
+
+import math
+
+import pytest
+
+from modparams import (PARAMS, ParamError, cubic_fit, density, flat_floor, peak_slope, switch_point,
+                       unity_crossing, value_at, write_params)
+
+
+def test_cubic_fit_recovers_gain_and_cubic_term():
+    vout = [-0.5 + 0.05 * k for k in range(21)]
+    vin = [2e-6 + v / 1000 + 4e-3 * v ** 3 for v in vout]
+    fit = cubic_fit(vout, vin)
+    assert fit["a0"] == pytest.approx(1000, rel=1e-9)
+    assert fit["c3"] == pytest.approx(4e-3, rel=1e-6)
+    assert fit["offset"] == pytest.approx(2e-6, rel=1e-6)
+    assert fit["residual"] < 1e-15
+
+
+def test_cubic_fit_keeps_the_sign_of_the_cubic_term():
+    vout = [-0.5 + 0.05 * k for k in range(21)]
+    fit = cubic_fit(vout, [v / 500 - 2e-3 * v ** 3 for v in vout])
+    assert fit["a0"] == pytest.approx(500, rel=1e-9)
+    assert fit["c3"] == pytest.approx(-2e-3, rel=1e-6)
+
+
+def test_cubic_fit_reports_what_it_cannot_follow():
+    vout = [-0.5 + 0.05 * k for k in range(21)]
+    fit = cubic_fit(vout, [v / 1000 + 1e-4 * v ** 2 for v in vout])
+    assert fit["residual"] > 1e-6
+
+
+def test_cubic_fit_refuses_an_inverted_or_short_curve():
+    vout = [-0.5 + 0.1 * k for k in range(11)]
+    with pytest.raises(ParamError):
+        cubic_fit(vout, [-v / 1000 for v in vout])
+    with pytest.raises(ParamError):
+        cubic_fit(vout[:3], vout[:3])
+
+
+def single_pole(gain, pole):
+    frequency = [10 ** (3 + k / 20) for k in range(141)]
+    return frequency, [gain / math.sqrt(1 + (f / pole) ** 2) for f in frequency]
+
+
+def test_unity_crossing_of_a_single_pole():
+    frequency, magnitude = single_pole(1000, 1e5)
+    assert unity_crossing(frequency, magnitude) == pytest.approx(1e8, rel=2e-3)
+    frequency, magnitude = single_pole(2000, 1e5)
+    assert unity_crossing(frequency, magnitude) == pytest.approx(2e8, rel=2e-3)
+
+
+def test_unity_crossing_needs_a_crossing():
+    frequency, magnitude = single_pole(1000, 1e5)
+    with pytest.raises(ParamError):
+        unity_crossing(frequency[:60], magnitude[:60])
+    with pytest.raises(ParamError):
+        unity_crossing(frequency, [m / 2000 for m in magnitude])
+
+
+def test_value_at_interpolates_on_log_frequency():
+    frequency = [1e5, 1e6, 1e7]
+    assert value_at(frequency, [1.0, 2.0, 3.0], 10 ** 6.5) == pytest.approx(2.5)
+    with pytest.raises(ParamError):
+        value_at(frequency, [1.0, 2.0, 3.0], 1e8)
+
+
+def test_flat_floor_between_flicker_and_the_rise():
+    frequency = [10 ** (3 + k / 10) for k in range(61)]
+    spectrum = [3e-9 * math.sqrt(1 + 1e6 / f + (f / 3e8) ** 2) for f in frequency]
+    floor, at = flat_floor(frequency, spectrum)
+    assert floor == pytest.approx(3e-9, rel=0.05)
+    assert 1e7 <= at <= 1e8
+    with pytest.raises(ParamError):
+        flat_floor(frequency, [float("nan")] * len(frequency))
+    with pytest.raises(ParamError):
+        flat_floor(frequency[:10], spectrum[:10])
+
+
+def kicked_ramp(time, slope, kick):
+    """A step that first jumps by -kick and then slews at slope to 0.5."""
+    values = []
+    for t in time:
+        if t < 5e-9:
+            values.append(0.0)
+        else:
+            values.append(min(-kick + (t - 5e-9) * slope, 0.5))
+    return values
+
+
+def test_peak_slope_skips_the_kick_in_both_directions():
+    time = [k * 1e-10 for k in range(300)]
+    rise = kicked_ramp(time, 1e8, 0.4)
+    assert peak_slope(time, rise, 0, 2.9e-8) == pytest.approx(1e8, rel=1e-6)
+    fall = [-v for v in rise]
+    assert peak_slope(time, fall, 0, 2.9e-8) == pytest.approx(1e8, rel=1e-6)
+    assert peak_slope(time, kicked_ramp(time, 2e8, 0.1), 0, 2.9e-8) == pytest.approx(2e8, rel=1e-6)
+    with pytest.raises(ParamError):
+        peak_slope(time, rise, 0, 5e-10)
+    with pytest.raises(ParamError):
+        peak_slope(time, [0.0] * len(time), 0, 2.9e-8)
+
+
+def test_switch_point_in_either_order():
+    levels = [-1e-3 + 1e-4 * k for k in range(21)]
+    decisions = [1 if v > 2.5e-4 else 0 for v in levels]
+    assert switch_point(levels, decisions) == pytest.approx(2.5e-4)
+    assert switch_point(levels[::-1], decisions[::-1]) == pytest.approx(2.5e-4)
+    decisions = [1 if v > -4.5e-4 else 0 for v in levels]
+    assert switch_point(levels, decisions) == pytest.approx(-4.5e-4)
+
+
+def test_switch_point_refuses_no_or_many_switches():
+    levels = [1e-4 * k for k in range(10)]
+    with pytest.raises(ParamError):
+        switch_point(levels, [0] * 10)
+    with pytest.raises(ParamError):
+        switch_point(levels, [0, 1] * 5)
+    with pytest.raises(ParamError):
+        switch_point(levels, [1] * 5 + [0] * 5)
+
+
+def test_density_takes_the_window_after_settling():
+    bits = [-1] * 32 + [1, 1, 1, -1] * 64 + [-1] * 10
+    assert density(bits, 32, 256) == pytest.approx(0.5)
+    assert density([1] * 32 + bits[32:], 32, 256) == pytest.approx(0.5)
+    with pytest.raises(ParamError):
+        density(bits[:200], 32, 256)
+    with pytest.raises(ParamError):
+        density([0] * 300, 32, 256)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    params = {name: 1.0 + k for k, name in enumerate(PARAMS)}
+    path = tmp_path / "params.txt"
+    write_params(path, params, "test")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert [line.split(" = ")[0] for line in lines] == PARAMS
+    assert float(lines[PARAMS.index("cs1")].split(" = ")[1]) == params["cs1"]
+
+
+def test_parameter_file_refuses_missing_unknown_or_nan(tmp_path):
+    params = {name: 1.0 for name in PARAMS}
+    path = tmp_path / "params.txt"
+    with pytest.raises(ParamError):
+        write_params(path, {k: v for k, v in params.items() if k != "cp1"}, "test")
+    with pytest.raises(ParamError):
+        write_params(path, dict(params, cp3=1.0), "test")
+    with pytest.raises(ParamError):
+        write_params(path, dict(params, ota1_psd=float("nan")), "test")
