@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from modparams import (PARAMS, ParamError, cubic_fit, density, flat_floor, peak_slope, switch_point,
+from modparams import (PARAMS, ParamError, band_rms, cubic_fit, density, flat_floor, peak_slope, switch_point,
                        unity_crossing, value_at, write_params)
 
 
@@ -76,6 +76,14 @@ def test_flat_floor_between_flicker_and_the_rise():
         flat_floor(frequency, [float("nan")] * len(frequency))
     with pytest.raises(ParamError):
         flat_floor(frequency[:10], spectrum[:10])
+
+
+def test_band_rms_of_a_white_density():
+    frequency = [1e3 * k for k in range(1, 201)]
+    assert band_rms(frequency, [1e-8] * 200, 1e3, 125e3) == pytest.approx(1e-8 * math.sqrt(124e3))
+    assert band_rms(frequency, [2e-8] * 200, 1e3, 125e3) == pytest.approx(2e-8 * math.sqrt(124e3))
+    with pytest.raises(ParamError):
+        band_rms(frequency, [1e-8] * 200, 1e3, 1e6)
 
 
 def kicked_ramp(time, slope, kick):

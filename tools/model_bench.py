@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from modloop import extract  # noqa: E402
 from modparams import (  # noqa: E402
-    ParamError, cubic_fit, density, flat_floor, peak_slope, switch_point, unity_crossing, value_at,
+    ParamError, band_rms, cubic_fit, density, flat_floor, peak_slope, switch_point, unity_crossing, value_at,
     write_params)
 from wavetable import TableError, column, read_table, sample  # noqa: E402
 
@@ -23,6 +23,8 @@ DECKS = ROOT / "benches" / "model"
 SETTLE = 32
 WINDOW = 256
 XIN = 0.25
+OSR = 64
+FCLK = {1: 16e6, 0: 2e6}
 
 # Capacitors of the integrators per side: subcircuit, then the node pairs of
 # the positive and the negative side
@@ -182,6 +184,10 @@ def otas(env):
         floor, at = flat_floor(column(spectrum, "frequency"), column(spectrum, "inoise_spectrum"))
         result[ota]["psd"] = floor ** 2
         result[ota]["psd_at"] = at
+        # flicker noise stays out of the parameter file, so its share is printed
+        band = FCLK[env["mode"]] / (2 * OSR)
+        result[ota]["inband"] = band_rms(column(spectrum, "frequency"), column(spectrum, "inoise_spectrum"),
+                                         1e3, band)
     return result, minutes
 
 
@@ -291,7 +297,7 @@ def main():
     vos = comp["vos"]
 
     # Collect the parameter file
-    fclk = 16e6 if env["mode"] == 1 else 2e6
+    fclk = FCLK[env["mode"]]
     params = {
         "mode": env["mode"], "fclk": fclk, "temp": env["temp"], "vref": 0.5,
         "cs1": caps["cs1"], "ci1": caps["ci1"], "c12": caps["c12"], "cff": caps["cff"], "ci2": caps["ci2"],
@@ -320,6 +326,8 @@ def main():
             (f"{name}_step_v", slope[name]["step"]),
             (f"{name}_psd_nv_rthz", 1e9 * math.sqrt(params[f"{name}_psd"])),
             (f"{name}_psd_at_mhz", 1e-6 * ota[name]["psd_at"]),
+            (f"{name}_inband_noise_uv", 1e6 * ota[name]["inband"]),
+            (f"{name}_inband_white_uv", 1e6 * math.sqrt(params[f"{name}_psd"] * (fclk / (2 * OSR) - 1e3))),
             (f"{name}_cm_shift_mv", 1e3 * ota[name]["cm_shift"]),
             (f"{name}_cin_ff", 1e15 * ota[name]["cin"]),
         ]

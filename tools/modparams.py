@@ -90,6 +90,15 @@ def flat_floor(frequency, density, low=1e5, high=1e8):
     return min(band)
 
 
+def band_rms(frequency, density, low, high):
+    """Root of the integral of a density squared from low to high, trapezoidal on the sweep points."""
+    band = [(f, d) for f, d in zip(frequency, density) if low <= f <= high]
+    if len(band) < 2 or band[0][0] > low * 1.01 or band[-1][0] < high / 1.5:
+        raise ParamError(f"the sweep does not cover {low:g} to {high:g} Hz")
+    total = sum((f2 - f1) * (d1 ** 2 + d2 ** 2) / 2 for (f1, d1), (f2, d2) in zip(band, band[1:]))
+    return math.sqrt(total)
+
+
 def peak_slope(time, values, start, stop):
     """Largest slope toward the final value between start and stop.
 

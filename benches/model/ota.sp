@@ -9,6 +9,9 @@ vt1n x1n sum1n dc 0 ac 0
 vt2p x2p sum2p dc 0 ac 0
 vt2n x2n sum2n dc 0 ac 0
 
+* KLU breaks .noise
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -55,7 +58,9 @@ wrdata ota1_ac.dat gain_mag gain_ph cin
 alter vt1p ac = 0
 alter vt1n ac = 0
 
-* Noise referred to the first OTA's positive input, loop closed
+* Refer the noise to the first OTA's positive input, loop closed. The
+* density then holds the noise of the network's switches as well, which was
+* under 1% of the output noise power at 30 MHz at tt in fast mode.
 noise v(out1p, out1n) vt1p dec 20 1k 1g
 setplot previous
 wrdata ota1_noise.dat inoise_spectrum onoise_spectrum
@@ -99,7 +104,7 @@ wrdata ota2_ac.dat gain_mag gain_ph cin
 alter vt2p ac = 0
 alter vt2n ac = 0
 
-* Noise referred to the second OTA's positive input
+* Refer the noise to the second OTA's positive input
 noise v(out2p, out2n) vt2p dec 20 1k 1g
 setplot previous
 wrdata ota2_noise.dat inoise_spectrum onoise_spectrum
