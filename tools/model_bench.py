@@ -262,9 +262,12 @@ def model_run(env, params_path):
         raise BenchError(f"model_run.py exited {result.returncode}")
     figures = {}
     for line in result.stdout.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
         match = re.match(r"\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+        if not match:
+            raise BenchError(f"unparsed line of model_run.py: {line!r}")
+        figures[match.group(1)] = float(match.group(2))
     for name in ("sndr_db", "hd3_dbc", "model_density_fs"):
         if name not in figures:
             raise BenchError(f"model_run.py printed no {name}")
@@ -351,10 +354,10 @@ def main():
         return 0
 
     # Run the model on the same corner
+    say("model on the parameter file")
     model = model_run(env, params_path)
-    print(f"sndr_db = {model['sndr_db']:.6g}")
-    print(f"hd3_dbc = {model['hd3_dbc']:.6g}")
-    print(f"model_density_fs = {model['model_density_fs']:.6g}")
+    for name, value in model.items():
+        print(f"{name} = {value:.6g}")
     print(f"density_diff_fs = {abs(model['model_density_fs'] - transistor_density):.6g}")
     return 0
 
