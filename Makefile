@@ -141,17 +141,17 @@ clean:
 	rm -rf build
 
 # Behavioural model
-# The loop model runs its tones, the DC density and the noiseless sine on
-# the plan's parameter files until the block benches' file at tt is wired in.
-SPECTRUM_PARAMS = tests/cases/$(if $(filter slow,$(MODE)),plan_slow,plan).params
-
+# The block benches measure the model's parameters at tt in the mode given,
+# then the model runs its tones, the DC density and the noiseless sine.
 .PHONY: spectrum
 
-spectrum: check-args
+spectrum: check-args netlist
 	@mkdir -p build
-	@echo "model, MODE=$(MODE), $(SPECTRUM_PARAMS)"
-	python3 tools/model_run.py --params $(SPECTRUM_PARAMS) --mode $(MODE) --out build/spectrum_$(MODE) \
-	  | tee build/spectrum_$(MODE).log
+	@echo "model at tt, MODE=$(MODE), parameters from the block benches"
+	signoff sim extra/spectrum.toml spectrum --corner tt --samples 0 --at mode=$(mode_value) -j 1 \
+	  --out build/spectrum_$(MODE) | tee build/spectrum_$(MODE).log
+	@grep -h -E '^(sndr|hd3)_[a-z0-9_]* = ' build/spectrum_$(MODE)/spec/spectrum/*/command.log \
+	  || { echo "the model gave no SNDR" >&2; exit 1; }
 
 # Decimator logic and its flow
 # BITS names a bit stream for the logic bench, one 0 or 1 a line; without it

@@ -66,7 +66,8 @@ module enscif_model;
       automatic string name = PARAM_NAMES[index];
       if (name == "mode") begin
         if (param[name] != 0.0 && param[name] != 1.0) $fatal(1, "enscif_model: mode must be 0 or 1, not %g", param[name]);
-      end else if (name == "cp1" || name == "cp2" || name == "ota1_psd" || name == "ota2_psd") begin
+      end else if (name == "cp1" || name == "cp2" || name == "ota1_psd" || name == "ota2_psd" ||
+                   name == "ota1_kf" || name == "ota2_kf") begin
         if (param[name] < 0.0) $fatal(1, "enscif_model: '%s' must not be negative, not %g", name, param[name]);
       end else if (name != "ota1_c3" && name != "ota2_c3" && name != "comp_vos") begin
         if (!(param[name] > 0.0)) $fatal(1, "enscif_model: '%s' must be positive, not %g", name, param[name]);
@@ -85,9 +86,9 @@ module enscif_model;
     noise = null;
     if (noise_on != 0) noise = new(longint'(seed));
     int1 = new(param["ci1"], param["cp1"], param["ota1_a0"], param["ota1_c3"], param["ota1_gbw"],
-               param["ota1_sr"], param["ota1_psd"], noise);
+               param["ota1_sr"], param["ota1_psd"], param["ota1_kf"], fclk, noise);
     int2 = new(param["ci2"], param["cp2"], param["ota2_a0"], param["ota2_c3"], param["ota2_gbw"],
-               param["ota2_sr"], param["ota2_psd"], noise);
+               param["ota2_sr"], param["ota2_psd"], param["ota2_kf"], fclk, noise);
 
     bits_file = $fopen(bits_path, "w");
     if (bits_file == 0) $fatal(1, "enscif_model: cannot write '%s'", bits_path);

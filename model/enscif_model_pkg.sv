@@ -6,13 +6,13 @@ package enscif_model_pkg;
   localparam real BOLTZMANN = 1.380649e-23;
 
   // List the parameter file's names, every one required
-  localparam int PARAM_COUNT = 22;
+  localparam int PARAM_COUNT = 24;
   localparam string PARAM_NAMES[PARAM_COUNT] = '{
     "mode", "fclk", "temp", "vref",
     "cs1", "ci1", "c12", "cff", "ci2", "cp1", "cp2",
     "ota1_a0", "ota2_a0", "ota1_c3", "ota2_c3",
     "ota1_gbw", "ota2_gbw", "ota1_sr", "ota2_sr",
-    "ota1_psd", "ota2_psd", "comp_vos"
+    "ota1_psd", "ota2_psd", "ota1_kf", "ota2_kf", "comp_vos"
   };
 
   function automatic bit is_space(byte character);
@@ -137,6 +137,40 @@ package enscif_model_pkg;
     endfunction
   endclass
 
+  // Seeded 1/f noise, kf/f in V^2/Hz, as a sum of first-order processes with
+  // one corner a decade from 10 Hz to 1 MHz. Corners spaced by a ratio r sum to
+  // kf/f when each process holds the variance kf*ln(r); above 1 MHz the white
+  // floor of the OTA takes over. One sample a clock cycle.
+  class flicker_source;
+    localparam int POLES = 6;
+    real pole_factor[POLES];
+    real drive[POLES];
+    real state[POLES];
+    gauss_source noise;
+
+    function new(real kf, real fclk, gauss_source noise);
+      real corner = 10.0;
+      real sigma = $sqrt(kf * $ln(10.0));
+      this.noise = noise;
+      for (int index = 0; index < POLES; index++) begin
+        pole_factor[index] = $exp(-2.0 * PI * corner / fclk);
+        drive[index] = sigma * $sqrt(1.0 - pole_factor[index] * pole_factor[index]);
+        state[index] = noise == null ? 0.0 : noise.normal(sigma);
+        corner *= 10.0;
+      end
+    endfunction
+
+    function real next();
+      real sum = 0.0;
+      if (noise == null) return 0.0;
+      for (int index = 0; index < POLES; index++) begin
+        state[index] = pole_factor[index] * state[index] + noise.normal(drive[index]);
+        sum += state[index];
+      end
+      return sum;
+    endfunction
+  endclass
+
   // Output after a slew at slew_rate and then one-pole settling with tau
   function automatic real settle(real start, real target, real window, real tau, real slew_rate);
     real step = target - start;
@@ -167,13 +201,14 @@ package enscif_model_pkg;
     real slew_rate;
     real psd;
     gauss_source noise;
+    flicker_source flicker;
 
     real charge;
     real out;
     real ended;
 
-    function new(real ci, real cp, real a0, real c3, real gbw, real slew_rate, real psd,
-                 gauss_source noise);
+    function new(real ci, real cp, real a0, real c3, real gbw, real slew_rate, real psd, real kf,
+                 real fclk, gauss_source noise);
       this.ci = ci;
       this.cp = cp;
       this.a0 = a0;
@@ -182,6 +217,7 @@ package enscif_model_pkg;
       this.slew_rate = slew_rate;
       this.psd = psd;
       this.noise = noise;
+      flicker = new(kf, fclk, noise);
       charge = 0.0;
       out = 0.0;
       ended = 0.0;
@@ -214,7 +250,8 @@ package enscif_model_pkg;
       real node;
 
       // OTA noise held when the switches open, through the closed-loop bandwidth
-      if (noise != null) ota_noise = noise.normal($sqrt(psd * PI / 2.0 * beta * gbw));
+      // and its 1/f noise, which moves little within a cycle
+      if (noise != null) ota_noise = noise.normal($sqrt(psd * PI / 2.0 * beta * gbw)) + flicker.next();
 
       target = balance(total, -charge + transfer + total * ota_noise);
       ended = settle(out, target, window, tau, slew_rate);

@@ -21,7 +21,7 @@ IDEAL = {
     "cp1": "0", "cp2": "0",
     "ota1_a0": "1e15", "ota2_a0": "1e15", "ota1_c3": "0", "ota2_c3": "0",
     "ota1_gbw": "1e15", "ota2_gbw": "1e15", "ota1_sr": "1e15", "ota2_sr": "1e15",
-    "ota1_psd": "0", "ota2_psd": "0", "comp_vos": "0",
+    "ota1_psd": "0", "ota2_psd": "0", "ota1_kf": "0", "ota2_kf": "0", "comp_vos": "0",
 }
 
 
@@ -172,3 +172,20 @@ def test_label_names_the_tones():
     assert model_run.label(10e3) == "10k"
     assert model_run.label(1.25e3) == "1k25"
     assert model_run.label(5.125e3) == "5k125"
+
+
+def test_flicker_noise_sets_the_in_band_noise(binary, tmp_path):
+    # 1/f noise at the first OTA's input reaches the modulator's input one to
+    # one. kf = 5.6e-9 V^2 puts kf*ln(125 kHz / 488 Hz) = 3.1e-8 V^2 in band,
+    # 60 dB under the -6 dBFS tone (0.03125 V^2), far above the ideal loop's
+    # quantization noise, so the SNDR must come out near 60 dB.
+    from spectrum import sndr_db
+    points = 2 ** 16
+    tone_bin = 41
+    values = dict(IDEAL, ota1_kf="5.6e-9")
+    params = write_params(tmp_path / "flicker.params", values)
+    done, bits = run_model(binary, params, tmp_path, 1024 + points, "+amplitude=0.5",
+                           f"+frequency={tone_bin * 16e6 / points:.12g}", "+seed=3")
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = sndr_db(read_bits(bits)[1024:], tone_bin, points // 128)
+    assert 58.0 < found < 61.5

@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from modparams import (PARAMS, ParamError, band_rms, cubic_fit, density, flat_floor, peak_slope, switch_point,
-                       unity_crossing, value_at, write_params)
+from modparams import (PARAMS, ParamError, band_rms, cubic_fit, density, flat_floor, own_noise, peak_slope,
+                       read_noise_parts, switch_point, unity_crossing, value_at, write_params)
 
 
 def test_cubic_fit_recovers_gain_and_cubic_term():
@@ -157,3 +157,45 @@ def test_parameter_file_refuses_missing_unknown_or_nan(tmp_path):
         write_params(path, dict(params, cp3=1.0), "test")
     with pytest.raises(ParamError):
         write_params(path, dict(params, ota1_psd=float("nan")), "test")
+
+
+
+def write_parts(path, values):
+    values = dict(values)
+    total = values.pop("__total__")
+    names = ["v(onoise_total)", "v(inoise_total)"] + [f"v(inoise_total_{name})" for name in values]
+    numbers = [1.0, total] + list(values.values())
+    lines = ["Title: test", "Plotname: Integrated Noise", f"No. Variables: {len(names)}", "No. Points: 1",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines += ["Values:", " 0\t" + "\n\t".join(f"{number:.9e}" for number in numbers)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_own_noise_adds_device_totals_only(tmp_path):
+    parts = {"n.xo1.xm11.nsg13_lv_pmos": 3e-6, "n.xo1.xm11.nsg13_lv_pmos_flicker": 2.9e-6,
+             "n.xnet1.xsts.nsg13_lv_nmos": 4e-6, "n.xnet1.xsts.nsg13_lv_nmos_igs": 1e-6,
+             "rrefp": 1e-7, "rrefp_thermal": 1e-7}
+    total = math.sqrt(3e-6 ** 2 + 4e-6 ** 2 + 1e-7 ** 2)
+    path = write_parts(tmp_path / "parts.raw", dict(parts, __total__=total))
+    own, found = own_noise(read_noise_parts(path), "xo1")
+    assert own == pytest.approx(3e-6, rel=1e-6)
+    assert found == pytest.approx(total, rel=1e-6)
+    other, _ = own_noise(read_noise_parts(path), "xnet1")
+    assert other == pytest.approx(4e-6, rel=1e-6)
+
+
+def test_own_noise_refuses_parts_that_miss_the_total(tmp_path):
+    path = write_parts(tmp_path / "parts.raw", {"n.xo1.xm11.nsg13_lv_pmos": 3e-6, "__total__": 6e-6})
+    with pytest.raises(ParamError):
+        own_noise(read_noise_parts(path), "xo1")
+
+
+def test_read_noise_parts_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "parts.raw"
+    path.write_text("Title: test\nNo. Variables: 3\nVariables:\n\t0\tv(a)\tvoltage\n")
+    with pytest.raises(ParamError):
+        read_noise_parts(path)
+    with pytest.raises(FileNotFoundError):
+        read_noise_parts(tmp_path / "missing.raw")

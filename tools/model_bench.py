@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from modloop import extract  # noqa: E402
 from modparams import (  # noqa: E402
-    ParamError, band_rms, cubic_fit, density, flat_floor, peak_slope, switch_point, unity_crossing, value_at,
+    ParamError, band_rms, cubic_fit, own_noise, read_noise_parts, density, flat_floor, peak_slope, switch_point, unity_crossing, value_at,
     write_params)
 from wavetable import TableError, column, read_table, sample  # noqa: E402
 
@@ -184,10 +184,17 @@ def otas(env):
         floor, at = flat_floor(column(spectrum, "frequency"), column(spectrum, "inoise_spectrum"))
         result[ota]["psd"] = floor ** 2
         result[ota]["psd_at"] = at
-        # flicker noise stays out of the parameter file, so its share is printed
+        # The closed network's density also holds its switches' noise, so
+        # kf is set from the OTA's own in-band share: kf*ln(band/1k) plus
+        # the white floor over the band gives the OTA's in-band power.
         band = FCLK[env["mode"]] / (2 * OSR)
         result[ota]["inband"] = band_rms(column(spectrum, "frequency"), column(spectrum, "inoise_spectrum"),
                                          1e3, band)
+        instance = "xo1" if ota == "ota1" else "xo2"
+        own, total = own_noise(read_noise_parts(env["folder"] / f"{ota}_parts.raw"), instance)
+        result[ota]["own"] = own
+        result[ota]["parts_total"] = total
+        result[ota]["kf"] = max((own ** 2 - floor ** 2 * (band - 1e3)) / math.log(band / 1e3), 0.0)
     return result, minutes
 
 
@@ -276,10 +283,8 @@ def model_run(env, params_path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--skip-transistor-run", action="store_true",
-                        help="development only: leave out the whole-modulator run and the model")
-    parser.add_argument("--no-model", action="store_true",
-                        help="development only: stop after the parameter file and the transistor run")
+    parser.add_argument("--spectrum", action="store_true",
+                        help="blocks and model only, for make spectrum: no transistor run and no density comparison")
     args = parser.parse_args()
 
     env = environment()
@@ -314,6 +319,7 @@ def main():
         params[f"{name}_gbw"] = ota[name]["gbw"]
         params[f"{name}_sr"] = slope[name]["sr"]
         params[f"{name}_psd"] = ota[name]["psd"]
+        params[f"{name}_kf"] = ota[name]["kf"]
     params_path = env["folder"] / "params.txt"
     write_params(params_path, params, f"{env['corner']}, mode {env['mode']}, by tools/model_bench.py")
 
@@ -329,7 +335,9 @@ def main():
             (f"{name}_step_v", slope[name]["step"]),
             (f"{name}_psd_nv_rthz", 1e9 * math.sqrt(params[f"{name}_psd"])),
             (f"{name}_psd_at_mhz", 1e-6 * ota[name]["psd_at"]),
+            (f"{name}_flicker_1k_nv_rthz", 1e9 * math.sqrt(params[f"{name}_kf"] / 1e3)),
             (f"{name}_inband_noise_uv", 1e6 * ota[name]["inband"]),
+            (f"{name}_inband_own_uv", 1e6 * ota[name]["own"]),
             (f"{name}_inband_white_uv", 1e6 * math.sqrt(params[f"{name}_psd"] * (fclk / (2 * OSR) - 1e3))),
             (f"{name}_cm_shift_mv", 1e3 * ota[name]["cm_shift"]),
             (f"{name}_cin_ff", 1e15 * ota[name]["cin"]),
@@ -340,18 +348,16 @@ def main():
     for name, value in figures:
         print(f"{name} = {value:.6g}", flush=True)
 
-    if args.skip_transistor_run:
-        say("transistor run left out (development switch)")
+    if args.spectrum:
+        say("model on the parameter file, without the transistor run")
+        for name, value in model_run(env, params_path).items():
+            print(f"{name} = {value:.6g}")
         return 0
 
     # Run the transistors
     say("whole modulator at 0.25 FS DC, 288 cycles")
     transistor_density, _ = transistor_run(env)
     print(f"transistor_density_fs = {transistor_density:.6g}", flush=True)
-
-    if args.no_model:
-        say("model left out (development switch)")
-        return 0
 
     # Run the model on the same corner
     say("model on the parameter file")

@@ -8,8 +8,8 @@ from wavetable import sample
 PARAMS = [
     "mode", "fclk", "temp", "vref",
     "cs1", "ci1", "c12", "cff", "ci2", "cp1", "cp2",
-    "ota1_a0", "ota1_c3", "ota1_gbw", "ota1_sr", "ota1_psd",
-    "ota2_a0", "ota2_c3", "ota2_gbw", "ota2_sr", "ota2_psd",
+    "ota1_a0", "ota1_c3", "ota1_gbw", "ota1_sr", "ota1_psd", "ota1_kf",
+    "ota2_a0", "ota2_c3", "ota2_gbw", "ota2_sr", "ota2_psd", "ota2_kf",
     "comp_vos",
 ]
 
@@ -88,6 +88,47 @@ def flat_floor(frequency, density, low=1e5, high=1e8):
     if any(not math.isfinite(d) or d <= 0 for d, _ in band):
         raise ParamError("the noise density is not positive and finite in the band")
     return min(band)
+
+
+def read_noise_parts(path):
+    """Names and values of an ASCII rawfile of one integrated-noise point."""
+    lines = open(path).read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values = [float(token) for line in lines[lines.index("Values:") + 1:] for token in line.split()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ParamError(f"{path}: not an ASCII rawfile of integrated noise ({error})") from error
+    if len(values) != count + 1:
+        raise ParamError(f"{path}: {len(values) - 1} values for {count} names")
+    return dict(zip(names, values[1:]))
+
+
+def own_noise(parts, instance):
+    """In-band input noise of one instance's devices, and of every source.
+
+    Each device's total stands under its own name, and its separate sources
+    under that name with a suffix (_flicker, _thermal), so only the totals
+    are added.
+    """
+    total = parts.get("v(inoise_total)")
+    if total is None or not math.isfinite(total) or total <= 0:
+        raise ParamError("the noise parts hold no positive inoise_total")
+    sources = {name[len("v(inoise_total_"):-1]: value for name, value in parts.items()
+               if name.startswith("v(inoise_total_")}
+    own = 0.0
+    every = 0.0
+    for source, value in sources.items():
+        cuts = [index for index, character in enumerate(source) if character == "_"]
+        if any(source[:index] in sources for index in cuts):
+            continue
+        every += value * value
+        if source.startswith(f"n.{instance}."):
+            own += value * value
+    if not sources or abs(math.sqrt(every) / total - 1) > 0.01:
+        raise ParamError(f"the device totals add up to {math.sqrt(every):.4g} V, not {total:.4g} V")
+    return math.sqrt(own), total
 
 
 def band_rms(frequency, density, low, high):

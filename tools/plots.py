@@ -6,6 +6,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model_run  # noqa: E402
+from spectrum import coherent_bin, read_bits, sndr_db  # noqa: E402
+
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -86,6 +90,57 @@ def plot_settle(table, out, source, window=28e-9):
     finish(figure, out, source)
 
 
+def plot_spectrum(bits_file, tone_bin, out, source, fclk=16e6, settle=model_run.SETTLE):
+    """Output spectrum of one model tone, Hann window, in dBFS."""
+    bits = read_bits(bits_file)[settle:]
+    count = len(bits)
+    window = np.hanning(count + 1)[:count]
+    spectrum = np.abs(np.fft.rfft(bits * window)) / (window.sum() / 2)
+    frequency = np.arange(len(spectrum)) * fclk / count
+    level = 20 * np.log10(np.maximum(spectrum, 1e-12))
+    band_bins = count // (2 * model_run.OSR)
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    axis.semilogx(frequency[1:], level[1:], lw=0.5)
+    axis.axvline(fclk / (2 * model_run.OSR), color="0.5", ls=":", label="125 kHz band edge")
+    axis.set_xlim(frequency[1], fclk / 2)
+    axis.set_ylim(-160, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output (dBFS)")
+    found = sndr_db(read_bits(bits_file)[settle:], tone_bin, band_bins)
+    axis.set_title(f"Model spectrum, -6 dBFS at {tone_bin * fclk / count / 1e3:.1f} kHz, SNDR {found:.1f} dB")
+    axis.legend(fontsize=8, loc="lower right")
+    axis.grid(alpha=0.3)
+    finish(figure, out, source)
+
+
+def plot_levels(params, out, source, folder, frequency=20e3, fclk=16e6, points=2 ** 16):
+    """SNDR of the model against input level at one tone."""
+    binary = model_run.build(pathlib.Path(folder) / "obj")
+    tone_bin = coherent_bin(frequency, fclk, points)
+    levels = np.arange(-80, 1, 4.0)
+    found = []
+    for index, level in enumerate(levels):
+        amplitude = 10 ** (level / 20)
+        bits = model_run.run(binary, params, pathlib.Path(folder) / "level.bits", model_run.SETTLE + points,
+                             {"amplitude": f"{amplitude:.6g}", "frequency": f"{tone_bin * fclk / points:.12g}",
+                              "seed": 1 + index})
+        try:
+            found.append(sndr_db(bits[model_run.SETTLE:], tone_bin, points // (2 * model_run.OSR)))
+        except ValueError:
+            found.append(np.nan)
+        print(f"plots: {level:+.0f} dBFS gives {found[-1]:.2f} dB")
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    axis.plot(levels, found, marker="o", ms=3)
+    axis.axhline(68, color="C3", ls=":", label="68 dB at -6 dBFS")
+    axis.axvline(-6, color="0.6", ls=":")
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR (dB)")
+    axis.set_title(f"Model SNDR against level, {tone_bin * fclk / points / 1e3:.1f} kHz, 125 kHz band")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    finish(figure, out, source)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", default="build/signoff", help="folder of the sign-off runs")
@@ -99,7 +154,34 @@ def main():
     plot_wake(wake, out / "wake.png", wake)
     settle = root / "int1/spec/settle/tt_mode_1/settle.dat"
     plot_settle(settle, out / "int1_settle.png", settle)
+
+    # Model at tt from the model bench's own parameter file
+    model = root / "enscif/spec/model/tt_mode_1.0"
+    if not (model / "params.txt").is_file():
+        model = root / "enscif/spec/model/tt_mode_1"
+    worst = worst_tone(model / "command.log")
+    plot_spectrum(model / "model" / f"tone_{worst}.bits", tone_bin_of(worst), out / "model_spectrum.png",
+                  model / "model" / f"tone_{worst}.bits")
+    plot_levels(model / "params.txt", out / "model_levels.png", model / "params.txt", root / "plots")
     return 0
+
+
+def worst_tone(log):
+    """Name of the tone with the lowest SNDR in a model bench log, e.g. 41k."""
+    found = {}
+    for line in pathlib.Path(log).read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[1] == "=" and parts[0].startswith("sndr_") and parts[0] != "sndr_db":
+            found[parts[0][len("sndr_"):-len("_db")]] = float(parts[2])
+    if not found:
+        raise ValueError(f"{log}: no tone SNDR")
+    return min(found, key=found.get)
+
+
+def tone_bin_of(name, fclk=16e6, points=model_run.POINTS):
+    """Bin of a tone named as model_run names them (10k, 1k25)."""
+    kilohertz = float(name.replace("k", ".")) if not name.endswith("k") else float(name[:-1])
+    return coherent_bin(kilohertz * 1e3, fclk, points)
 
 
 if __name__ == "__main__":

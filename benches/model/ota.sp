@@ -1,6 +1,7 @@
 * OTA gain curve, open-loop gain, input capacitance and noise in their networks
 
 .param mode=1
+.csparam band={mode > 0.5 ? 125k : 15.625k}
 .include benches/model/network.spice
 
 * Loop break probes between each summing node and its OTA input
@@ -65,6 +66,11 @@ noise v(out1p, out1n) vt1p dec 20 1k 1g
 setplot previous
 wrdata ota1_noise.dat inoise_spectrum onoise_spectrum
 
+* Split the in-band noise by device, so that the OTA's own share is known
+noise v(out1p, out1n) vt1p dec 4 1k $&band 1
+set filetype=ascii
+write ota1_parts.raw
+
 * P1: the first OTA holds into C_12, the second integrates
 alter vp1 dc = $vsup
 alter vp1b dc = 0
@@ -108,6 +114,10 @@ alter vt2n ac = 0
 noise v(out2p, out2n) vt2p dec 20 1k 1g
 setplot previous
 wrdata ota2_noise.dat inoise_spectrum onoise_spectrum
+
+* Split the in-band noise by device
+noise v(out2p, out2n) vt2p dec 4 1k $&band 1
+write ota2_parts.raw
 .endc
 
 .end
