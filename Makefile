@@ -173,3 +173,9 @@ flow:
 	  /^(setup|hold)_slack_(slow|fast)_ns = / { n++; if ($$2 < 0) bad = 1 } \
 	  END { exit !(v && n == 4 && !bad) }' build/flow.log \
 	  || { echo "flow: a routing violation or a negative slack" >&2; exit 1; }
+
+# Datasheet plots from the sign-off run in build/signoff, made outside CI
+.PHONY: plots
+
+plots:
+	python3 tools/plots.py --signoff build/signoff --out doc

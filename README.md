@@ -1,6 +1,6 @@
 # Enscif
 
-Enscif is a second-order, one-bit, fully differential switched-capacitor delta-sigma modulator for IHP SG13G2 at 1.2 V. It is meant as the front of a receiver baseband ADC: OSR 64 at 16 MHz (fast mode) or 2 MHz (slow mode), 125 kHz of signal band in fast mode, and a power-down pin that the host releases between bursts. The loop is a CIFB structure with capacitive input feedforward, so the signal transfer is exactly 1, the noise transfer is (1 - z^-1)^2, and the first integrator carries shaped quantization noise only (Gharbiya and Johns, On the Implementation of Input-Feedforward Delta-Sigma Modulators, section IV). A sinc3 decimator by 64 is to follow it in logic.
+Enscif is a second-order, one-bit, fully differential switched-capacitor delta-sigma modulator for IHP SG13G2 at 1.2 V. It is meant as the front of a receiver baseband ADC: OSR 64 at 16 MHz (fast mode) or 2 MHz (slow mode), 125 kHz of signal band in fast mode, and a power-down pin that the host releases between bursts. The loop is a CIFB structure with capacitive input feedforward, so the signal transfer is exactly 1, the noise transfer is (1 - z^-1)^2, and the first integrator carries shaped quantization noise only (Gharbiya and Johns, On the Implementation of Input-Feedforward Delta-Sigma Modulators, section IV). A sinc3 decimator by 64 follows it in logic. The datasheet (doc/datasheet.md) gives the pins, operating conditions and characteristics at every corner.
 
 ```
             VREFP VREFN VCM                                   CLK MODE PD
@@ -61,7 +61,7 @@ The drawn area of int1 is 61,123 µm² (int1.area_um2 of `signoff run signoff/in
 
 ## Running it
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Python 3 with pytest, and `signoff`, the sign-off command installed on this machine. `signoff` judges every figure against the specification's limits, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+You need the IHP SG13G2 kit under $PDK_ROOT, the tools listed below, and `signoff`, the sign-off command installed on this machine. `signoff` judges every figure against the specification's limits, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 To run the whole modulator at the typical corner and print its bit density:
 
@@ -72,6 +72,16 @@ To build the netlists from the schematics, run the project's own tests and sign 
     make test
 
 `make corners MODE=slow` runs the whole modulator at every corner and the seeded mismatch samples at typical. Misses against the specification's 0.02 FS show in its printed figures. `.ci/run` installs what the project uses and calls `make test`.
+
+To measure the model's parameters on the transistors at tt and print the model's SNDR and HD3 (about 3 minutes):
+
+    make spectrum MODE=fast
+
+The model bench of the sign-off does the same at every corner and also runs the whole modulator at 0.25 FS DC, to compare its bit density with the model's (`signoff sim signoff/enscif.toml model --corner tt --at mode=1`, about 12 minutes). Its run folder holds the parameter file params.txt.
+
+`make logic` runs the decimator's testbench in Verilator on the model's bits and its reset test in Icarus, and `make flow` runs the decimator through the kit's OpenROAD flow at the slow and fast corners with a 5 % derate and prints the routing violations and slacks. `make sine` runs the whole modulator with a -6 dBFS tone over 4,096 cycles (about two hours), and `make plots` redraws the datasheet's plots from build/signoff.
+
+Besides ngspice, xschem, Magic, netgen and KLayout, the project uses Verilator, Icarus Verilog, Yosys, OpenROAD with its flow in $FLOW_HOME, Python 3 with numpy and pytest, and matplotlib for `make plots`.
 
 ## Layout of the first integrator
 
@@ -116,10 +126,14 @@ MODE is latched while PD is high or the bias is not yet good, and held through a
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: ota1, ota2, comp, clkgen, bias, dacgate |
-| layout/ | the Magic script that draws int1, and the command for its picture |
 | spice/ | int1, int2 and the top level enscif |
-| benches/ | ngspice testbenches, one per bench of signoff/enscif.toml, and the bias cell's own bench (bias.sp) |
-| tools/ | the whole-modulator bench's measurement |
-| tests/ | tests of that measurement, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| layout/ | the Magic script that draws int1, and the command for its picture |
+| model/ | the real-number SystemVerilog model of the loop, run in Verilator |
+| rtl/ | the sinc3 decimator |
+| flow/ | the decimator's OpenROAD flow script, its settings and constraints |
+| benches/ | ngspice testbenches, one per bench of signoff/enscif.toml, the model bench's block decks (benches/model/), the decimator's testbench and reset test, and the bias cell's own bench (bias.sp) |
+| tools/ | the benches' measurements, the model bench and runner, the spectrum code, the logic bench and the datasheet plots |
+| tests/ | tests of that code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | pin lists, the design review and the design failures |
+| extra/, crossings/ | configurations kept out of CI: the long sine run, the model at one corner, and the crossing corners |
+| doc/ | the datasheet, pin lists, the design review, the design failures and the datasheet's plots |
