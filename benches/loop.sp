@@ -116,11 +116,12 @@ vmrs swrs sw dc -1m
 xswrs_n sw hi swrs 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xswrs_p sw lo swrs vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
-* The 1 Tohm shunt gives every node a DC path for the operating points. At
-* ss_cold in slow mode the third operating point (after the level shifts
-* are trimmed) failed every homotopy without it; it moves the OTA1 supply
-* current there by 0.003 uA.
-.options rshunt=1e12
+* The 1 Gohm shunt gives every node a DC path for the operating points,
+* each of which ngspice starts afresh, and the tighter reltol keeps its
+* homotopies on track. With a 1 Tohm shunt alone, the swing operating points
+* at ss_cold failed every homotopy once the bias cell had its supply
+* detector; with 1 Gohm alone one of the two modes still failed.
+.options rshunt=1e9 reltol=1e-4
 
 .control
 set num_threads=1
