@@ -117,7 +117,7 @@ def plot_levels(params, out, source, folder, frequency=20e3, fclk=16e6, points=2
     """SNDR of the model against input level at one tone."""
     binary = model_run.build(pathlib.Path(folder) / "obj")
     tone_bin = coherent_bin(frequency, fclk, points)
-    levels = np.arange(-80, 1, 4.0)
+    levels = np.array(sorted(set(range(-80, 1, 4)) | {-6}), dtype=float)
     found = []
     for index, level in enumerate(levels):
         amplitude = 10 ** (level / 20)
@@ -135,7 +135,8 @@ def plot_levels(params, out, source, folder, frequency=20e3, fclk=16e6, points=2
     axis.axvline(-6, color="0.6", ls=":")
     axis.set_xlabel("input level (dBFS)")
     axis.set_ylabel("SNDR (dB)")
-    axis.set_title(f"Model SNDR against level, {tone_bin * fclk / points / 1e3:.1f} kHz, 125 kHz band")
+    axis.set_title(f"Model SNDR against level, {tone_bin * fclk / points / 1e3:.1f} kHz, 125 kHz band, "
+                   f"{points} points")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     finish(figure, out, source)
@@ -149,11 +150,14 @@ def main():
     root = pathlib.Path(args.signoff)
     out = pathlib.Path(args.out)
 
+    def named(path):
+        return "build/signoff/" + str(pathlib.Path(path).relative_to(root))
+
     # Wake-up and extracted settling at tt
     wake = root / "enscif/spec/wake/tt_mode_1/wake.dat"
-    plot_wake(wake, out / "wake.png", wake)
+    plot_wake(wake, out / "wake.png", named(wake))
     settle = root / "int1/spec/settle/tt_mode_1/settle.dat"
-    plot_settle(settle, out / "int1_settle.png", settle)
+    plot_settle(settle, out / "int1_settle.png", named(settle))
 
     # Model at tt from the model bench's own parameter file
     model = root / "enscif/spec/model/tt_mode_1.0"
@@ -161,8 +165,8 @@ def main():
         model = root / "enscif/spec/model/tt_mode_1"
     worst = worst_tone(model / "command.log")
     plot_spectrum(model / "model" / f"tone_{worst}.bits", tone_bin_of(worst), out / "model_spectrum.png",
-                  model / "model" / f"tone_{worst}.bits")
-    plot_levels(model / "params.txt", out / "model_levels.png", model / "params.txt", root / "plots")
+                  named(model / "model" / f"tone_{worst}.bits"))
+    plot_levels(model / "params.txt", out / "model_levels.png", named(model / "params.txt"), root / "plots")
     return 0
 
 

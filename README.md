@@ -23,41 +23,53 @@ The first integrator samples the input on C_S1 in P1 and integrates it with the 
 
 ## Results
 
-The figures come from `signoff sim` runs of the benches of this tree on the repaired circuit (2026-12-23), not from one sign-off run: the mod rows from the six corner and mode runs with the clock-edge time points of benches/edges.spice (every 0.2 ns after each edge), and density_mismatch from the nominal and six mismatch samples at tt with an earlier, sparser set of those time points (20 ps to 3.5 ns); the wake rows from `signoff sim signoff/enscif.toml wake` at tt, ss_cold and ff_hot with the present clock-edge time points; the comparator rows from the comp bench at tt, ss_cold and ff_hot after the delay chains were redrawn; power from the power bench at tt. The phase-margin and settling rows come from the sign-off run of the tree before the reset and delay repairs, which did not touch the OTAs' signal paths or int1. Every figure comes from a transistor-level ngspice run of the schematics with junction areas. The whole-modulator runs do not simulate int1's extraction yet, and int1 carries no estimated wire loads of its own, since its layout gives the real ones (see the layout section). A row that is not measured had at least one run that gave no value. Its reason stands in signoff/pending.
+The figures come from the sign-off run of this tree in a fresh clone (`.ci/run`, 2026-12-24), except the phase margins, which come from `signoff sim signoff/enscif.toml loop` at the three corners in both modes after the loop bench's solver options were set (2026-12-24). "Schematic" figures come from transistor-level ngspice runs of the schematics with junction areas and estimated wire loads, "extracted" from int1's capacitance-only extraction, and "model" from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The whole-modulator runs do not simulate int1's extraction yet. The datasheet (doc/datasheet.md) gives every corner's figures. Every row that is not met stands in signoff/pending with its reason.
 
-| Row | Measures | Limit | Worst figure | Status | Note |
-|---|---|---|---|---|---|
-| density_typ | whole modulator at tt, fast mode, 0.25 FS DC: 256-bit density error | ≤ 0.02 FS | 0 FS | met, schematic |  |
-| density | the same at every corner, both modes | ≤ 0.02 FS | 0 FS | met, schematic |  |
-| density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0.0078 FS, sample 2 | met, schematic |  |
-| settle_int1 | int1 settling 28 ns after a full-scale step, extracted | ≤ 0.1 % | 0.017 % at ss_cold, int1 extracted | not measured | the bias cell in the bench is not drawn |
-| pm_ota1 | OTA1 phase margin, both networks and modes | ≥ 60 deg | 77.0 deg at ff_hot, fast | met, schematic |  |
-| pm_ota2 | OTA2 phase margin, both networks and modes | ≥ 60 deg | 78.8 deg at ff_hot, fast | met, schematic |  |
-| comp_gap | gap minus decision time at 1 mV | ≥ 0 ns | 0.90 ns at ss_cold | met, schematic |  |
-| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.086 % at tt | met, schematic | against a reference bias cell of the mode on the pin |
-| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 3.18 mV at ss_cold | met, schematic |  |
-| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 1.64 mV at ss_cold | met, schematic |  |
-| startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.20 % at ss_cold | met, schematic |  |
-| power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.199 mW | met, schematic |  |
-| sndr, model_density, sndr_stretch, hd3_stretch | behavioural model rows |  |  | not measured | model not built |
-| logic_bench, logic_reset, flow_* | decimator rows |  |  | not measured | decimator not built |
-| loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0035 FS at ss_cold, fast | met, schematic |  |
-| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.041 FS at ss_cold, fast | met, schematic |  |
-| pattern_typ | blocks of eight bits without five ones, tt | ≤ 0 | 0 | met, schematic |  |
-| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.064 % at ff_hot | met, schematic |  |
-| mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.23 % at ff_hot | met, schematic |  |
-| release_mode | bias at the end of each release against the reference of the mode on the pin, one release into each mode | ≤ 2 % | 0.52 % at ss_cold | met, schematic | row of the project's own |
-| bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 3.84 % at ss_cold, supply ramp | missed | row of the project's own; BGOOD rises half-way up the supply ramp; the three PD releases give at most 1.43 % (ff_hot, release into slow mode) |
-| comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.69 ns at ss_cold | met, schematic |  |
-| comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.51 at ss_cold | met, schematic |  |
+| Row | Measures | Limit | Worst figure | Status |
+|---|---|---|---|---|
+| density_typ | whole modulator at tt, fast mode, 0.25 FS DC: 256-bit density error | ≤ 0.02 FS | 0 FS | met, schematic |
+| density | the same at every corner, both modes | ≤ 0.02 FS | 0 FS | met, schematic |
+| density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0.0078 FS, sample 4 | met, schematic |
+| settle_int1 | int1 settling 28 ns after a full-scale step | ≤ 0.1 % | 0.017 % at ss_cold | open: met on int1's extraction, but the bench's bias cell is not drawn |
+| pm_ota1 | OTA1 phase margin, both networks and modes | ≥ 60° | 77.2° at ff_hot, fast | met, schematic |
+| pm_ota2 | OTA2 phase margin, both networks and modes | ≥ 60° | 78.8° at ff_hot, fast | met, schematic |
+| comp_gap | gap minus decision time at 1 mV | ≥ 0 ns | 0.90 ns at ss_cold | met, schematic |
+| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.086 % at tt | met, schematic |
+| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 3.25 mV at ss_cold | met, schematic |
+| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 1.63 mV at ss_cold | met, schematic |
+| startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.31 % at ss_cold | met, schematic |
+| power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.201 mW | met, schematic |
+| sndr | worst of seven tones at -6 dBFS, 125 kHz band, fast mode | ≥ 68 dB | 67.07 dB at ff_hot (67.99 at tt, 68.33 at ss_cold) | **missed**, model (OTA1's 1/f noise, doc/failures.md) |
+| model_density | model against transistors, 256-bit density at 0.25 FS DC | ≤ 0.02 FS | 0 FS | met, model and schematic |
+| sndr_stretch | the same as sndr | ≥ 72 dB | 67.07 dB at ff_hot | missed, stretch |
+| hd3_stretch | worst HD3 of the same tones | ≤ -80 dBc | -78.0 dBc at ss_cold | missed, stretch |
+| logic_bench | decimator words, flags and strobes against a direct sinc3 of the model's bits | 0 | 0 | met, RTL |
+| logic_reset | outputs unknown after PD in Icarus | 0 | 0 | met, RTL |
+| flow_route | routing violations, ORFS on ihp-sg13g2 | 0 | 0 | met, routed |
+| flow_derate | derate applied at both timing corners | ≥ 5 % | 5 % | met, routed |
+| flow_setup_slow, flow_hold_slow | slacks at the slow corner, 16 MHz | ≥ 0 ns | 15.33, 0.569 ns | met, routed |
+| flow_setup_fast, flow_hold_fast | slacks at the fast corner | ≥ 0 ns | 19.37, 0.093 ns | met, routed |
+| loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0035 FS at ss_cold, fast | met, schematic |
+| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.041 FS at ss_cold, fast | met, schematic |
+| pattern_typ | blocks of eight bits without five ones, tt | 0 | 0 | met, schematic |
+| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.056 % at ff_hot | met, schematic |
+| mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.23 % at ff_hot | met, schematic |
+| release_mode | bias at the end of each release against the reference of the mode on the pin | ≤ 2 % | 0.52 % at ss_cold | met, schematic |
+| bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 0.95 % at ff_hot | met, schematic |
+| comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.69 ns at ss_cold | met, schematic |
+| comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.51 at ss_cold | met, schematic |
 
-Slow-mode power is 0.265 mW and power-down current 0.098 µA at tt, against aims of 0.3 mW and 2 µA (`signoff sim signoff/enscif.toml power --corner tt`, 2026-12-23). The VOCM divider carries 100 µA, which holds the output common modes at VOCM through reset (doc/failures.md) and about 90 µW of either figure is the divider's.
+The rows from loop_eq1 down are the project's own. The four planted faults are caught: the comparator's tail switch at minimum width (comp_gap), the comparator's inputs swapped (model_density, through the model bench's transistor run), a decimator integrator one bit short (logic_bench) and a C_I1 unit on the wrong summing node in int1's layout (LVS).
 
-The untrimmed offset, referred to the input, was -1.58, +1.32, +0.44, -4.26, -1.25 and +2.27 mV in the six seeded mismatch samples at tt in fast mode (largest 4.26 mV, mean -0.51 mV, standard deviation 2.36 mV), and +0.025 mV without mismatch, from `signoff sim signoff/enscif.toml mod --corner tt --at mode=1 --samples 6 -j 6` on the circuit of this tree with second-order gear (2026-12-23; the deck carried an earlier, sparser set of the clock-edge time points of benches/edges.spice, at 20, 50, 100 and 400 ps and 0.8, 1.5, 2.5 and 3.5 ns after each edge). The six corner and mode runs with the present time points give -0.045 to +0.077 mV without mismatch.
+Slow-mode power is 0.267 mW and power-down current 0.099 µA at tt, against aims of 0.3 mW and 2 µA. About 90 µW of either mode's power is the VOCM divider's 100 µA, which holds the output common modes at VOCM through reset (doc/failures.md).
 
-The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 dBFS coherent tone in bin 9 of 4,096 cycles after 64 cycles of settling, at tt in fast mode (`make sine`, 2026-12-23, 2 h 20 min with the cores shared; the deck carried the earlier, sparser clock-edge time points, at 20, 50, 100 and 400 ps and 0.8, 1.5, 2.5 and 3.5 ns after each edge). The window is Hann and the band holds bins 2 to 32 (OSR 64).
+The untrimmed offset, referred to the input, was -0.22, -1.01, -0.63, +0.86, -0.20 and +0.14 mV in the six seeded mismatch samples of the sign-off run at tt in fast mode (largest 1.01 mV, mean -0.18 mV, standard deviation 0.64 mV), and -0.040 mV without mismatch.
 
-The drawn area of int1 is 61,123 µm² (int1.area_um2 of `signoff run signoff/int1.toml`, 2026-12-23). The rest of the modulator (int2, clkgen, comp, dacgate, bias) is not drawn, so its area is not known yet.
+The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 dBFS coherent tone in bin 9 of 4,096 cycles after 64 cycles of settling, at tt in fast mode (`make sine`, 2026-12-23, 2 h 20 min with the cores shared, with an earlier, sparser set of clock-edge time points). The model gives 68.36 dB on the same tone with its noise off. The datasheet explains the difference.
+
+The drawn area of int1 is 61,123 µm². The rest of the modulator (int2, clkgen, comp, dacgate, bias) is not drawn, so its area is not known yet.
+
+The sign-off run took 64 minutes in the fresh clone on the eight cores (2026-12-24): 32 minutes for the specification's rows of signoff/enscif.toml, 23 minutes for its planted faults, whose model fault reruns the model bench with its whole-modulator run at every corner, and 7 minutes for signoff/int1.toml. That is over the 30 minutes that CI aims at. The whole-modulator runs each take 9 to 20 minutes, depending on how many share the cores (signoff/pending, run_time).
 
 ## Running it
 
@@ -95,7 +107,7 @@ To draw int1, check it and print its settling on the extraction at tt:
 
     make layout
 
-This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout deck, LVS in netgen, the extraction with capacitance only and the settle bench on that extraction at every corner, and then reruns the settle bench at tt. The run of this tree on 2026-12-23 gave the figures below. The settle bench still takes the bias cell as a schematic, because bias is not drawn yet, so the settle_int1 row stands in signoff/pending.
+This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout deck, LVS in netgen, the extraction with capacitance only and the settle bench on that extraction at every corner, and then reruns the settle bench at tt. The sign-off run of this tree in a fresh clone (2026-12-24) gave the figures below. The settle bench still takes the bias cell as a schematic, because bias is not drawn yet, so the settle_int1 row stands in signoff/pending.
 
 | Check | Result |
 |---|---|
@@ -103,7 +115,7 @@ This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout
 | LVS | 80 devices and 25 ports match |
 | Area (int1.area_um2) | 61,123 µm² (228 µm by 268 µm) |
 | Wiring capacitance (int1.wiring_fF) | 2,520 fF |
-| settle_int1 at tt, ss_cold, ff_hot | 0.0029 %, 0.017 %, 0.0035 % (limit 0.1 %) |
+| settle_int1 at tt, ss_cold, ff_hot | 0.0023 %, 0.017 %, 0.0024 % (limit 0.1 %) |
 | Planted fault (a C_I1 unit on the wrong summing node) | caught by LVS |
 
 ## Ports
