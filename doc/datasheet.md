@@ -187,6 +187,25 @@ The figures below are estimates at -6 dBFS in the 125 kHz band, relative to the 
 
 The model adds kT/C noise of every sampling capacitor, OTA1's and OTA2's white noise through their closed-loop bandwidth, and their 1/f noise, all from a seeded generator. OTA1's 1/f noise was not in the plan's budget, and it is what makes the SNDR row miss at tt and ff_hot (doc/failures.md).
 
+## Model parameters
+
+The model bench measures these on the transistors at each corner of the sign-off run, in fast mode, and writes them to params.txt in its run folder. OTA gain is the differential gain at zero output in the integrator's own network, and the cubic term c3 gives the input that holds output v as v/a0 + c3·v³ over ±0.5 V differential.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| C_S1 / C_I1 per side | 1.000 / 2.001 pF | 1.100 / 2.199 pF | 0.901 / 1.802 pF |
+| C_12 / C_FF / C_I2 per side | 1.000 / 0.500 / 2.499 pF | 1.099 / 0.549 / 2.747 pF | 0.900 / 0.450 / 2.251 pF |
+| Parasitic capacitance at OTA1's / OTA2's summing node | 290 / 229 fF | 255 / 203 fF | 316 / 265 fF |
+| OTA1 gain, c3 | 62.2 dB, 2.2e-4 /V² | 64.5 dB, 1.5e-4 /V² | 60.5 dB, 4.9e-4 /V² |
+| OTA1 unity-gain frequency, slew rate | 195 MHz, 183 V/µs | 175 MHz, 108 V/µs | 232 MHz, 287 V/µs |
+| OTA1 white noise, 1/f noise at 1 kHz | 12.4, 349 nV/√Hz | 11.0, 268 nV/√Hz | 13.2, 473 nV/√Hz |
+| OTA2 gain, c3 | 47.3 dB, 5.7e-4 /V² | 49.8 dB, 2.7e-4 /V² | 46.2 dB, 1.8e-3 /V² |
+| OTA2 unity-gain frequency, slew rate | 111 MHz, 72 V/µs | 91 MHz, 46 V/µs | 142 MHz, 92 V/µs |
+| OTA2 white noise, 1/f noise at 1 kHz | 12.0, 279 nV/√Hz | 11.1, 232 nV/√Hz | 12.2, 340 nV/√Hz |
+| Comparator offset without mismatch | 0 | 0 | 0 |
+
+The white noise is the lowest input-referred density of the OTA's closed-loop .noise between 0.1 and 100 MHz. The 1/f coefficient is set so that it and the white noise give the in-band power of the OTA's own devices from 1 kHz to the band edge, because the closed network's density also holds its switches' noise. OTA2's slew rate is a lower bound, since it settles linearly after its step.
+
 ## Model against transistors
 
 The whole modulator at the transistor level gave 67.26 dB SNDR with a -6 dBFS coherent tone in bin 9 of 4,096 cycles at tt in fast mode (`make sine`, 2026-12-23, schematic, with an earlier and sparser set of clock-edge time points). The model on the tt parameter file of the sign-off run gives 68.36 dB on the same tone with its noise switched off, because ngspice's devices are silent in transient. The model is 1.1 dB better. It leaves out the first integrator's dip while it drives C_12 in P1, switch charge injection and the signal dependence of the switches' resistance, and the comparator's delay and hysteresis, which the transistor run holds. A 4,096-point record also leaves the quantization noise of one tone with a spread of about a decibel, and the ideal loop gives 70.55 dB on that tone. The main comparison of the model with the transistors is the 256-bit density at 0.25 FS DC from the same reset state, which agrees exactly at every corner.
