@@ -85,7 +85,7 @@ The plan of the modulator was reviewed against the specification before the circ
    * - DR-15
      - Both output common modes rose during reset (0.74 V at ss_cold, 0.86 V at tt, 1.07 V at ff_hot before the first P1, VOCM 0.55 V), and bias-good could rise before OTA1's mirror had settled.
      - serious
-     - OTA2 holds its cascodes off in reset as OTA1 does, the VOCM divider carries 100 µA so that it settles within reset, and the bias-good ramp current is a 2 µm mirror of the core, with eight times the ramp capacitance in slow mode.
+     - OTA2 holds its cascodes off in reset as OTA1 does, the VOCM divider carries 100 µA so that it settles within reset, and the bias-good ramp current is a 2 µm mirror of the core, with eight times the ramp capacitance in slow mode. A supply detector holds the bias-good ramp until VDD exceeds one PMOS and one NMOS gate voltage of the bias core, so bias-good does not rise part-way up a supply ramp.
      - wake: rows wake_cm1, wake_cm2 and bgood_bias (bias within 2% when BGOOD rises, every release and the supply ramp)
    * - DR-16
      - With the cores shared, the whole-modulator runs took 17 to 19 minutes, and the slow-mode run at ss_cold passed the mod bench's 20-minute time-out.
