@@ -102,7 +102,7 @@ The figures come from the sign-off run of this tree in a fresh clone (`.ci/run`,
 | HD3, worst of the same tones | ≤ -80 dBc (stretch) | -78.8 dBc | -78.0 dBc | -78.8 dBc | model |
 | Model against transistors, 256-bit density at 0.25 FS DC | ≤ 0.02 FS | 0 | 0 | 0 | model and schematic |
 
-Each tone runs 2^18 output bits after 1,024 settling cycles, with a Hann window. The tone holds its own bin and the two beside it, and the band starts at bin 2. In slow mode (2 MHz, band and tones scaled by eight) the model gives 68.13 dB and -78.0 dBc at tt (`make spectrum MODE=slow`, 2026-12-24). The model's SNDR against level at 19.8 kHz peaks at 68.7 dB at -4 dBFS, and the loop overloads at 0 dBFS.
+Each tone runs 2^18 output bits after 1,024 settling cycles, with a Hann window. The tone holds its own bin and the two beside it, and the band starts at bin 2. In slow mode (2 MHz, band and tones scaled by eight) the model gives 68.13, 68.50 and 67.64 dB of SNDR and -78.0, -79.3 and -77.2 dBc of HD3 at tt, ss_cold and ff_hot (`make spectrum MODE=slow` at tt and `signoff sim extra/spectrum.toml spectrum --at mode=0` at the other two, 2026-12-24), with the slow-mode parameters measured at each corner. The model's SNDR against level at 19.8 kHz peaks at 68.7 dB at -4 dBFS, and the loop overloads at 0 dBFS.
 
 ### Blocks
 
