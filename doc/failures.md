@@ -98,7 +98,7 @@ With P1, P1E, P2, P2E and the DAC phases all low at t = 0, the plates of C_S1 an
 
 ### The model's SNDR misses 68 dB once OTA1's 1/f noise is counted
 
-With the parameters that the block benches measure, the model's worst tone at -6 dBFS gave 68.86, 68.92 and 68.14 dB at tt, ss_cold and ff_hot while it carried the OTAs' white noise alone. The closed-loop .noise of OTA1 shows that its in-band noise is mostly 1/f noise (85 % at tt, 62 % at ff_hot, where the input pair's gate-current noise takes much of the rest): 24.6 µV from 1 kHz to 125 kHz at tt and 33.2 µV at ff_hot from OTA1's own devices (the input pair 44 % at tt and 58 % at ff_hot, the gain-boost amplifiers most of the rest), against 4.4 µV of white noise. That noise reaches the modulator's input one to one and was not in the plan's budget. With it the worst tone gives 67.99, 68.33 and 67.07 dB (``signoff sim extra/spectrum.toml spectrum --corner tt,ss_cold,ff_hot --at mode=1``, 2026-12-24), so the row sndr is missed at tt and ff_hot and stands in signoff/pending. Without any 1/f noise ff_hot would keep only 0.14 dB of margin, because kT/C, the loop's own third harmonic near 40 kHz and the finite gain already take the rest. Not mended yet. The fix needs both less 1/f noise in OTA1 (a larger input pair and larger boost-amplifier devices, or correlated double sampling) and less kT/C noise (C_S1 and C_I1 at 2 pF and 4 pF, as the plan allows), and both change the drawn int1.
+With the parameters that the block benches measure, the model's worst tone at -6 dBFS gave 68.86, 68.92 and 68.14 dB at tt, ss_cold and ff_hot while it carried the OTAs' white noise alone. The closed-loop .noise of OTA1 shows that its in-band noise is mostly 1/f noise (85 % at tt, 62 % at ff_hot, where the input pair's gate-current noise takes much of the rest): 24.6 µV from 1 kHz to 125 kHz at tt and 33.2 µV at ff_hot from OTA1's own devices (the input pair 44 % at tt and 58 % at ff_hot, the gain-boost amplifiers most of the rest), against 4.4 µV of white noise. That noise reaches the modulator's input one to one and was not in the plan's budget. With it the worst tone gives 67.99, 68.33 and 67.07 dB (``signoff sim extra/spectrum.toml spectrum --corner tt,ss_cold,ff_hot --at mode=1``, 2026-12-24), so the row sndr is missed at tt and ff_hot and stands in signoff/pending. Without any 1/f noise ff_hot would keep only 0.14 dB of margin, because kT/C, the loop's own third harmonic near 40 kHz and the finite gain already take the rest. Not mended yet. On the ff_hot parameter file of the sign-off run, the model gives 68.17 dB with OTA1's 1/f noise cut to a quarter, 68.43 dB with a tenth, 68.33 dB with none, and 68.71 dB with a tenth and C_S1 and C_I1 doubled (`tools/model_run.py` on edited copies of params.txt, 2026-12-24, one noise seed each, so about 0.1 dB apart is within the seed's spread). A quarter of the 1/f noise asks for about four times the gate area in OTA1's input pair and gain-boost amplifiers, or correlated double sampling. Either changes ota1 and the drawn int1.
 
 The switches of int1net also show in OTA1's closed-loop .noise (36 % of the in-band power at ff_hot, mostly their gate-current noise). A static analysis holds them closed, which they are not, so the model leaves them out and takes OTA1's own share alone.
 
