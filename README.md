@@ -23,7 +23,7 @@ The first integrator samples the input on C_S1 in P1 and integrates it with the 
 
 ## Results
 
-The figures come from the sign-off run of this tree in a fresh clone (`.ci/run`, 2026-12-24), except the phase margins, which come from `signoff sim signoff/enscif.toml loop` at the three corners in both modes after the loop bench's solver options were set (2026-12-24). "Schematic" figures come from transistor-level ngspice runs of the schematics with junction areas and estimated wire loads, "extracted" from int1's capacitance-only extraction, and "model" from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The whole-modulator runs do not simulate int1's extraction yet. The datasheet (doc/datasheet.md) gives every corner's figures. Every row that is not met stands in signoff/pending with its reason.
+The figures come from the sign-off run of commit daceb24 in a fresh clone (`.ci/run`, 2026-12-24). Later commits change only documents, plots and the pending list's reasons. "Schematic" figures come from transistor-level ngspice runs of the schematics with junction areas and estimated wire loads, "extracted" from int1's capacitance-only extraction, and "model" from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The whole-modulator runs do not simulate int1's extraction yet. The datasheet (doc/datasheet.md) gives every corner's figures. Every row that is not met stands in signoff/pending with its reason.
 
 | Row | Measures | Limit | Worst figure | Status |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 
 
 The drawn area of int1 is 61,123 µm². The rest of the modulator (int2, clkgen, comp, dacgate, bias) is not drawn, so its area is not known yet.
 
-The sign-off run took 64 minutes in the fresh clone on the eight cores (2026-12-24): 32 minutes for the specification's rows of signoff/enscif.toml, 23 minutes for its planted faults, whose model fault reruns the model bench with its whole-modulator run at every corner, and 7 minutes for signoff/int1.toml. That is over the 30 minutes that CI aims at. The whole-modulator runs each take 9 to 20 minutes, depending on how many share the cores (signoff/pending, run_time).
+The sign-off run of daceb24 took 66 minutes in the fresh clone on the eight cores (2026-12-24): 34 minutes for the specification's rows of signoff/enscif.toml, 23 minutes for its planted faults, whose model fault reruns the model bench with its whole-modulator run at every corner, and 8 minutes for signoff/int1.toml. That is over the 30 minutes that CI aims at. The whole-modulator runs each take 9 to 20 minutes, depending on how many share the cores (signoff/pending, run_time).
 
 ## Running it
 

@@ -83,7 +83,7 @@ Each word is the sinc3 of the 190 bits before its strobe, with a gain of 64^3, s
 
 ## Electrical characteristics
 
-The figures come from the sign-off run of this tree in a fresh clone (`.ci/run`, which runs `signoff run signoff/enscif.toml` and `signoff/int1.toml`, 2026-12-24), except the phase margins, which come from `signoff sim signoff/enscif.toml loop` at the three corners in both modes after the loop bench's solver options were set (2026-12-24). "Schematic" means transistors with junction areas and estimated wire loads, "extracted" means int1's capacitance-only extraction, and "model" means the behavioural model with its parameters measured on the transistors at the same corner.
+The figures come from the sign-off run of commit daceb24 in a fresh clone (`.ci/run`, which runs `signoff run` on signoff/enscif.toml and signoff/int1.toml, 2026-12-24). "Schematic" means transistors with junction areas and estimated wire loads, "extracted" means int1's capacitance-only extraction, and "model" means the behavioural model with its parameters measured on the transistors at the same corner.
 
 ### Whole modulator, 0.25 FS DC input
 
