@@ -429,7 +429,7 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          -
          - 0.805 / 0.071, 1.77 / 0.391
 
-    Every row of the specification that these benches judge holds at every crossing, the wake rows and the project's own row bgood_bias included. The wake figures of the four crossings come from ``signoff sim crossings/crossings.toml wake`` with the supply detector in the bias cell (2026-12-24). Before the detector, bgood_bias was missed at ss_cold_typ (6.37 %), ff_hot_low (2.91 %) and ss_cold_fastrc (11.5 %), where BGOOD rose before the supply ramp was over (doc/failures.md). The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold. The bias cell's bias-good times come from its own bench at the four crossings with the detector (``signoff sim crossings/crossings.toml bias``, 2026-12-24). In fast mode at ss_cold_typ BGOOD rises 543 ns after release, over the plan's 500 ns (bold above), which costs nothing while the wake rows hold. The other figures come from ``make crossings`` on the repaired circuit (2026-12-23, 20:47 to 21:48 UTC), whose wake runs had the earlier, sparser clock-edge time points. There the wake run at ss_cold_fastrc stopped 1.9 ns after a CLK rise (doc/failures.md). int1 is a schematic in all of them.
+    Every row of the specification that these benches judge holds at every crossing, the wake rows and the project's own row bgood_bias included. The wake figures of the four crossings come from ``signoff sim crossings/crossings.toml wake`` with the supply detector in the bias cell (2026-12-24). Before the detector, bgood_bias was missed at ss_cold_typ (6.37 %), ff_hot_low (2.91 %) and ss_cold_fastrc (11.5 %), where BGOOD rose before the supply ramp was over (doc/failures.md). The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold. The loop rows of the table come from the crossing runs before the supply detector. Rerun with the detector and the loop bench's present solver options (2026-12-24), the loop bench's operating points fail at ss_cold_typ in fast mode and at ss_cold_fastrc in slow mode, and the other six runs give phase margins of at least 78.7 degrees (doc/failures.md, signoff/pending). The bias cell's bias-good times come from its own bench at the four crossings with the detector (``signoff sim crossings/crossings.toml bias``, 2026-12-24). In fast mode at ss_cold_typ BGOOD rises 543 ns after release, over the plan's 500 ns (bold above), which costs nothing while the wake rows hold. The other figures come from ``make crossings`` on the repaired circuit (2026-12-23, 20:47 to 21:48 UTC), whose wake runs had the earlier, sparser clock-edge time points. There the wake run at ss_cold_fastrc stopped 1.9 ns after a CLK rise (doc/failures.md). int1 is a schematic in all of them.
 
     The one miss is the plan's gain budget at ff_hot_low in fast mode (bold above), where OTA1 loses 7.5 dB and OTA2 6.3 dB against ff_hot on the 1.26 V supply (doc/failures.md). It stands open, because the fix lies in the OTA cells.
 
