@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from modparams import (PARAMS, ParamError, band_rms, cubic_fit, density, flat_floor, own_noise, peak_slope,
+from modparams import (PARAMS, ParamError, band_rms, cubic_fit, flat_floor, own_noise, peak_slope,
                        read_noise_parts, switch_point, unity_crossing, value_at, write_params)
 
 
@@ -127,16 +127,6 @@ def test_switch_point_refuses_no_or_many_switches():
         switch_point(levels, [0, 1] * 5)
     with pytest.raises(ParamError):
         switch_point(levels, [1] * 5 + [0] * 5)
-
-
-def test_density_takes_the_window_after_settling():
-    bits = [-1] * 32 + [1, 1, 1, -1] * 64 + [-1] * 10
-    assert density(bits, 32, 256) == pytest.approx(0.5)
-    assert density([1] * 32 + bits[32:], 32, 256) == pytest.approx(0.5)
-    with pytest.raises(ParamError):
-        density(bits[:200], 32, 256)
-    with pytest.raises(ParamError):
-        density([0] * 300, 32, 256)
 
 
 def test_parameter_file_round_trip(tmp_path):

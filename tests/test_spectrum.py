@@ -135,3 +135,13 @@ def test_ideal_loop_worst_tone():
     name, worst = worst_sndr(results)
     print(f"ideal loop: worst tone {name:g} Hz at {worst:.2f} dB")
     assert 69.0 <= worst <= 70.2
+
+
+def test_density_takes_the_window_after_settling():
+    bits = [-1] * 32 + [1, 1, 1, -1] * 64 + [-1] * 10
+    assert density_fs(bits, 32, 256) == pytest.approx(0.5)
+    assert density_fs([1] * 32 + bits[32:], 32, 256) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        density_fs(bits[:200], 32, 256)
+    with pytest.raises(ValueError):
+        density_fs([0] * 300, 32, 256)

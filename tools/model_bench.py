@@ -14,8 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from modloop import extract  # noqa: E402
 from modparams import (  # noqa: E402
-    ParamError, band_rms, cubic_fit, own_noise, read_noise_parts, density, flat_floor, peak_slope, switch_point, unity_crossing, value_at,
-    write_params)
+    ParamError, band_rms, cubic_fit, flat_floor, own_noise, peak_slope, read_noise_parts, switch_point,
+    unity_crossing, value_at, write_params)
+from spectrum import density_fs  # noqa: E402
 from wavetable import TableError, column, read_table, sample  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -191,9 +192,8 @@ def otas(env):
         result[ota]["inband"] = band_rms(column(spectrum, "frequency"), column(spectrum, "inoise_spectrum"),
                                          1e3, band)
         instance = "xo1" if ota == "ota1" else "xo2"
-        own, total = own_noise(read_noise_parts(env["folder"] / f"{ota}_parts.raw"), instance)
+        own, _ = own_noise(read_noise_parts(env["folder"] / f"{ota}_parts.raw"), instance)
         result[ota]["own"] = own
-        result[ota]["parts_total"] = total
         result[ota]["kf"] = max((own ** 2 - floor ** 2 * (band - 1e3)) / math.log(band / 1e3), 0.0)
     return result, minutes
 
@@ -250,7 +250,7 @@ def transistor_run(env):
     bits = run.bits[:SETTLE + WINDOW]
     (env["folder"] / "transistor_bits.txt").write_text(
         "".join("1\n" if bit > 0 else "0\n" for bit in bits))
-    return density(bits, SETTLE, WINDOW), minutes
+    return density_fs(bits, SETTLE, WINDOW), minutes
 
 
 # Model
@@ -258,8 +258,6 @@ def transistor_run(env):
 def model_run(env, params_path):
     """Run the behavioural model on the parameter file and read its figures."""
     runner = ROOT / "tools" / "model_run.py"
-    if not runner.is_file():
-        raise BenchError("tools/model_run.py is not in the tree, so the model has not run")
     out = env["folder"] / "model"
     mode = "fast" if env["mode"] == 1 else "slow"
     result = subprocess.run([sys.executable, str(runner), "--params", str(params_path), "--mode", mode,
@@ -348,25 +346,21 @@ def main():
     for name, value in figures:
         print(f"{name} = {value:.6g}", flush=True)
 
-    if args.spectrum:
-        say("model on the parameter file, without the transistor run")
-        for name, value in model_run(env, params_path).items():
-            print(f"{name} = {value:.6g}")
-        return 0
-
-    # Run the transistors
-    say("whole modulator at 0.25 FS DC, 288 cycles")
-    transistor_density, _ = transistor_run(env)
-    print(f"transistor_density_fs = {transistor_density:.6g}", flush=True)
+    # Run the transistors, unless make spectrum asks for the model alone
+    transistor_density = None
+    if not args.spectrum:
+        say("whole modulator at 0.25 FS DC, 288 cycles")
+        transistor_density, _ = transistor_run(env)
+        print(f"transistor_density_fs = {transistor_density:.6g}", flush=True)
 
     # Run the model on the same corner
     say("model on the parameter file")
     model = model_run(env, params_path)
     for name, value in model.items():
         print(f"{name} = {value:.6g}")
-    print(f"density_diff_fs = {abs(model['model_density_fs'] - transistor_density):.6g}")
+    if transistor_density is not None:
+        print(f"density_diff_fs = {abs(model['model_density_fs'] - transistor_density):.6g}")
     return 0
-
 
 if __name__ == "__main__":
     try:

@@ -1,6 +1,7 @@
 """Measurements behind the model's parameter file."""
 
 import math
+from pathlib import Path
 
 from wavetable import sample
 
@@ -92,7 +93,7 @@ def flat_floor(frequency, density, low=1e5, high=1e8):
 
 def read_noise_parts(path):
     """Names and values of an ASCII rawfile of one integrated-noise point."""
-    lines = open(path).read().splitlines()
+    lines = Path(path).read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         start = lines.index("Variables:") + 1
@@ -171,16 +172,6 @@ def switch_point(level, decision):
         raise ParamError(f"the decisions change {len(flips)} times over the sweep, not once from 0 to 1")
     i = flips[0]
     return (pairs[i - 1][0] + pairs[i][0]) / 2
-
-
-def density(bits, settle, window):
-    """Mean of +-1 bits over the window that follows settle cycles."""
-    if len(bits) < settle + window:
-        raise ParamError(f"{len(bits)} bits, need {settle + window}")
-    chosen = bits[settle:settle + window]
-    if any(bit not in (1, -1) for bit in chosen):
-        raise ParamError("bits must be +1 or -1")
-    return sum(chosen) / window
 
 
 def write_params(path, params, source):

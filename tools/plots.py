@@ -183,10 +183,11 @@ def worst_tone(log):
 
 
 def tone_bin_of(name, fclk=16e6, points=model_run.POINTS):
-    """Bin of a tone named as model_run names them (10k, 1k25)."""
-    kilohertz = float(name.replace("k", ".")) if not name.endswith("k") else float(name[:-1])
-    return coherent_bin(kilohertz * 1e3, fclk, points)
-
+    """Bin of one of model_run's fast-mode tones, found by its name (10k, 41k)."""
+    for frequency in model_run.TONES_FAST:
+        if model_run.label(frequency) == name:
+            return coherent_bin(frequency, fclk, points)
+    raise ValueError(f"no model tone is named {name}")
 
 if __name__ == "__main__":
     sys.exit(main())
