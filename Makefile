@@ -32,6 +32,13 @@ build/layout/int1.gds: layout/int1.tcl
 	@mkdir -p $(@D)
 	INT1_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
+# Magic's extraction of int1 with its parallel fingers merged, for the
+# whole-modulator benches. Each finger is a PSP instance of its own there,
+# which made those runs 2.7 times slower than on the schematic.
+build/extracted/int1.reduced.spice: build/layout/int1.gds build/int1/int1.spice tools/reduce_ext.py
+	signoff extract signoff/int1.toml int1
+	python3 tools/reduce_ext.py build/extracted/int1.spice $@
+
 # Picture of the layout for the README
 doc/int1_layout.png: build/layout/int1.gds layout/int1_png.py
 	klayout -zz -r layout/int1_png.py -rd gds=$< -rd png=$@
@@ -122,7 +129,7 @@ crossings: netlist
 	if [ -n "$$missed" ]; then echo "crossings: a row is missed or not measured in:$$missed"; exit 1; fi
 
 # Project tests, then sign-off of every configuration
-test: netlist build/int1/int1.spice build/layout/int1.gds pytest signoff
+test: netlist build/int1/int1.spice build/layout/int1.gds build/extracted/int1.reduced.spice pytest signoff
 
 pytest:
 	python3 -m pytest -q tests

@@ -71,7 +71,12 @@ def environment():
 
 
 def compose(body, env, name):
-    """Write a deck: its title, the corner header, the cells, then its body."""
+    """Write a deck: its title, the corner header, the cells, then its body.
+
+    The cells come before the body's own includes, and ngspice keeps the first
+    definition of a subcircuit, so a listed cell (the extracted int1) replaces
+    the deck's schematic copy as it does in signoff's own decks.
+    """
     lines = body.splitlines()
     title, rest = lines[0], lines[1:]
     # the deck's own default mode gives way to the run's

@@ -7,6 +7,7 @@ E {}
 T {Clock generator} -560 -160 0 0 0.5 0.5 {}
 T {en is set only while CLK is low, so after reset the first P1 starts at a CLK rise and is full width.} 0 -200 0 0 0.2 0.2 {}
 T {P1 sets the STROBE latch and STROBE then holds it, so STROBE must be up before P1 falls. The 0.3 ns lead allows it.} 0 -160 0 0 0.2 0.2 {}
+T {RSTB is at the foot of the arm pull-down, so its rise at reset release discharges only the node below P1 and STROBE. At the top it shared arm_b's charge with that node, and with int1's drawn load on RSTB the dip flipped the arm and STROBE latch into a P2 before the first P1.} 0 -80 0 0 0.2 0.2 {}
 T {CLK drives the request gates directly. In reset en and arm_b hold both requests off, so a running CLK moves no internal node.} 0 -120 0 0 0.2 0.2 {}
 C {iopin.sym} -480 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -480 30 0 0 {name=p2 lab=VSS}
@@ -202,23 +203,23 @@ C {lab_pin.sym} 1220 630 0 1 {name=l115 lab=arm_p}
 C {lab_pin.sym} 1220 660 0 1 {name=l116 lab=VDD}
 T {keeper, stacked} 1160 710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 660 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 1 {name=l117 lab=arm_b}
+C {lab_pin.sym} 1520 630 0 1 {name=l117 lab=arm_s}
 C {lab_pin.sym} 1480 660 0 0 {name=l118 lab=RSTB}
-C {lab_pin.sym} 1520 690 0 1 {name=l119 lab=arm_s}
+C {lab_pin.sym} 1520 690 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1520 660 0 1 {name=l120 lab=VSS}
-T {logic, stacked} 1460 710 0 0 0.15 0.15 {}
+T {logic, foot of the stack} 1460 710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 660 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 630 0 1 {name=l121 lab=arm_s}
+C {lab_pin.sym} 1820 630 0 1 {name=l121 lab=arm_b}
 C {lab_pin.sym} 1780 660 0 0 {name=l122 lab=P1}
-C {lab_pin.sym} 1820 690 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 1820 690 0 1 {name=l123 lab=arm_s}
 C {lab_pin.sym} 1820 660 0 1 {name=l124 lab=VSS}
-T {logic} 1760 710 0 0 0.15 0.15 {}
+T {logic, stacked} 1760 710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 660 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 630 0 1 {name=l125 lab=arm_s}
+C {lab_pin.sym} 2120 630 0 1 {name=l125 lab=arm_b}
 C {lab_pin.sym} 2080 660 0 0 {name=l126 lab=STROBE}
-C {lab_pin.sym} 2120 690 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 2120 690 0 1 {name=l127 lab=arm_s}
 C {lab_pin.sym} 2120 660 0 1 {name=l128 lab=VSS}
-T {keeper} 2060 710 0 0 0.15 0.15 {}
+T {keeper, stacked} 2060 710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=M33 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 910 0 1 {name=l129 lab=strobe_p}
 C {lab_pin.sym} -20 880 0 0 {name=l130 lab=P1E}

@@ -22,6 +22,10 @@ With a 49% duty clock the window from the DAC switch closing to the fall of P2E 
 
 In the whole modulator's operating point with PD high, the comparator's SR latch settled at Y = YB = 0.63 V, and the BIT buffer conducted about 100 µA. A transient started from that point never resolves it, because ngspice's devices are silent in transient. The comparator now takes RST, which holds Y at 0 in reset, and the comparator bench fails when any digital node of the power-down operating point is more than 50 mV from a rail. The operating point with PD high now draws 0.11 µA at tt.
 
+### Reset release fired a P2 before the first P1
+
+With int1's extraction in the whole-modulator bench, the first phase after reset at tt was a P2 with DN set, before any P1 had sampled the input. C_S1's plates still sat near 0.05 V from reset, so that P2 put about 0.2 V differential on OTA1's output, and the loop entered its window on a different pattern from the same 0.25 FS input (12 blocks of eight without five ones, against none on the schematic). The cause was in clkgen: RSTB's NMOS sat at the top of the arm pull-down stack, so when RSTB rose it shared arm_b's charge with the node below, and the dip set the arm and STROBE latch, which requested P2. int1's drawn load on RSTB changed the edge enough to flip it. The RSTB transistor now sits at the foot of the stack, where its rise discharges only the inner node, and arm_b stays at VDD through the release at tt on both the schematic and the extracted int1 (a 0.72 us run of the mod deck, 2026-12-24).
+
 ## OTAs
 
 ### OTA2 lost its swing gain with the real comparator as load
