@@ -25,19 +25,30 @@ build/int1/int1.spice: spice/int1.spice build/netlist/ota1.spice
 	{ echo '* int1, int1net and ota1, made by make from spice/int1.spice and xschem/ota1.sch'; \
 	  grep -v '^\.end$$' spice/int1.spice | tail -n +2; cat build/netlist/ota1.spice; } > $@
 
-# Draw int1 in Magic, sign it off, and print its settling on the extraction at tt
+# Draw int1 and bias in Magic, sign them off, and print int1's settling on the
+# extraction at tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 build/layout/int1.gds: layout/int1.tcl
 	@mkdir -p $(@D)
 	INT1_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
-# Picture of the layout for the README
+# Draw the bias cell. Magic writes rppd without EXTBlock, so KLayout adds it.
+build/layout/bias.gds: layout/bias.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	BIAS_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# Pictures of the layouts for the README
 doc/int1_layout.png: build/layout/int1.gds layout/int1_png.py
 	klayout -zz -r layout/int1_png.py -rd gds=$< -rd png=$@
 
+doc/bias_layout.png: build/layout/bias.gds layout/int1_png.py
+	klayout -zz -r layout/int1_png.py -rd gds=$< -rd png=$@
+
 .PHONY: layout
-layout: netlist build/int1/int1.spice build/layout/int1.gds doc/int1_layout.png
+layout: netlist build/int1/int1.spice build/layout/int1.gds build/layout/bias.gds \
+  doc/int1_layout.png doc/bias_layout.png
 	signoff run -j 2 signoff/int1.toml | tee build/int1.signoff.log
 	@case "$$(tail -n 1 build/int1.signoff.log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1 ;; esac
 	signoff sim signoff/int1.toml settle --corner tt --samples 0 -j 1 --out build/int1_settle_tt \
@@ -122,7 +133,7 @@ crossings: netlist
 	if [ -n "$$missed" ]; then echo "crossings: a row is missed or not measured in:$$missed"; exit 1; fi
 
 # Project tests, then sign-off of every configuration
-test: netlist build/int1/int1.spice build/layout/int1.gds pytest signoff
+test: netlist build/int1/int1.spice build/layout/int1.gds build/layout/bias.gds pytest signoff
 
 pytest:
 	python3 -m pytest -q tests

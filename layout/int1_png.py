@@ -1,4 +1,4 @@
-# Layout picture of int1
+# Layout picture of a drawn cell
 # Run: klayout -zz -r layout/int1_png.py -rd gds=build/layout/int1.gds -rd png=doc/int1_layout.png
 import os
 import pya
@@ -12,7 +12,7 @@ view.load_layout(gds, 0)
 view.load_layer_props(os.path.join(pdk, "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 
 # Show the layers that tell the floorplan, not the implants and markers
-shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (36, 0), (50, 0), (67, 0), (126, 0), (31, 0)}
+shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (36, 0), (50, 0), (67, 0), (126, 0), (31, 0), (128, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()
@@ -22,5 +22,5 @@ while not layer.at_end():
 
 view.max_hier()
 view.zoom_fit()
-print("int1_png: writing", png)
+print("layout picture: writing", png)
 view.save_image(png, 900, 1050)
