@@ -23,14 +23,14 @@ The first integrator samples the input on C_S1 in P1 and integrates it with the 
 
 ## Results
 
-The figures come from the sign-off run of commit daceb24 in a fresh clone (`.ci/run`, 2026-12-24). Later commits change only documents, plots and the pending list's reasons. "Schematic" figures come from transistor-level ngspice runs of the schematics with junction areas and estimated wire loads, "extracted" from int1's capacitance-only extraction, and "model" from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The whole-modulator runs do not simulate int1's extraction yet. The datasheet (doc/datasheet.md) gives every corner's figures. Every row that is not met stands in signoff/pending with its reason.
+The figures come from the sign-off run of commit daceb24 in a fresh clone (`.ci/run`, 2026-12-24). Later commits add the bias cell's layout, whose figures are in the layout section, and otherwise change only documents, plots and the pending list's reasons. "Schematic" figures come from transistor-level ngspice runs of the schematics with junction areas and estimated wire loads, "extracted" from int1's capacitance-only extraction, and "model" from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The whole-modulator runs do not simulate int1's extraction yet. The datasheet (doc/datasheet.md) gives every corner's figures. Every row that is not met stands in signoff/pending with its reason.
 
 | Row | Measures | Limit | Worst figure | Status |
 |---|---|---|---|---|
 | density_typ | whole modulator at tt, fast mode, 0.25 FS DC: 256-bit density error | ≤ 0.02 FS | 0 FS | met, schematic |
 | density | the same at every corner, both modes | ≤ 0.02 FS | 0 FS | met, schematic |
 | density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0.0078 FS, sample 4 | met, schematic |
-| settle_int1 | int1 settling 28 ns after a full-scale step | ≤ 0.1 % | 0.017 % at ss_cold | open: met on int1's extraction, but the bench's bias cell is not drawn |
+| settle_int1 | int1 settling 28 ns after a full-scale step | ≤ 0.1 % | 0.017 % at ss_cold | met on the extractions of int1 and bias (signoff/int1.toml), open in signoff/enscif.toml, which holds no layout |
 | pm_ota1 | OTA1 phase margin, both networks and modes | ≥ 60° | 77.2° at ff_hot, fast | met, schematic |
 | pm_ota2 | OTA2 phase margin, both networks and modes | ≥ 60° | 78.8° at ff_hot, fast | met, schematic |
 | comp_gap | gap minus decision time at 1 mV | ≥ 0 ns | 0.90 ns at ss_cold | met, schematic |
@@ -67,7 +67,7 @@ The untrimmed offset, referred to the input, was -0.22, -1.01, -0.63, +0.86, -0.
 
 The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 dBFS coherent tone in bin 9 of 4,096 cycles after 64 cycles of settling, at tt in fast mode (`make sine`, 2026-12-23, 2 h 20 min with the cores shared, with an earlier, sparser set of clock-edge time points). The model gives 68.36 dB on the same tone with its noise off. The datasheet explains the difference.
 
-The drawn area of int1 is 61,123 µm². The rest of the modulator (int2, clkgen, comp, dacgate, bias) is not drawn, so its area is not known yet.
+The drawn area of int1 is 61,123 µm² and that of bias 14,857 µm². The rest of the modulator (int2, clkgen, comp, dacgate) is not drawn, so its area is not known yet.
 
 The sign-off run of daceb24 took 66 minutes in the fresh clone on the eight cores (2026-12-24): 34 minutes for the specification's rows of signoff/enscif.toml, 23 minutes for its planted faults, whose model fault reruns the model bench with its whole-modulator run at every corner, and 8 minutes for signoff/int1.toml. That is over the 30 minutes that CI aims at. The whole-modulator runs each take 9 to 20 minutes, depending on how many share the cores (signoff/pending, run_time).
 
@@ -95,7 +95,7 @@ The model bench of the sign-off does the same at every corner and also runs the 
 
 Besides ngspice, xschem, Magic, netgen and KLayout, the project uses Verilator, Icarus Verilog, Yosys, OpenROAD with its flow in $FLOW_HOME, Python 3 with numpy and pytest, and matplotlib for `make plots`.
 
-## Layout of the first integrator
+## Layout
 
 int1 is drawn by one Magic script, layout/int1.tcl, which writes build/layout/int1.gds. The devices of ota1 and the switches of int1net stand in rows, one row for each kind and well, with their gates on Metal2 straps above the row and their sources, drains and taps on straps below it. Every strap runs left to a Metal3 spine of its net, and the ports are labelled on the spines. The input pair is an ABBA row in pairs of fingers with two dummies at each end. The sinks, both cascode pairs, the PMOS current sources and the booster pairs are interleaved. The six 1 pF MIM units of C_S1 and C_I1 form a 2 by 3 array in a ring of dummy units on VSS. The C_I1 units are cross-coupled about its centre and the two C_S1 units take its middle column. The plates are wired on Metal4 lines in the channels between the units, and each summing-node line, strap and spine has a VSS line on both sides. The int1net switches stand in the rows just above the array.
 
@@ -103,20 +103,26 @@ int1 is drawn by one Magic script, layout/int1.tcl, which writes build/layout/in
 
 The picture is made by `klayout -zz -r layout/int1_png.py -rd gds=build/layout/int1.gds -rd png=doc/int1_layout.png`.
 
-To draw int1, check it and print its settling on the extraction at tt:
+The bias cell is drawn in the same way by layout/bias.tcl, which writes build/layout/bias.gds. Its three MIM capacitors stand in a row at the bottom (C1 on VOCM, then C3 and C2 of the bias-good ramp), and the rppd resistors stand above C2. R1 is drawn as four straight 40 µm segments in series, and R2 and R3 stand side by side with their VOCM heads joined. The core mirror is a row of 2 µm fingers in which the two fingers of XM1 lie symmetric about the centre of the eight of XM2. The 8:1 MODE legs of IB1 and IB2 are pairs of fingers in common-centroid order with the always-on legs XM13 and XM17 at the centre, and XM3 and XM4 are interleaved in pairs. Each of these rows has a dummy at each end. Magic writes rppd without its EXTBlock layer, so the make rule adds it with layout/extblock.py. Note that the three joints of R1 add three pairs of contact heads, which lower IB1 by 0.7 % at tt against the schematic.
+
+![bias layout](doc/bias_layout.png)
+
+The picture is made by `make doc/bias_layout.png`.
+
+To draw both cells, check them and print int1's settling on the extraction at tt:
 
     make layout
 
-This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout deck, LVS in netgen, the extraction with capacitance only and the settle bench on that extraction at every corner, and then reruns the settle bench at tt. The sign-off run of this tree in a fresh clone (2026-12-24) gave the figures below. The settle bench still takes the bias cell as a schematic, because bias is not drawn yet, so the settle_int1 row stands in signoff/pending.
+This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout deck, LVS in netgen, the extraction with capacitance only and the settle bench on the extractions of int1 and bias at every corner, and then reruns the settle bench at tt. The run of signoff/int1.toml in this tree with both cells drawn (2026-12-24) gave the figures below.
 
-| Check | Result |
-|---|---|
-| DRC, kit deck | no violation |
-| LVS | 80 devices and 25 ports match |
-| Area (int1.area_um2) | 61,123 µm² (228 µm by 268 µm) |
-| Wiring capacitance (int1.wiring_fF) | 2,520 fF |
-| settle_int1 at tt, ss_cold, ff_hot | 0.0023 %, 0.017 %, 0.0024 % (limit 0.1 %) |
-| Planted fault (a C_I1 unit on the wrong summing node) | caught by LVS |
+| Check | int1 | bias |
+|---|---|---|
+| DRC, kit deck | no violation | no violation |
+| LVS | 80 devices and 25 ports match | 59 devices and 9 ports match |
+| Area (CELL.area_um2) | 61,123 µm² (228 µm by 268 µm) | 14,857 µm² (104 µm by 143 µm) |
+| Wiring capacitance (CELL.wiring_fF) | 2,520 fF | 558 fF |
+
+settle_int1 gives 0.0023 %, 0.017 % and 0.0023 % at tt, ss_cold and ff_hot on the extractions of both cells (limit 0.1 %). The planted fault, a C_I1 unit on the wrong summing node, is caught by LVS.
 
 ## Ports
 
@@ -139,7 +145,7 @@ MODE is latched while PD is high or the bias is not yet good, and held through a
 |---|---|
 | xschem/ | leaf cells: ota1, ota2, comp, clkgen, bias, dacgate |
 | spice/ | int1, int2 and the top level enscif |
-| layout/ | the Magic script that draws int1, and the command for its picture |
+| layout/ | the Magic scripts that draw int1 and bias, the EXTBlock step for the rppd resistors, and the command for the pictures |
 | model/ | the real-number SystemVerilog model of the loop, run in Verilator |
 | rtl/ | the sinc3 decimator |
 | flow/ | the decimator's OpenROAD flow script, its settings and constraints |

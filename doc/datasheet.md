@@ -157,7 +157,7 @@ After global routing the decimator has 1,691 cells with 25,498 µm² of cell are
 
 ### Area
 
-int1, the only drawn block, measures 61,123 µm² (228 µm by 268 µm), with 2,520 fF of wiring capacitance in its extraction. int2, clkgen, comp, dacgate and bias are not drawn, so the modulator's area is not known yet.
+int1 measures 61,123 µm² (228 µm by 268 µm), with 2,520 fF of wiring capacitance in its extraction, and bias 14,857 µm² (104 µm by 143 µm), with 558 fF. int2, clkgen, comp and dacgate are not drawn, so the modulator's area is not known yet.
 
 ## Main curves
 
@@ -215,7 +215,7 @@ The whole modulator at the transistor level gave 67.26 dB SNDR with a -6 dBFS co
 | Row | Limit | Best figure | Worst figure | Reason |
 |---|---|---|---|---|
 | sndr | ≥ 68 dB at every corner | 68.33 dB at ss_cold | 67.07 dB at ff_hot, 67.99 dB at tt | OTA1's 1/f noise (doc/failures.md). Without it the model gives 68.86, 68.92 and 68.14 dB |
-| settle_int1 | ≤ 0.1 % extracted | 0.0023 % | 0.017 % at ss_cold | met on int1's extraction, but the row also needs the bias cell drawn |
+| settle_int1 | ≤ 0.1 % extracted | 0.0023 % | 0.017 % at ss_cold | met on the extractions of int1 and bias in signoff/int1.toml, open in signoff/enscif.toml, which holds no layout |
 | sndr_stretch | ≥ 72 dB (stretch) | 68.33 dB | 67.07 dB | lies above the ideal loop's SQNR |
 | hd3_stretch | ≤ -80 dBc (stretch) | -78.8 dBc | -78.0 dBc | the loop's own third harmonic near 40 kHz; the ideal loop gives -77.9 dBc at 41 kHz |
 
