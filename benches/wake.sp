@@ -74,6 +74,13 @@ xrefo1 refo1d refo1d vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
 vrefo1 refo1d refo1 0
 xrefo2 refo2 refo2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
 
+* Copy of OTA1's input mirror diode on IB1, its drain held at IB1's voltage,
+* so that it carries the mirror's current. The drawn int1 renumbers its
+* devices, so the diode's own current cannot be probed.
+eibcopy ibcopyd 0 xdut.ib1 0 1
+vibcopy ibcopy ibcopyd 0
+xibcopy ibcopy xdut.ib1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
+
 * The 1 Gohm shunt gives the plates between open switches and the nearly
 * floating nodes of the static logic a DC path. It leaks 0.3 nA at VCM,
 * alike on both sides.
@@ -87,12 +94,12 @@ xrefo2 refo2 refo2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
 set num_threads=1
 let tstep = tclk_c/64
 save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.bgood)
-+ @n.xdut.xint1.xota.xm1.nsg13_lv_pmos[ids] i(vrefm1) i(vrefo1)
++ i(vibcopy) i(vrefm1) i(vrefo1)
 
 * first run
 let tstop = 66.3u
 tran $&tstep $&tstop 0 $&tmax_c
-let ib = @n.xdut.xint1.xota.xm1.nsg13_lv_pmos[ids]
+let ib = i(vibcopy)
 let ibm = i(vrefm1)
 let ibo = i(vrefo1)
 let cm1 = (v(xdut.out1p) + v(xdut.out1n))/2
@@ -216,7 +223,7 @@ alter @vckslow[pulse] = [ 0 $&vdd_c $&clkdelay 200p 200p $&clkwidth $&tslow_c ]
 alter @vclkon[pwl] = [ 0 1 1 1 ]
 let tstop = 13.2u
 tran $&tstep $&tstop 0 $&tmax_c
-let ib = @n.xdut.xint1.xota.xm1.nsg13_lv_pmos[ids]
+let ib = i(vibcopy)
 let ibm = i(vrefm1)
 meas tran ib_ramp find ib at=11.5u
 meas tran ib_end find ib at=13.1u
