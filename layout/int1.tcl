@@ -1,8 +1,6 @@
 # First integrator layout
 
 # Device sizes: type, L, finger width, fingers, drain, gate, source
-# The big devices of ota1 (pair, sinks, cascodes, tail) are fixed. The reset
-# and CMFB switch sizes may still change, so they are kept here alone.
 array set dev {
     XM1  {p 1    5    2  IB1  IB1  VDD}
     XM2  {p 1    5    3  VBN  IB1  VDD}
@@ -12,26 +10,26 @@ array set dev {
     XM6  {n 1    5    3  VCP  VBN  VSS}
     XM7  {p 0.5  2.5  1  VCP  VCP  VDD}
     XM10 {p 1    5    42 TAIL IB1  VDD}
-    XM11 {p 0.3  5    20 FOLDN SUMP TAIL}
-    XM12 {p 0.3  5    20 FOLDP SUMN TAIL}
+    XM11 {p 0.3  5    30 FOLDN SUMP TAIL}
+    XM12 {p 0.3  5    30 FOLDP SUMN TAIL}
     XM13 {n 1    5    45 FOLDP CMC VSS}
     XM14 {n 1    5    45 FOLDN CMC VSS}
     XM15 {n 0.5  5    16 OUTP GCP FOLDP}
     XM16 {n 0.5  5    16 OUTN GCN FOLDN}
     XM17 {p 0.5  5    40 OUTP VCP SP}
     XM18 {p 0.5  5    40 OUTN VCP SN}
-    XM19 {p 1    5    24 SP   IB1  VDD}
-    XM20 {p 1    5    24 SN   IB1  VDD}
+    XM19 {p 1.4  5    32 SP   IB1  VDD}
+    XM20 {p 1.4  5    32 SN   IB1  VDD}
     XM60 {p 1    5    4  BTP  IB1  VDD}
-    XM61 {p 1    4    1  BMP  VFR  BTP}
-    XM62 {p 1    4    1  GCP  FOLDP BTP}
-    XM63 {n 1    2    1  BMP  BMP  VSS}
-    XM64 {n 1    2    1  GCP  BMP  VSS}
+    XM61 {p 1    3    4  BMP  VFR  BTP}
+    XM62 {p 1    3    4  GCP  FOLDP BTP}
+    XM63 {n 2    2    2  BMP  BMP  VSS}
+    XM64 {n 2    2    2  GCP  BMP  VSS}
     XM65 {p 1    5    4  BTN  IB1  VDD}
-    XM66 {p 1    4    1  BMN  VFR  BTN}
-    XM67 {p 1    4    1  GCN  FOLDN BTN}
-    XM68 {n 1    2    1  BMN  BMN  VSS}
-    XM69 {n 1    2    1  GCN  BMN  VSS}
+    XM66 {p 1    3    4  BMN  VFR  BTN}
+    XM67 {p 1    3    4  GCN  FOLDN BTN}
+    XM68 {n 2    2    2  BMN  BMN  VSS}
+    XM69 {n 2    2    2  GCN  BMN  VSS}
     XM30 {n 1    1    1  OUTP P1   CSP}
     XM31 {p 0.13 2    1  OUTP P1B  CSP}
     XM32 {n 0.13 0.5  1  CMC  P1   CSCP}
@@ -476,22 +474,31 @@ lassign [band n VSS [expr {$ybot + 1.0}] 0 [list \
 set casc {}
 foreach who {XM15 XM16 XM16 XM15 XM15 XM16 XM16 XM15} { lappend casc [lrepeat 4 $who] }
 lassign [band n VSS [expr {$ybot + 1.0}] 0 [list dummy {*}$casc dummy \
-    dummy {XM63 XM64} dummy {XM68 XM69} dummy \
+    dummy {XM63 XM64 XM64 XM63} dummy {XM68 XM69 XM69 XM68} dummy \
     {XM30} {XM33} {XM36} {XM39} {XM41} {XM44} {XM47} {XM50} \
     {XM32} {XM35} {XM38} {XM43} {XM46} {XM49} {XM52} {XM53} {XM54}]] ybot
 
-# Input pair: ABBA in pairs of fingers, two dummies at each end
-set pair {dummy dummy}
-for {set i 0} {$i < 5} {incr i} { lappend pair XM11 XM11 XM12 XM12 XM12 XM12 XM11 XM11 }
-lappend pair dummy dummy
-lassign [band p TAIL [expr {$ybot + 1.0}] 0 [list [lrange $pair 0 23] [lrange $pair 24 end]]] ybot
+# Input pair: ABBA in pairs of fingers, two dummies at each end, mirrored
+# about a middle island that holds two fingers of each side in single-finger
+# ABBA. Five islands keep every finger near a tap.
+set abba {XM11 XM11 XM12 XM12 XM12 XM12 XM11 XM11}
+set half {dummy dummy}
+for {set i 0} {$i < 3} {incr i} { lappend half {*}$abba }
+lappend half {*}[lrange $abba 0 3]
+set pair [list [lrange $half 0 13] [lrange $half 14 end] {XM11 XM12 XM12 XM11} \
+    [lreverse [lrange $half 14 end]] [lreverse [lrange $half 0 13]]]
+lassign [band p TAIL [expr {$ybot + 1.0}] 0 $pair] ybot
 
-# Tail, current sources of the PMOS cascodes and the booster tails
+# Tail, bias diodes and booster tails
 set tail [list [lrepeat 14 XM10] [lrepeat 14 XM10] [lrepeat 14 XM10]]
-set sources {}
-for {set i 0} {$i < 6} {incr i} { lappend sources {XM19 XM19 XM20 XM20 XM20 XM20 XM19 XM19} }
-lassign [band p VDD [expr {$ybot + 1.0}] 0 [list {*}$tail {*}$sources \
+lassign [band p VDD [expr {$ybot + 1.0}] 0 [list {*}$tail \
     {XM1 XM1} {XM2 XM2 XM2} {XM60 XM60 XM65 XM65 XM65 XM65 XM60 XM60}]] ybot
+
+# Current sources of the PMOS cascodes in a row of their own, below the
+# cascodes that they feed
+set sources {}
+for {set i 0} {$i < 8} {incr i} { lappend sources {XM19 XM19 XM20 XM20 XM20 XM20 XM19 XM19} }
+lassign [band p VDD [expr {$ybot + 1.0}] 0 $sources] ybot
 
 # PMOS cascodes in groups of four, booster pairs and CMFB switches
 set casc {}
@@ -499,7 +506,8 @@ for {set i 0} {$i < 5} {incr i} {
     foreach who {XM17 XM18 XM18 XM17} { lappend casc [lrepeat 4 $who] }
 }
 lassign [band p VDD [expr {$ybot + 1.0}] 0 [list dummy {*}$casc dummy {XM7} \
-    dummy {XM61 XM62} dummy {XM66 XM67} dummy \
+    dummy {XM61 XM62 XM62 XM61 XM61 XM62 XM62 XM61} dummy \
+    {XM66 XM67 XM67 XM66 XM66 XM67 XM67 XM66} dummy \
     {XM31} {XM34} {XM37} {XM40} {XM42} {XM45} {XM48} {XM51} {XM55}]] ybot
 
 # Spines: one Metal3 line a net left of the bands, VSS on both sides of the

@@ -67,13 +67,13 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 1380 0 0 0 {name=l31 lab=IB}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=VDD}
 T {tail 210 uA, 42 units, below the sink current so the cascodes never cut off} 1380 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M11 l=0.3u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M11 l=0.3u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l33 lab=FOLDN}
 C {lab_pin.sym} 20 170 0 0 {name=l34 lab=TAIL}
 C {lab_pin.sym} -20 200 0 0 {name=l35 lab=INP}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=TAIL}
-T {input, 120 uA, moderate inversion, bulk at source for headroom at 0.30 V CM} -20 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M12 l=0.3u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input, 120 uA, moderate inversion, bulk at source for headroom at 0.30 V CM; 150 um for 1/f, wider adds gate-current noise and C_in} -20 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M12 l=0.3u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l37 lab=FOLDP}
 C {lab_pin.sym} 220 170 0 0 {name=l38 lab=TAIL}
 C {lab_pin.sym} 180 200 0 0 {name=l39 lab=INN}
@@ -115,13 +115,13 @@ C {lab_pin.sym} 1420 170 0 0 {name=l62 lab=SN}
 C {lab_pin.sym} 1380 200 0 0 {name=l63 lab=VCP}
 C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=VDD}
 T {PMOS cascode, matches M17} 1380 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M19 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M19 l=1.4u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l65 lab=SP}
 C {lab_pin.sym} 20 370 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l67 lab=IB}
 C {lab_pin.sym} 20 400 0 0 {name=l68 lab=VDD}
-T {top source 120 uA, 24 units} -20 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M20 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {top source 120 uA, 1.4 um long for 1/f} -20 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M20 l=1.4u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l69 lab=SN}
 C {lab_pin.sym} 220 370 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 180 400 0 0 {name=l71 lab=IB}
@@ -133,25 +133,25 @@ C {lab_pin.sym} 420 370 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 380 400 0 0 {name=l75 lab=IB}
 C {lab_pin.sym} 420 400 0 0 {name=l76 lab=VDD}
 T {booster tail} 380 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M61 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M61 l=1u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 430 0 0 {name=l77 lab=BMP}
 C {lab_pin.sym} 620 370 0 0 {name=l78 lab=BTP}
 C {lab_pin.sym} 580 400 0 0 {name=l79 lab=VFR}
 C {lab_pin.sym} 620 400 0 0 {name=l80 lab=VDD}
 T {booster input at the reference, well at VDD to lift the tail} 580 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M62 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M62 l=1u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 430 0 0 {name=l81 lab=GCP}
 C {lab_pin.sym} 820 370 0 0 {name=l82 lab=BTP}
 C {lab_pin.sym} 780 400 0 0 {name=l83 lab=FOLDP}
 C {lab_pin.sym} 820 400 0 0 {name=l84 lab=VDD}
-T {booster input at the fold node} 780 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M63 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {booster input at the fold node, 12 um for 1/f, wider costs phase margin} 780 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M63 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l85 lab=BMP}
 C {lab_pin.sym} 1020 430 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 980 400 0 0 {name=l87 lab=BMP}
 C {lab_pin.sym} 1020 400 0 0 {name=l88 lab=VSS}
-T {booster mirror} 980 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M64 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {booster mirror, 2 um long for 1/f at the same VGS} 980 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M64 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l89 lab=GCP}
 C {lab_pin.sym} 1220 430 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 1180 400 0 0 {name=l91 lab=BMP}
@@ -163,25 +163,25 @@ C {lab_pin.sym} 1420 370 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 1380 400 0 0 {name=l95 lab=IB}
 C {lab_pin.sym} 1420 400 0 0 {name=l96 lab=VDD}
 T {booster tail} 1380 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M66 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M66 l=1u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l97 lab=BMN}
 C {lab_pin.sym} 20 570 0 0 {name=l98 lab=BTN}
 C {lab_pin.sym} -20 600 0 0 {name=l99 lab=VFR}
 C {lab_pin.sym} 20 600 0 0 {name=l100 lab=VDD}
 T {booster input at the reference, well at VDD to lift the tail} -20 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M67 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M67 l=1u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 630 0 0 {name=l101 lab=GCN}
 C {lab_pin.sym} 220 570 0 0 {name=l102 lab=BTN}
 C {lab_pin.sym} 180 600 0 0 {name=l103 lab=FOLDN}
 C {lab_pin.sym} 220 600 0 0 {name=l104 lab=VDD}
 T {booster input at the fold node} 180 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M68 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M68 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l105 lab=BMN}
 C {lab_pin.sym} 420 630 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 380 600 0 0 {name=l107 lab=BMN}
 C {lab_pin.sym} 420 600 0 0 {name=l108 lab=VSS}
 T {booster mirror} 380 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M69 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M69 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l109 lab=GCN}
 C {lab_pin.sym} 620 630 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 580 600 0 0 {name=l111 lab=BMN}
