@@ -102,6 +102,12 @@ With the parameters that the block benches measure, the model's worst tone at -6
 
 The switches of int1net also show in OTA1's closed-loop .noise (36 % of the in-band power at ff_hot, mostly their gate-current noise). A static analysis holds them closed, which they are not, so the model leaves them out and takes OTA1's own share alone.
 
+A second attempt resized OTA1 at unchanged currents. The input pair went from 100 µm to 150 µm (0.3 µm long), the boost amplifiers' PMOS pairs from 4/1 µm to 12/1 µm, their NMOS mirrors from 2/1 µm to 4/2 µm and the PMOS current sources from 120/1 µm to 160/1.4 µm. OTA1's own in-band noise fell from 24.6 to 18.4 µV at tt, from 19.0 to 13.6 µV at ss_cold and from 33.2 to 28.6 µV at ff_hot, and the worst tone gives 68.35, 68.28 and 67.64 dB (``signoff sim extra/spectrum.toml spectrum --at mode=1`` at each corner, 2026-12-24). The row is now met at tt and ss_cold and still missed at ff_hot.
+
+Sizing stops there for two reasons. The boost amplifiers' input devices load the fold nodes and move the gain-boost doublet, so OTA1's phase margin at ff_hot falls from 77° to 66° with these sizes, and below 10° with 16/4 µm pairs and 8/4 µm mirrors, which would give about a tenth of their noise power. At ff_hot, 23.0 µV of the 28.6 µV is the shot noise of the input pair's gate tunnelling current (about 180 pA a device), which .noise integrates on the summing node's capacitance into a 1/f² density. It grows with the pair's gate area, so a wider pair raises the figure at ff_hot (29.9 µV with 200 µm) while it lowers the 1/f noise. In the switched-capacitor loop that current is integrated once a cycle and fed back like the input charge, which makes it a white input error well under 1 µV in band, as with the switches above. With that share left out of OTA1's own noise, the model gives 68.68, 68.81 and 68.30 dB (`tools/model_run.py` on edited copies of params.txt, one noise seed). Further cuts need a change of method or circuit: leaving the gate-current share out of the noise that the model takes, C_S1 and C_I1 doubled, or correlated double sampling.
+
+With a 160 µm pair in 32 fingers, the loop bench's operating point at ss_cold in fast mode failed every homotopy in OTA2's swing sweep, while 150 µm in 30 fingers converges at all six corner and mode runs. It is the fragility that the crossing runs show, and the 150 µm pair was kept.
+
 ## Layout
 
 ### Dummy transistors showed up as extra devices in LVS
