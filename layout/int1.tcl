@@ -77,14 +77,16 @@ array set dev {
 # Capacitors: mimcap side in um
 set unit 25.77
 set cmfb_out 11.5
-set cmfb_ref 6.3
+set cmfb_ref 9.0
 
 # Ports of int1, in the schematic's order
 set ports {VDD VSS VINP VINN VREFP VREFN VCM VOCM IB1 P1 P1B P1E P1EB P2 P2B
     P2E P2EB DP DPB DN DNB RST RSTB OUTP OUTN}
 
-# Nets that get a VSS line on each side wherever they run in parallel
-set shielded {SUMP SUMN}
+# Nets that get a VSS line on each side wherever they run in parallel: the
+# summing nodes, and the CMFB nodes, whose coupling to one output alone made
+# the output common mode follow the differential signal
+set shielded {SUMP SUMN CSP CSN CSCP CSCN}
 
 # Drawing grid and pitches
 set track 0.7

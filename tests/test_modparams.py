@@ -169,11 +169,23 @@ def test_own_noise_adds_device_totals_only(tmp_path):
              "rrefp": 1e-7, "rrefp_thermal": 1e-7}
     total = math.sqrt(3e-6 ** 2 + 4e-6 ** 2 + 1e-7 ** 2)
     path = write_parts(tmp_path / "parts.raw", dict(parts, __total__=total))
-    own, found = own_noise(read_noise_parts(path), "xo1")
+    own, gate, found = own_noise(read_noise_parts(path), "xo1")
     assert own == pytest.approx(3e-6, rel=1e-6)
+    assert gate == 0
     assert found == pytest.approx(total, rel=1e-6)
-    other, _ = own_noise(read_noise_parts(path), "xnet1")
-    assert other == pytest.approx(4e-6, rel=1e-6)
+    other, other_gate, _ = own_noise(read_noise_parts(path), "xnet1")
+    assert other == pytest.approx(math.sqrt(4e-6 ** 2 - 1e-6 ** 2), rel=1e-6)
+    assert other_gate == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_own_noise_leaves_out_gate_current(tmp_path):
+    parts = {"n.xo1.xm11.nsg13_lv_pmos": 5e-6, "n.xo1.xm11.nsg13_lv_pmos_flicker": 3e-6,
+             "n.xo1.xm11.nsg13_lv_pmos_igs": 3e-6, "n.xo1.xm11.nsg13_lv_pmos_igd": 2e-6,
+             "n.xo1.xm11.nsg13_lv_pmos_igig": 1e-6, "n.xo1.xm11.nsg13_lv_pmos_idid": 1e-6}
+    path = write_parts(tmp_path / "parts.raw", dict(parts, __total__=5e-6))
+    own, gate, _ = own_noise(read_noise_parts(path), "xo1")
+    assert gate == pytest.approx(math.sqrt(14) * 1e-6, rel=1e-6)
+    assert own == pytest.approx(math.sqrt(25 - 14) * 1e-6, rel=1e-6)
 
 
 def test_own_noise_refuses_parts_that_miss_the_total(tmp_path):

@@ -197,8 +197,15 @@ def otas(env):
         result[ota]["inband"] = band_rms(column(spectrum, "frequency"), column(spectrum, "inoise_spectrum"),
                                          1e3, band)
         instance = "xo1" if ota == "ota1" else "xo2"
-        own, _ = own_noise(read_noise_parts(env["folder"] / f"{ota}_parts.raw"), instance)
+        # The input pair's gate-current shot noise flows into the summing
+        # node, which a static .noise sees as a capacitor, so it reads as a
+        # 1/f^2 voltage. In the loop that current is charge integrated over
+        # each cycle, sqrt(2 q Ig B)/(C_S1 fs) on each side, well under 1 uV
+        # in band at ff_hot, so it is left out of kf.
+        # The other devices' gate-current parts are a hundredth of the pair's.
+        own, gate, _ = own_noise(read_noise_parts(env["folder"] / f"{ota}_parts.raw"), instance)
         result[ota]["own"] = own
+        result[ota]["gate"] = gate
         result[ota]["kf"] = max((own ** 2 - floor ** 2 * (band - 1e3)) / math.log(band / 1e3), 0.0)
     return result, minutes
 
@@ -341,6 +348,7 @@ def main():
             (f"{name}_flicker_1k_nv_rthz", 1e9 * math.sqrt(params[f"{name}_kf"] / 1e3)),
             (f"{name}_inband_noise_uv", 1e6 * ota[name]["inband"]),
             (f"{name}_inband_own_uv", 1e6 * ota[name]["own"]),
+            (f"{name}_inband_gate_current_uv", 1e6 * ota[name]["gate"]),
             (f"{name}_inband_white_uv", 1e6 * math.sqrt(params[f"{name}_psd"] * (fclk / (2 * OSR) - 1e3))),
             (f"{name}_cm_shift_mv", 1e3 * ota[name]["cm_shift"]),
             (f"{name}_cin_ff", 1e15 * ota[name]["cin"]),

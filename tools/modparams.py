@@ -106,12 +106,16 @@ def read_noise_parts(path):
     return dict(zip(names, values[1:]))
 
 
+GATE_CURRENT = ("igd", "igs", "igig")
+
+
 def own_noise(parts, instance):
-    """In-band input noise of one instance's devices, and of every source.
+    """In-band input noise of one instance's devices, its gate-current share, and every source's.
 
     Each device's total stands under its own name, and its separate sources
-    under that name with a suffix (_flicker, _thermal), so only the totals
-    are added.
+    under that name with a suffix (_flicker, _igs), so only the totals are
+    added. The first figure leaves out the gate-current shot noise
+    (GATE_CURRENT), which is returned apart.
     """
     total = parts.get("v(inoise_total)")
     if total is None or not math.isfinite(total) or total <= 0:
@@ -119,6 +123,7 @@ def own_noise(parts, instance):
     sources = {name[len("v(inoise_total_"):-1]: value for name, value in parts.items()
                if name.startswith("v(inoise_total_")}
     own = 0.0
+    gate = 0.0
     every = 0.0
     for source, value in sources.items():
         cuts = [index for index, character in enumerate(source) if character == "_"]
@@ -127,9 +132,12 @@ def own_noise(parts, instance):
         every += value * value
         if source.startswith(f"n.{instance}."):
             own += value * value
+            gate += sum(sources.get(f"{source}_{part}", 0.0) ** 2 for part in GATE_CURRENT)
     if not sources or abs(math.sqrt(every) / total - 1) > 0.01:
         raise ParamError(f"the device totals add up to {math.sqrt(every):.4g} V, not {total:.4g} V")
-    return math.sqrt(own), total
+    if gate > own * (1 + 1e-9):
+        raise ParamError(f"the gate-current parts of {instance} exceed its devices' totals")
+    return math.sqrt(max(own - gate, 0.0)), math.sqrt(gate), total
 
 
 def band_rms(frequency, density, low, high):

@@ -195,14 +195,14 @@ C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=C2 model=cap_cmim w=11.5u l=11.5u 
 C {lab_pin.sym} 1000 570 0 0 {name=l115 lab=OUTN}
 C {lab_pin.sym} 1000 630 0 0 {name=l116 lab=CMC}
 T {C_C, 0.2 pF sense} 980 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C3 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C3 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l117 lab=CSP}
 C {lab_pin.sym} 1200 630 0 0 {name=l118 lab=CSCP}
-T {C_S, 60 fF, C_S/C_C = 0.3} 1180 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=C4 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {C_S, 0.12 pF, C_S/C_C = 0.6: at 60 fF the drawn wiring on these nodes (0.1 pF each) slowed the CM settling} 1180 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=C4 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l119 lab=CSN}
 C {lab_pin.sym} 1400 630 0 0 {name=l120 lab=CSCN}
-T {C_S, 60 fF} 1380 645 0 0 0.2 0.2 {}
+T {C_S, 0.12 pF} 1380 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M30 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l121 lab=OUTP}
 C {lab_pin.sym} 20 830 0 0 {name=l122 lab=CSP}
