@@ -88,7 +88,10 @@ xibcopy ibcopy xdut.ib1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
 * slowly; with second-order gear it left the loop figures within 2%.
 * The stops at clock edges came from steps that crossed clkgen's chain at
 * once, and the time points of benches/edges.spice keep them short there.
-.options method=gear reltol=1e-3 trtol=40 rshunt=1e9
+* With the drawn int1 the run at tt stopped the same way at 7.82 us, in
+* power-down with the clock stopped, at reltol=1e-3, so this bench runs at
+* reltol=1e-4.
+.options method=gear reltol=1e-4 trtol=40 rshunt=1e9
 
 .control
 set num_threads=1

@@ -112,6 +112,16 @@ Sizing stops there for two reasons. The boost amplifiers' input devices load the
 
 With a 160 µm pair in 32 fingers, the loop bench's operating point at ss_cold in fast mode failed every homotopy in OTA2's swing sweep, while 150 µm in 30 fingers converges at all six corner and mode runs. It is the fragility that the crossing runs show, and the 150 µm pair was kept.
 
+The model bench now leaves the gate-current shot noise of OTA1's and OTA2's devices out of the noise it gives the model, and prints it apart (ota1_inband_gate_current_uv). With the resized OTA1 and int1's and the bias cell's extractions in the whole-modulator runs, the worst tone gives 68.65, 68.77 and 68.18 dB at tt, ss_cold and ff_hot (``signoff sim signoff/enscif.toml model --at mode=1`` at each corner, 2026-12-24), so the row sndr is met. The margin at ff_hot is small: moving one parameter by less than 1 % (OTA1's unity-gain frequency from 194.6 to 195.4 MHz) moved the worst tone by 0.24 dB on the same noise seed, because the worst of seven tones over 2^18 points carries about 0.1 dB of spread of its own.
+
+### OTA1's output common mode followed the signal on the drawn int1
+
+With int1's extraction in the wake bench, the first integrator's output common mode 1.5 µs after release was 17 mV from its final value at tt (wake_cm1, limit 10 mV), against 6.7 mV with int1's schematic in the same tree, and it moved by about 15 mV within a cycle with the differential signal. The CMFB's refresh capacitors were 60 fF, and the extraction put about 0.1 pF of wiring on each of their plates, with 32 fF between the positive refresh plate and OUTN alone, so the differential output leaked into the common-mode correction. The refresh capacitors are now 0.12 pF, and the four CMFB nets have a VSS line on each side wherever they run beside another net in int1, which cut that coupling to 19 fF. With the refresh capacitors alone the figure fell to 11.4 mV.
+
+### The wake run stopped in power-down on the drawn int1
+
+With the resized OTA1 drawn and extracted, the wake run at tt stopped at 7.82 µs with 'timestep too small, trouble with node vdd', in power-down with the clock stopped, at the same instant on every rerun of the deck. The same run with int1's schematic passed. The bench now runs at reltol = 1e-4, which the runs of DR-19 had also seen pass such stops.
+
 ## Layout
 
 ### Dummy transistors showed up as extra devices in LVS
