@@ -116,7 +116,7 @@ The model bench now leaves the gate-current shot noise of OTA1's and OTA2's devi
 
 ### OTA1's output common mode followed the signal on the drawn int1
 
-With int1's extraction in the wake bench, the first integrator's output common mode 1.5 µs after release was 17 mV from its final value at tt (wake_cm1, limit 10 mV), against 6.7 mV with int1's schematic in the same tree, and it moved by about 15 mV within a cycle with the differential signal. The CMFB's refresh capacitors were 60 fF, and the extraction put about 0.1 pF of wiring on each of their plates, with 32 fF between the positive refresh plate and OUTN alone, so the differential output leaked into the common-mode correction. The refresh capacitors are now 0.12 pF, and the four CMFB nets have a VSS line on each side wherever they run beside another net in int1, which cut that coupling to 19 fF. With the refresh capacitors alone the figure fell to 11.4 mV.
+With int1's extraction in the wake bench, the first integrator's output common mode 1.5 µs after release was 17 mV from its final value at tt (wake_cm1, limit 10 mV), against 6.7 mV with int1's schematic in the same tree, and it moved by about 15 mV within a cycle with the differential signal. The CMFB's refresh capacitors were 60 fF, and the extraction put about 0.1 pF of wiring on each of their plates, with 32 fF between the positive refresh plate and OUTN alone, so the differential output leaked into the common-mode correction. The refresh capacitors are now 0.12 pF, and the four CMFB nets have a VSS line on each side wherever they run beside another net in int1, which cut that coupling to 19 fF. With the refresh capacitors alone the figure fell to 11.4 mV, and with both to 5.7 mV at tt. At ss_cold both common modes still move with the signal, by up to 37 mV peak to peak in the first integrator, and wake_cm2 reads 23.4 mV (wake_cm1 9.9 mV), so the extractions of int1 and bias are left out of the whole-modulator benches until the CMFB wiring of int1 is drawn symmetric (signoff/pending, int1_in_modulator). The wake runs at tt and ss_cold above are ``signoff sim signoff/enscif.toml wake`` with both extractions listed, 2026-12-24.
 
 ### The wake run stopped in power-down on the drawn int1
 
