@@ -97,7 +97,7 @@ Besides ngspice, xschem, Magic, netgen and KLayout, the project uses Verilator, 
 
 ## Layout
 
-int1 is drawn by one Magic script, layout/int1.tcl, which writes build/layout/int1.gds. The devices of ota1 and the switches of int1net stand in rows, one row for each kind and well, with their gates on Metal2 straps above the row and their sources, drains and taps on straps below it. Every strap runs left to a Metal3 spine of its net, and the ports are labelled on the spines. The input pair is an ABBA row in pairs of fingers with two dummies at each end. The sinks, both cascode pairs, the PMOS current sources and the booster pairs are interleaved. The six 1 pF MIM units of C_S1 and C_I1 form a 2 by 3 array in a ring of dummy units on VSS. The C_I1 units are cross-coupled about its centre and the two C_S1 units take its middle column. The plates are wired on Metal4 lines in the channels between the units, and each summing-node line, strap and spine has a VSS line on both sides. The int1net switches stand in the rows just above the array.
+int1 is drawn by one Magic script, layout/int1.tcl, which writes build/layout/int1.gds. The devices of ota1 and the switches of int1net stand in rows, one row for each kind and well, with their gates on Metal2 straps above the row and their sources, drains and taps on straps below it. Every strap runs left to a Metal3 spine of its net, and the ports are labelled on the spines. The input pair is an ABBA row in pairs of fingers with two dummies at each end. The sinks, both cascode pairs, the PMOS current sources and the booster pairs are interleaved. The six 1 pF MIM units of C_S1 and C_I1 form a 2 by 3 array in a ring of dummy units on VSS. The C_I1 units are cross-coupled about its centre and the two C_S1 units take its middle column. The plates are wired on Metal4 lines in the channels between the units, and each line, strap and spine of the summing nodes and of OTA1's CMFB nets has a VSS line on both sides. The int1net switches stand in the rows just above the array.
 
 ![int1 layout](doc/int1_layout.png)
 
@@ -113,16 +113,18 @@ To draw both cells, check them and print int1's settling on the extraction at tt
 
     make layout
 
-This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout deck, LVS in netgen, the extraction with capacitance only and the settle bench on the extractions of int1 and bias at every corner, and then reruns the settle bench at tt. The run of signoff/int1.toml in this tree with both cells drawn (2026-12-24) gave the figures below.
+This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout deck, LVS in netgen, the extraction with capacitance only and the settle bench on the extractions of int1 and bias at every corner, and then reruns the settle bench at tt. The run of signoff/int1.toml in this tree (`signoff run -j 2 signoff/int1.toml`, 2026-12-24, SIGNOFF PASS) gave the figures below.
 
 | Check | int1 | bias |
 |---|---|---|
 | DRC, kit deck | no violation | no violation |
 | LVS | 80 devices and 25 ports match | 59 devices and 9 ports match |
-| Area (CELL.area_um2) | 61,123 µm² (228 µm by 268 µm) | 14,857 µm² (104 µm by 143 µm) |
-| Wiring capacitance (CELL.wiring_fF) | 2,520 fF | 558 fF |
+| Area (CELL.area_um2) | 67,095 µm² (232 µm by 289 µm) | 14,857 µm² (104 µm by 143 µm) |
+| Wiring capacitance (CELL.wiring_fF) | 2,646 fF | 558 fF |
 
-settle_int1 gives 0.0023 %, 0.017 % and 0.0023 % at tt, ss_cold and ff_hot on the extractions of both cells (limit 0.1 %). The planted fault, a C_I1 unit on the wrong summing node, is caught by LVS.
+settle_int1 gives 0.0030 %, 0.016 % and 0.0012 % at tt, ss_cold and ff_hot on the extractions of both cells (limit 0.1 %). The planted fault, a C_I1 unit on the wrong summing node, is caught by LVS.
+
+`make build/extracted/int1.reduced.spice` (and the same for bias) writes Magic's extraction with each device's fingers merged into one instance by tools/reduce_ext.py. A whole-modulator run on it takes 1.1 times its schematic time, against 2.7 times on the extraction as Magic writes it, because every finger is a PSP instance of its own there. signoff/enscif.toml does not list the drawn cells yet, because on the drawn int1 the integrators' output common mode follows the signal at ss_cold and the wake bench misses wake_cm2 there (signoff/pending, int1_in_modulator, and doc/failures.md).
 
 ## Ports
 
