@@ -18,8 +18,8 @@ array set dev {
     XM16 {n 0.5  5    16 OUTN GCN FOLDN}
     XM17 {p 0.5  5    40 OUTP VCP SP}
     XM18 {p 0.5  5    40 OUTN VCP SN}
-    XM19 {p 1.4  5    32 SP   IB1  VDD}
-    XM20 {p 1.4  5    32 SN   IB1  VDD}
+    XM19 {p 1    5    24 SP   IB1  VDD}
+    XM20 {p 1    5    24 SN   IB1  VDD}
     XM60 {p 1    5    4  BTP  IB1  VDD}
     XM61 {p 1    3    4  BMP  VFR  BTP}
     XM62 {p 1    3    4  GCP  FOLDP BTP}
@@ -499,7 +499,7 @@ lassign [band p VDD [expr {$ybot + 1.0}] 0 [list {*}$tail \
 # Current sources of the PMOS cascodes in a row of their own, below the
 # cascodes that they feed
 set sources {}
-for {set i 0} {$i < 8} {incr i} { lappend sources {XM19 XM19 XM20 XM20 XM20 XM20 XM19 XM19} }
+for {set i 0} {$i < 6} {incr i} { lappend sources {XM19 XM19 XM20 XM20 XM20 XM20 XM19 XM19} }
 lassign [band p VDD [expr {$ybot + 1.0}] 0 $sources] ybot
 
 # PMOS cascodes in groups of four, booster pairs and CMFB switches

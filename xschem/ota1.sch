@@ -115,13 +115,13 @@ C {lab_pin.sym} 1420 170 0 0 {name=l62 lab=SN}
 C {lab_pin.sym} 1380 200 0 0 {name=l63 lab=VCP}
 C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=VDD}
 T {PMOS cascode, matches M17} 1380 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M19 l=1.4u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M19 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l65 lab=SP}
 C {lab_pin.sym} 20 370 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l67 lab=IB}
 C {lab_pin.sym} 20 400 0 0 {name=l68 lab=VDD}
-T {top source 120 uA, 1.4 um long for 1/f} -20 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M20 l=1.4u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {top source 120 uA, 24 units; at 160u/1.4u for 1/f the gate load on IB1 held the bias 4.7 % low when bias-good rose at ff_hot} -20 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M20 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l69 lab=SN}
 C {lab_pin.sym} 220 370 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 180 400 0 0 {name=l71 lab=IB}

@@ -122,6 +122,10 @@ With int1's extraction in the wake bench, the first integrator's output common m
 
 With the resized OTA1 drawn and extracted, the wake run at tt stopped at 7.82 µs with 'timestep too small, trouble with node vdd', in power-down with the clock stopped, at the same instant on every rerun of the deck. The same run with int1's schematic passed. The bench now runs at reltol = 1e-4, which the runs of DR-19 had also seen pass such stops.
 
+### Bias-good rose before IB1 had settled with the resized OTA1
+
+In the fresh-clone sign-off run of ec21dc8 (2026-12-24), bgood_bias read 4.72 % at ff_hot, where bias-good rises 0.26 µs after PD release, against 0.95 % before the resize: OTA1's PMOS current sources at 160 µm by 1.4 µm put about 40 % more gate capacitance on IB1, so IB1 settled more slowly behind the bias cell. The sources are back at 120 µm by 1 µm, as before the resize, and int1's layout follows.
+
 ## Layout
 
 ### Dummy transistors showed up as extra devices in LVS
