@@ -23,7 +23,7 @@ The first integrator samples the input on C_S1 in P1 and integrates it with the 
 
 ## Results
 
-The figures come from the sign-off run of commit daceb24 in a fresh clone (`.ci/run`, 2026-12-24). Later commits add the bias cell's layout, whose figures are in the layout section, and otherwise change only documents, plots and the pending list's reasons. "Schematic" figures come from transistor-level ngspice runs of the schematics with junction areas and estimated wire loads, "extracted" from int1's capacitance-only extraction, and "model" from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The whole-modulator runs do not simulate int1's extraction yet. The datasheet (doc/datasheet.md) gives every corner's figures. Every row that is not met stands in signoff/pending with its reason.
+The table's figures come from the sign-off run of commit daceb24 in a fresh clone (`.ci/run`, 2026-12-24), except the sndr rows, which come from the model bench of this tree (`signoff sim signoff/enscif.toml model --at mode=1` at each corner, 2026-12-24). Since daceb24, OTA1 has been resized for 1/f noise, the bias cell has been drawn, clkgen's reset release has been mended and the model no longer counts the input pair's gate-current noise as a voltage (doc/failures.md). A fresh-clone sign-off run of ec21dc8 met every row but bgood_bias at ff_hot (4.72 %, with OTA1's current sources since put back to their earlier size) and took 45 minutes for the rows of signoff/enscif.toml and 25 minutes for its faults. The other figures were not rebuilt from that run. "Schematic" figures come from transistor-level ngspice runs of the schematics with junction areas and estimated wire loads, "extracted" from capacitance-only extractions, and "model" from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The whole-modulator runs simulate int1 and bias as schematics (signoff/pending, int1_in_modulator). The datasheet (doc/datasheet.md) gives every corner's figures from the run of daceb24. Every row that is not met stands in signoff/pending with its reason.
 
 | Row | Measures | Limit | Worst figure | Status |
 |---|---|---|---|---|
@@ -39,10 +39,10 @@ The figures come from the sign-off run of commit daceb24 in a fresh clone (`.ci/
 | wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 1.63 mV at ss_cold | met, schematic |
 | startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.31 % at ss_cold | met, schematic |
 | power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.201 mW | met, schematic |
-| sndr | worst of seven tones at -6 dBFS, 125 kHz band, fast mode | ≥ 68 dB | 67.07 dB at ff_hot (67.99 at tt, 68.33 at ss_cold) | **missed**, model (OTA1's 1/f noise, doc/failures.md) |
+| sndr | worst of seven tones at -6 dBFS, 125 kHz band, fast mode | ≥ 68 dB | 68.28 dB at ff_hot (68.44 at tt, 68.86 at ss_cold) | met, model |
 | model_density | model against transistors, 256-bit density at 0.25 FS DC | ≤ 0.02 FS | 0 FS | met, model and schematic |
-| sndr_stretch | the same as sndr | ≥ 72 dB | 67.07 dB at ff_hot | missed, stretch |
-| hd3_stretch | worst HD3 of the same tones | ≤ -80 dBc | -78.0 dBc at ss_cold | missed, stretch |
+| sndr_stretch | the same as sndr | ≥ 72 dB | 68.28 dB at ff_hot | missed, stretch |
+| hd3_stretch | worst HD3 of the same tones | ≤ -80 dBc | -77.8 dBc at tt | missed, stretch |
 | logic_bench | decimator words, flags and strobes against a direct sinc3 of the model's bits | 0 | 0 | met, RTL |
 | logic_reset | outputs unknown after PD in Icarus | 0 | 0 | met, RTL |
 | flow_route | routing violations, ORFS on ihp-sg13g2 | 0 | 0 | met, routed |
