@@ -49,6 +49,9 @@ build/extracted/%.reduced.spice: build/layout/%.gds tools/reduce_ext.py
 build/extracted/int1.reduced.spice: build/int1/int1.spice
 build/extracted/bias.reduced.spice: build/netlist/bias.spice
 
+# What the benches of the modulator read besides the leaf netlists
+DRAWN := build/extracted/int1.reduced.spice build/extracted/bias.reduced.spice
+
 # Pictures of the layouts for the README
 doc/int1_layout.png: build/layout/int1.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
@@ -82,14 +85,14 @@ check-args:
 	  || [ "$(IN)" = "$(in_value)" ]; then \
 	  echo "IN must be dc:X with -1 < X < 1 in FS, not '$(IN)'" >&2; exit 2; fi
 
-typ: check-args netlist
+typ: check-args netlist $(DRAWN)
 	@echo "whole modulator, tt, MODE=$(MODE), IN=$(IN)"
 	@mkdir -p build
 	signoff sim $(CONFIG) mod --corner tt --samples 0 --at mode=$(mode_value) --at xin=$(in_value) \
 	  | tee build/typ.log
 	@grep -q 'density_fs' build/typ.log || { echo "no bit density in the run" >&2; exit 1; }
 
-corners: check-args netlist
+corners: check-args netlist $(DRAWN)
 	@mkdir -p build && rm -f build/corners.log
 	@for corner in $(CORNERS); do \
 	  echo "whole modulator, $$corner, MODE=$(MODE), IN=$(IN)"; \
@@ -104,7 +107,7 @@ corners: check-args netlist
 
 # Whole modulator with a -6 dBFS coherent tone over 4,096 cycles at tt, fast
 # mode, out of CI. It takes about an hour on one thread.
-sine: netlist
+sine: netlist $(DRAWN)
 	@mkdir -p build
 	@echo "whole modulator, tt, fast mode, -6 dBFS tone in bin 9 of 4096"
 	signoff sim extra/sine.toml sine --corner tt --samples 0 --at mode=1 -j 1 --out build/sine \
@@ -122,7 +125,7 @@ WAKE ?= 1
 
 .PHONY: crossings
 
-crossings: netlist
+crossings: netlist $(DRAWN)
 	@mkdir -p build/crossings
 	@missed=""; \
 	run() { bench=$$1; runs=$$2; shift 2; \
@@ -143,7 +146,7 @@ crossings: netlist
 	if [ -n "$$missed" ]; then echo "crossings: a row is missed or not measured in:$$missed"; exit 1; fi
 
 # Project tests, then sign-off of every configuration
-test: netlist build/int1/int1.spice build/layout/int1.gds build/layout/bias.gds pytest signoff
+test: netlist build/int1/int1.spice build/layout/int1.gds build/layout/bias.gds $(DRAWN) pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -176,7 +179,7 @@ clean:
 # then the model runs its tones, the DC density and the noiseless sine.
 .PHONY: spectrum
 
-spectrum: check-args netlist
+spectrum: check-args netlist $(DRAWN)
 	@mkdir -p build
 	@echo "model at tt, MODE=$(MODE), parameters from the block benches"
 	signoff sim extra/spectrum.toml spectrum --corner tt --samples 0 --at mode=$(mode_value) -j 1 \

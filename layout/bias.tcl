@@ -60,7 +60,7 @@ array set dev {
 # Capacitors: width and length in um, top plate, bottom plate
 array set cap {
     XC1 {52 52 VOCM     VSS}
-    XC2 {9  9  ramp     VSS}
+    XC2 {5  5  ramp     VSS}
     XC3 {9  63 rampslow VSS}
 }
 

@@ -86,7 +86,7 @@ set ports {VDD VSS VINP VINN VREFP VREFN VCM VOCM IB1 P1 P1B P1E P1EB P2 P2B
 # Nets that get a VSS line on each side wherever they run in parallel: the
 # summing nodes, and the CMFB nodes, whose coupling to one output alone made
 # the output common mode follow the differential signal
-set shielded {SUMP SUMN CSP CSN CSCP CSCN}
+set shielded {SUMP SUMN CMC CSP CSN CSCP CSCN}
 
 # Drawing grid and pitches
 set track 0.7
@@ -239,10 +239,21 @@ proc band {type body ybot x0 islands} {
     set nsd [llength $sdtracks]
     set y0 [expr {$ybot + 0.6 + ($nsd - 1) * $track + 0.9}]
     set ytop [expr {$y0 + $wmax + 1.1 + ([llength $gtracks] - 1) * $track + 0.6}]
+    # A net's strips join its first track; each further VSS track is a
+    # shield strap of its own over the band's width
+    set shields {}
     set j 0
-    foreach net $sdtracks { set ysd($net) [expr {$y0 - 0.9 - $j * $track}]; incr j }
+    foreach net $sdtracks {
+        set y [expr {$y0 - 0.9 - $j * $track}]
+        if {[info exists ysd($net)]} { lappend shields $y } else { set ysd($net) $y }
+        incr j
+    }
     set j 0
-    foreach net $gtracks { set yg($net) [expr {$y0 + $wmax + 1.1 + $j * $track}]; incr j }
+    foreach net $gtracks {
+        set y [expr {$y0 + $wmax + 1.1 + $j * $track}]
+        if {[info exists yg($net)]} { lappend shields $y } else { set yg($net) $y }
+        incr j
+    }
 
     set x $x0
     set lasttap -1e9
@@ -326,6 +337,7 @@ proc band {type body ybot x0 islands} {
         set xmax [expr {[info exists greach($net)] ? [tcl::mathfunc::max {*}$greach($net)] : $x0}]
         add_strap $net $yg($net) $x0 $xmax
     }
+    foreach y $shields { add_strap VSS $y $x0 $x }
     return [list $ytop $x]
 }
 
@@ -382,9 +394,13 @@ set channels {
     {OUTP OUTN VSS TOPP TOPN}
     {BOTP BOTN VSS SUMP VSS SUMN VSS}
     {OUTN OUTP VSS}
-    {- - VSS OUTP OUTN CSP CSN}
+    {- - VSS OUTP OUTN VSS CSP VSS CSN VSS}
     {CMC CSCP CSCN}
 }
+
+# The CMFB column stands this much further right, for the shields of its
+# channel
+set cmfb_shift 2.1
 
 proc slot {channel net {start 0}} {
     global channels gap colpitch
@@ -406,14 +422,21 @@ foreach row $array {
     incr r
 }
 
-# CMFB capacitors of ota1 in a column right of the array
-set x [expr {$gap + 5 * $colpitch}]
+# CMFB capacitors of ota1 in a column right of the array. The lines of the
+# sense nodes CSP and CSN each run between two VSS lines up the channel: on
+# the line beside OUTN alone, CSP picked up 19 fF from OUTN and none of CSN
+# from OUTP, and the output common mode followed the differential signal.
+set x [expr {$gap + 5 * $colpitch + $cmfb_shift}]
 set y 0
 foreach {side ntop nbot} [list $cmfb_out OUTP CMC $cmfb_out OUTN CMC \
         $cmfb_ref CSP CSCP $cmfb_ref CSN CSCN] {
     capunit $side $x $y [slot 5 $ntop 2] $ntop [expr {$x + $side + 1.2 + 0.5 + \
         [lsearch [lindex $channels 6] $nbot] * 0.7}] $nbot
+    if {$ntop eq "CSP"} { set ycs [expr {$y + $side + 1.2 - 3.6 - 1.0}] }
     set y [expr {$y + $side + 1.2 + 3.0}]
+}
+foreach i {5 7 9} {
+    lappend lines(VSS) [list [expr {5 * $colpitch + 0.5 + $i * 0.7}] $ycs]
 }
 
 # Channel lines up to straps above the array
@@ -422,8 +445,10 @@ set capnets {}
 foreach net [array names lines] { lappend capnets $net }
 set capnets [tracks [lsort $capnets]]
 set j 0
+set shields {}
 foreach net $capnets {
-    set ystrap($net) [expr {$ytop + 1.5 + $j * $track}]
+    set y [expr {$ytop + 1.5 + $j * $track}]
+    if {[info exists ystrap($net)]} { lappend shields $y } else { set ystrap($net) $y }
     incr j
 }
 foreach net [array names lines] {
@@ -440,7 +465,9 @@ foreach net [array names lines] {
         via via2 m2 m3 $px $ys 0.2 0.4
     }
     add_strap $net $ystrap($net) 0 [tcl::mathfunc::max {*}$xs]
+    lappend allx {*}$xs
 }
+foreach y $shields { add_strap VSS $y 0 [tcl::mathfunc::max {*}$allx] }
 set ybot [expr {$ytop + 1.5 + [llength $capnets] * $track + 2.0}]
 
 # Switches of int1net beside the array, each half on its own side

@@ -150,6 +150,19 @@ def test_bad_tables_fail(case):
         extract(table, 1.2, CYCLES)
 
 
+def test_repeated_time_keeps_the_last_row(tmp_path):
+    (tmp_path / "t.dat").write_text("time v(a)\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    table = read_table(tmp_path / "t.dat")
+    assert table["time"] == [0, 1e-9, 2e-9]
+    assert table["v(a)"] == [1, 3, 4]
+
+
+def test_time_going_back_fails(tmp_path):
+    (tmp_path / "t.dat").write_text("time v(a)\n0 1\n2e-9 2\n1e-9 3\n")
+    with pytest.raises(TableError, match="not increasing"):
+        read_table(tmp_path / "t.dat")
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(TableError):
         read_table(tmp_path / "none.dat")

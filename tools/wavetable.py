@@ -39,8 +39,15 @@ def read_table(path):
     if not columns[names[0]]:
         raise TableError(f"{path}: header but no rows")
     time = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise TableError(f"{path}: scale is not increasing")
+
+    # ngspice can put two time points closer than the printed digits at a
+    # breakpoint; of rows with one time, the last holds the solution that the
+    # run went on from
+    keep = [i for i in range(len(time)) if i + 1 == len(time) or time[i + 1] != time[i]]
+    if len(keep) != len(time):
+        columns = {name: [values[i] for i in keep] for name, values in columns.items()}
     return columns
 
 

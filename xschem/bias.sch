@@ -217,10 +217,10 @@ C {lab_pin.sym} 740 1530 0 0 {name=l145 lab=ramp}
 C {lab_pin.sym} 700 1560 0 0 {name=l146 lab=PD}
 C {lab_pin.sym} 740 1590 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 740 1560 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1080 1560 0 0 {name=C2 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 1560 0 0 {name=C2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1530 0 0 {name=l149 lab=ramp}
 C {lab_pin.sym} 1080 1590 0 0 {name=l150 lab=VSS}
-T {120 fF: the trip comes 0.15 to 0.5 us after release, once bias and VOCM have settled} 1120 1600 0 0 0.2 0.2 {}
+T {5 by 5 um, 38 fF: with the 87 fF of wiring on ramp in the drawn cell, the 0.12 pF whose trip comes once bias and VOCM have settled} 1120 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1560 0 0 {name=M24 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 1590 0 0 {name=l151 lab=sp}
 C {lab_pin.sym} 1420 1560 0 0 {name=l152 lab=ramp}

@@ -124,7 +124,7 @@ This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout
 
 settle_int1 gives 0.0030 %, 0.016 % and 0.0012 % at tt, ss_cold and ff_hot on the extractions of both cells (limit 0.1 %). The planted fault, a C_I1 unit on the wrong summing node, is caught by LVS.
 
-`make build/extracted/int1.reduced.spice` (and the same for bias) writes Magic's extraction with each device's fingers merged into one instance by tools/reduce_ext.py. A whole-modulator run on it takes 1.1 times its schematic time, against 2.7 times on the extraction as Magic writes it, because every finger is a PSP instance of its own there. signoff/enscif.toml does not list the drawn cells yet, because on the drawn int1 the integrators' output common mode follows the signal at ss_cold and the wake bench misses wake_cm2 there (signoff/pending, int1_in_modulator, and doc/failures.md).
+`make build/extracted/int1.reduced.spice` (and the same for bias) writes Magic's extraction with each device's fingers merged into one instance by tools/reduce_ext.py. A whole-modulator run on it takes 1.1 times its schematic time, against 2.7 times on the extraction as Magic writes it, because every finger is a PSP instance of its own there. signoff/enscif.toml lists both drawn cells, so every bench of the modulator runs on these merged extractions of int1 and bias, with the other cells as schematics.
 
 ## Ports
 

@@ -8,6 +8,10 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 
 The first bit-pattern check of the whole-modulator bench compared each bit with the one eight cycles earlier and failed on the ideal loop itself. At x = 0.25 every state is a multiple of 0.25 FS, so v2 lands exactly on zero and the comparator's tie decides. The ideal loop then runs a 16-cycle pattern with ten ones. Both ways of breaking the tie give five ones in every block of eight bits counted from the start of the window, so the bench now counts the blocks that do not (blocks_off).
 
+### A mod run's table had one time point twice
+
+In the fresh-clone sign-off run of 392500d (2026-12-24) the mod run at tt in slow mode ran to its end, but tools/mod_post.py refused its table: at 120.8759 µs ngspice had taken two time points that print alike, and the table reader took any time that does not rise as a garbled file. The reader now keeps the last of rows with one time, which is the solution that the run went on from, and still fails on a time that goes back (tests/test_modloop.py holds both cases). Run by hand on that table the post gives density error 0 and the loop equations 0.0007 and 0.020 FS.
+
 ## Clocks and comparator
 
 ### The comparator bench stopped at a CLK fall
@@ -116,7 +120,13 @@ The model bench now leaves the gate-current shot noise of OTA1's and OTA2's devi
 
 ### OTA1's output common mode followed the signal on the drawn int1
 
-With int1's extraction in the wake bench, the first integrator's output common mode 1.5 µs after release was 17 mV from its final value at tt (wake_cm1, limit 10 mV), against 6.7 mV with int1's schematic in the same tree, and it moved by about 15 mV within a cycle with the differential signal. The CMFB's refresh capacitors were 60 fF, and the extraction put about 0.1 pF of wiring on each of their plates, with 32 fF between the positive refresh plate and OUTN alone, so the differential output leaked into the common-mode correction. The refresh capacitors are now 0.12 pF, and the four CMFB nets have a VSS line on each side wherever they run beside another net in int1, which cut that coupling to 19 fF. With the refresh capacitors alone the figure fell to 11.4 mV, and with both to 5.7 mV at tt. At ss_cold both common modes still move with the signal, by up to 37 mV peak to peak in the first integrator, and wake_cm2 reads 23.4 mV (wake_cm1 9.9 mV), so the extractions of int1 and bias are left out of the whole-modulator benches until the CMFB wiring of int1 is drawn symmetric (signoff/pending, int1_in_modulator). The wake runs at tt and ss_cold above are ``signoff sim signoff/enscif.toml wake`` with both extractions listed, 2026-12-24.
+With int1's extraction in the wake bench, the first integrator's output common mode 1.5 µs after release was 17 mV from its final value at tt (wake_cm1, limit 10 mV), against 6.7 mV with int1's schematic in the same tree, and it moved by about 15 mV within a cycle with the differential signal. The CMFB's refresh capacitors were 60 fF, and the extraction put about 0.1 pF of wiring on each of their plates, with 32 fF between the positive refresh plate and OUTN alone, so the differential output leaked into the common-mode correction. The refresh capacitors are now 0.12 pF, and the four CMFB nets have a VSS line on each side wherever they run beside another net in int1, which cut that coupling to 19 fF. With the refresh capacitors alone the figure fell to 11.4 mV, and with both to 5.7 mV at tt. At ss_cold both common modes still move with the signal, by up to 37 mV peak to peak in the first integrator, and wake_cm2 reads 23.4 mV (wake_cm1 9.9 mV), so the extractions of int1 and bias were left out of the whole-modulator benches for a while. The wake runs at tt and ss_cold above are ``signoff sim signoff/enscif.toml wake`` with both extractions listed, 2026-12-24.
+
+Two slips in layout/int1.tcl kept the coupling. Each band and the strap rows above the capacitor array keep one strap position a net, so of the VSS tracks that stand on both sides of a shielded net only the last was drawn, and the others were empty tracks. And in the wiring channel left of the CMFB capacitors the Metal4 line of CSP ran beside the line of OUTN for about 76 µm, with no line of OUTP beside CSN. Every VSS track is now drawn as a strap over its band's width, the lines of CSP and CSN in the channel run between VSS lines, and CMC is shielded too, because its strap ran beside BOTP's alone above the array (14.7 fF). In the extraction CSP now has 0.8 fF to OUTN and CSN under 0.5 fF to OUTP, and CMC no coupling to BOTP above 0.5 fF. With this layout the wake run at ss_cold gave wake_cm1 4.6 mV, but wake_cm2 still 23.3 mV: that part had another cause (next note).
+
+### Bias-good rose 0.35 µs later on the drawn bias cell
+
+The second integrator's common mode starts about 0.3 V below VOCM at the first P1 after reset, because OTA2's cascodes come on from the rails, and it needs about six cycles to come within 10 mV. With the schematic bias cell bias-good rose 0.67 µs after PD release at ss_cold, and with the drawn cell 1.01 µs, so at 1.5 µs after release the drawn modulator had run five fewer cycles, and wake_cm2 read 23.3 mV. The extraction put 87 fF of wiring on the bias-good ramp node (18 fF to rampslow, which is at VSS in fast mode, 16 fF to VSS, 12 fF to start, 9 fF to divtop and the rest to the Schmitt trigger and the supply detector) beside its 0.12 pF capacitor, which slowed the ramp by 70 %. The ramp capacitor is now 5 µm by 5 µm (38 fF), so that with its wiring the drawn ramp has the 0.12 pF of the design. With both extractions in the wake bench (``signoff sim`` wake at tt, ss_cold and ff_hot, 2026-12-24) every wake row is met: wake_cm2 0.68, 2.17 and 0.58 mV and wake_cm1 0.68, 1.66 and 0.44 mV. bgood_bias reads 1.90 % at tt, against 2 %: it is the supply-ramp case, where bias-good rises 7.6 µs into the 10 µs ramp while IB still follows VDD, and the drawn cell's IB trails the schematic reference cell's. In the schematic alone the ramp is now 38 fF, and bias-good comes earlier there than in the drawn cell.
 
 ### The wake run stopped in power-down on the drawn int1
 
