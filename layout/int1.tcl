@@ -84,9 +84,10 @@ set ports {VDD VSS VINP VINN VREFP VREFN VCM VOCM IB1 P1 P1B P1E P1EB P2 P2B
     P2E P2EB DP DPB DN DNB RST RSTB OUTP OUTN}
 
 # Nets that get a VSS line on each side wherever they run in parallel: the
-# summing nodes, and the CMFB nodes, whose coupling to one output alone made
-# the output common mode follow the differential signal
-set shielded {SUMP SUMN CMC CSP CSN CSCP CSCN}
+# summing nodes; the CMFB nodes, whose coupling to one output alone made the
+# output common mode follow the differential signal; and IB1, whose spine
+# beside P1 moved the bias by up to 1.8 % with the clock
+set shielded {SUMP SUMN CMC CSP CSN CSCP CSCN IB1}
 
 # Drawing grid and pitches
 set track 0.7

@@ -128,6 +128,10 @@ Two slips in layout/int1.tcl kept the coupling. Each band and the strap rows abo
 
 The second integrator's common mode starts about 0.3 V below VOCM at the first P1 after reset, because OTA2's cascodes come on from the rails, and it needs about six cycles to come within 10 mV. With the schematic bias cell bias-good rose 0.67 µs after PD release at ss_cold, and with the drawn cell 1.01 µs, so at 1.5 µs after release the drawn modulator had run five fewer cycles, and wake_cm2 read 23.3 mV. The extraction put 87 fF of wiring on the bias-good ramp node (18 fF to rampslow, which is at VSS in fast mode, 16 fF to VSS, 12 fF to start, 9 fF to divtop and the rest to the Schmitt trigger and the supply detector) beside its 0.12 pF capacitor, which slowed the ramp by 70 %. The ramp capacitor is now 5 µm by 5 µm (38 fF), so that with its wiring the drawn ramp has the 0.12 pF of the design. With both extractions in the wake bench (``signoff sim`` wake at tt, ss_cold and ff_hot, 2026-12-24) every wake row is met: wake_cm2 0.68, 2.17 and 0.58 mV and wake_cm1 0.68, 1.66 and 0.44 mV. bgood_bias reads 1.90 % at tt, against 2 %: it is the supply-ramp case, where bias-good rises 7.6 µs into the 10 µs ramp while IB still follows VDD, and the drawn cell's IB trails the schematic reference cell's. In the schematic alone the ramp is now 38 fF, and bias-good comes earlier there than in the drawn cell.
 
+### The clock moved the bias on the drawn int1
+
+With both extractions in the wake bench, a MODE toggle while running moved the bias by 1.82 % at ss_cold (mode_toggle, limit 2 %) against 0.22 % on the schematics, and the supply-ramp row read 0.97 % against 0.17 %. IB1's spine ran beside P1's, with 3.8 fF between them, and beside VOCM's. IB1 is the gate line of OTA1's PMOS sources behind a diode of about 10 kΩ, so each P1 edge kicked it by about a millivolt, and every row that reads the bias at one instant saw the kick. IB1 now has a VSS line on each side too. On that layout the wake runs at tt and ss_cold (``signoff sim`` with both extractions, 2026-12-24) gave mode_toggle 0.11 % and 0.04 %, wake_bias 0.070 % and 0.007 %, startup_ramp 0.18 % and 0.41 %. bgood_bias stays at 1.87 % at tt, the supply-ramp case of the note above.
+
 ### The wake run stopped in power-down on the drawn int1
 
 With the resized OTA1 drawn and extracted, the wake run at tt stopped at 7.82 µs with 'timestep too small, trouble with node vdd', in power-down with the clock stopped, at the same instant on every rerun of the deck. The same run with int1's schematic passed. The bench now runs at reltol = 1e-4, which the runs of DR-19 had also seen pass such stops.
