@@ -239,6 +239,11 @@ let ls1 = v(vocm) - v(xo1.vbn) + v(cm1) - (v(out1p) + v(out1n)) / 2
 let ls2 = v(vocm) - v(xo2.cmref) + v(cm2) - (v(out2p) + v(out2n)) / 2
 alter vls1 dc = $&ls1
 alter vls2 dc = $&ls2
+* With the drawn bias cell the operating points of P1 at ss_cold in slow
+* mode, this one and those of the AC runs below, failed every homotopy at
+* reltol = 1e-4; at 1e-5 they converge, to the solution that 1e-3 also
+* gives for this one (2026-12-24)
+option reltol=1e-5
 op
 let idd2_ua = -i(vdd2) * 1e6
 let cm2_offset_mv = 1000 * ((v(out2p) + v(out2n)) / 2 - v(vocm))

@@ -50,8 +50,17 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 * once, and the time points of benches/edges.spice keep them short there.
 .options method=gear reltol=1e-3 trtol=40 rshunt=1e9
 
+* With int1 and bias drawn, the slow-mode run at ff_hot stopped at 99.9 us
+* with 'timestep too small, trouble with node vdd' (a NaN, as in the stops
+* of doc/failures.md); slow mode runs at reltol = 1e-4, which passes such
+* stops at about twice the run time
+.csparam slow_c={mode > 0.5 ? 0 : 1}
+
 .control
 set num_threads=1
+if slow_c > 0.5
+  option reltol=1e-4
+end
 save v(xin) v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 let tstep = tclk_c/64
 tran $&tstep $&tstop_c 0 $&tmax_c

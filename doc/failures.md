@@ -76,6 +76,10 @@ With the edges of the entries above and below cleaned up, the stops came back mo
 
 The cause of the stops of the two entries above was found on a deck that stopped at the same instant each time (ss_cold, slow mode, 18.125 µs, exactly at a CLK rise). With floating-point traps armed in a diagnostic run, the first NaN of the transient came from the kit's MOS model (PSP103, loaded through OSDI), a square root of -3.9e-9 in the junction part of one DAC switch of int2. Watching the node voltages that the OSDI models are handed showed what came before it: the first step after the CLK edge was 0.5 ns long, a tenth of the 5 ns step limit, so Newton had to flip clkgen's whole P2 chain (req2, late2b, late2, P2B, P2, p2em, P2E) in one step. By its fifth iteration P2E stood at -5 V, and soon late2 at -62 V and p1em_s at hundreds of volts. The OSDI models limit no terminal voltage between iterations, as the simulator's own MOS models do, and ngspice restarts a rejected step from the iterate that failed rather than from the last accepted point, so every smaller step started from that iterate and failed too, down to 6e-21 s. Neither the circuit's edges nor the integration method was the cause: second-order gear with the default trtol stopped on the same circuit, and backward Euler stopped four of six runs. The whole-modulator benches now carry unloaded pulse sources (benches/edges.spice) whose corners are breakpoints from 20 ps to 3.5 ns after every CLK edge, so the step after each edge starts at a few picoseconds. The deck that stopped ran to its end. With the breakpoints, six mod runs with backward Euler (three corners, both modes) finished, and so did thirteen with second-order gear and trtol = 40 (the six, and the nominal and six mismatch samples at tt), 8 to 14 minutes each with the thirteen sharing the eight cores (`signoff sim`, 2026-12-23). The benches are back on second-order gear, which takes about a third of backward Euler's time. Those first time points lay at 20, 50, 100 and 400 ps and 0.8, 1.5, 2.5 and 3.5 ns after each edge, and a wake run at ss_cold_fastrc (one of the crossings) still stopped 1.9 ns after a CLK rise: the step had grown to 0.2 ns across the rise of P1, and req1b stood at -5.7 V after the second iteration. The time points now fall every 0.2 ns from 20 ps to 3.5 ns after each edge.
 
+### With int1 and bias drawn, a slow-mode run and a loop operating point failed
+
+In the fresh-clone sign-off run of 0f336a1 (2026-12-24), the first with both extractions in every bench, the mod run at ff_hot in slow mode stopped at 99.9 µs with 'timestep too small, trouble with node vdd', the NaN of the notes above, and the loop bench at ss_cold in slow mode failed every homotopy at the operating point of P1 after the CMFB step, and then at the operating points of the AC runs in P1. Both ran on the schematics before. The loop deck of that run, rerun by hand with only that operating point's reltol changed, converged at 1e-3 and at 1e-5 to the same solution (23.4 µA in OTA2, 0.84 mV of common-mode offset), and failed at 1e-4. With a 0.1 GΩ shunt it converged to a wrong one (OTA2's output common mode 0.59 V off). P1 of the loop bench now runs at reltol = 1e-5, and `signoff sim signoff/enscif.toml loop` at the three corners in both modes gives every figure (pm_ota1 65.9° at ff_hot in fast mode, pm_ota2 78.8°). The mod bench runs slow mode at reltol = 1e-4, which passed such stops before at about twice the run time; fast mode stays at 1e-3.
+
 ### The loop bench's operating point failed at ss_cold in slow mode
 
 In a fresh-clone CI run of the repaired circuit, the third operating point of the loop bench at ss_cold in slow mode (after the level shifts of the CMFB loops are trimmed from the second) failed dynamic and true gmin stepping, source stepping and the transient fallback, with NaN at every node, and the rows pm_ota1 and pm_ota2 had no value. The level shifts were sane (0.168 V and 0.178 V). A 1 TΩ shunt on every node, a gmin of 1e-11 or a reltol of 1e-4 each let it converge, to the same point within 0.003 µA of supply current, so the fault lies in the homotopy's path, not in the circuit. The bench then carried the 1 TΩ shunt. Once the bias cell had its supply detector, the next fresh-clone CI run failed the same way at the operating point with OTA1's output driven to +0.25 V per side, at ss_cold in slow mode again, and a .nodeset on the bias core, larger iteration limits or stepping the output in four parts did not help, because ngspice starts every operating point afresh. A 1 GΩ shunt converged that run but then the same operating point failed in fast mode. The bench now carries the 1 GΩ shunt and reltol = 1e-4, which converge both ss_cold runs, and all six loop runs at tt, ss_cold and ff_hot in both modes give their figures (``signoff sim signoff/enscif.toml loop``, 2026-12-24). The shunt moves OTA1's swing gain at ss_cold in slow mode by 0.4 dB and its phase margin by 0.003 degrees. The fix is not complete: at the crossings the same kind of operating point still fails at ss_cold_typ in fast mode and at ss_cold_fastrc in slow mode (``signoff sim crossings/crossings.toml loop``, 2026-12-24), while the other six crossing runs converge with phase margins of at least 78.7 degrees. It stands in signoff/pending. A cure at the source needs an operating point that does not start from nothing, which ngspice's op command does not offer, or a bias cell whose DC solution the homotopies find more easily.
