@@ -23,53 +23,53 @@ The first integrator samples the input on C_S1 in P1 and integrates it with the 
 
 ## Results
 
-The table's figures come from the sign-off run of commit daceb24 in a fresh clone (`.ci/run`, 2026-12-24), except the sndr rows, which come from the model bench of this tree (`signoff sim signoff/enscif.toml model --at mode=1` at each corner, 2026-12-24). Since daceb24, OTA1 has been resized for 1/f noise, the bias cell has been drawn, clkgen's reset release has been mended and the model no longer counts the input pair's gate-current noise as a voltage (doc/failures.md). A fresh-clone sign-off run of ec21dc8 met every row but bgood_bias at ff_hot (4.72 %, with OTA1's current sources since put back to their earlier size) and took 45 minutes for the rows of signoff/enscif.toml and 25 minutes for its faults. The other figures were not rebuilt from that run. "Schematic" figures come from transistor-level ngspice runs of the schematics with junction areas and estimated wire loads, "extracted" from capacitance-only extractions, and "model" from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The whole-modulator runs simulate int1 and bias as schematics (signoff/pending, int1_in_modulator). The datasheet (doc/datasheet.md) gives every corner's figures from the run of daceb24. Every row that is not met stands in signoff/pending with its reason.
+The table's figures come from the sign-off run of commit d107ed0 in a fresh clone (`.ci/run`, 2026-12-24), in which every row of signoff/enscif.toml was met (31 of 31 items) and signoff/int1.toml gave SIGNOFF PASS. Its faults stage did not give a verdict in that run, because files of an earlier, unfinished run stood in its folder; the faults were rerun on their own in the same clone (see below). "Drawn" figures come from transistor-level ngspice runs in which int1 and the bias cell are their capacitance-only extractions, with each device's fingers merged (tools/reduce_ext.py), and the other cells schematics with junction areas and estimated wire loads; "schematic" figures have no drawn cell; "model" figures come from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The loop bench runs the drawn bias cell with the OTAs as schematics. The datasheet (doc/datasheet.md) gives every corner's figures from the same run. Every row that is not met stands in signoff/pending with its reason.
 
 | Row | Measures | Limit | Worst figure | Status |
 |---|---|---|---|---|
-| density_typ | whole modulator at tt, fast mode, 0.25 FS DC: 256-bit density error | ≤ 0.02 FS | 0 FS | met, schematic |
-| density | the same at every corner, both modes | ≤ 0.02 FS | 0 FS | met, schematic |
-| density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0.0078 FS, sample 4 | met, schematic |
-| settle_int1 | int1 settling 28 ns after a full-scale step | ≤ 0.1 % | 0.017 % at ss_cold | met on the extractions of int1 and bias (signoff/int1.toml), open in signoff/enscif.toml, which holds no layout |
-| pm_ota1 | OTA1 phase margin, both networks and modes | ≥ 60° | 77.2° at ff_hot, fast | met, schematic |
-| pm_ota2 | OTA2 phase margin, both networks and modes | ≥ 60° | 78.8° at ff_hot, fast | met, schematic |
+| density_typ | whole modulator at tt, fast mode, 0.25 FS DC: 256-bit density error | ≤ 0.02 FS | 0 FS | met, drawn |
+| density | the same at every corner, both modes | ≤ 0.02 FS | 0 FS | met, drawn |
+| density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0 FS | met, drawn |
+| settle_int1 | int1 settling 28 ns after a full-scale step | ≤ 0.1 % | 0.012 % at ss_cold | met, drawn |
+| pm_ota1 | OTA1 phase margin, both networks and modes | ≥ 60° | 65.9° at ff_hot, fast | met, schematic OTAs, drawn bias |
+| pm_ota2 | OTA2 phase margin, both networks and modes | ≥ 60° | 78.8° at ff_hot, fast | met, schematic OTAs, drawn bias |
 | comp_gap | gap minus decision time at 1 mV | ≥ 0 ns | 0.90 ns at ss_cold | met, schematic |
-| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.086 % at tt | met, schematic |
-| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 3.25 mV at ss_cold | met, schematic |
-| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 1.63 mV at ss_cold | met, schematic |
-| startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.31 % at ss_cold | met, schematic |
-| power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.201 mW | met, schematic |
-| sndr | worst of seven tones at -6 dBFS, 125 kHz band, fast mode | ≥ 68 dB | 68.28 dB at ff_hot (68.44 at tt, 68.86 at ss_cold) | met, model |
-| model_density | model against transistors, 256-bit density at 0.25 FS DC | ≤ 0.02 FS | 0 FS | met, model and schematic |
-| sndr_stretch | the same as sndr | ≥ 72 dB | 68.28 dB at ff_hot | missed, stretch |
-| hd3_stretch | worst HD3 of the same tones | ≤ -80 dBc | -77.8 dBc at tt | missed, stretch |
+| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.070 % at tt | met, drawn |
+| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 1.64 mV at ss_cold | met, drawn |
+| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 2.16 mV at ss_cold | met, drawn |
+| startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.41 % at ss_cold | met, drawn |
+| power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.203 mW | met, drawn |
+| sndr | worst of seven tones at -6 dBFS, 125 kHz band, fast mode | ≥ 68 dB | 68.18 dB at ff_hot (68.37 at tt, 68.76 at ss_cold) | met, model |
+| model_density | model against transistors, 256-bit density at 0.25 FS DC | ≤ 0.02 FS | 0 FS | met, model and drawn |
+| sndr_stretch | the same as sndr | ≥ 72 dB | 68.18 dB at ff_hot | missed, stretch |
+| hd3_stretch | worst HD3 of the same tones | ≤ -80 dBc | -76.9 dBc at tt | missed, stretch |
 | logic_bench | decimator words, flags and strobes against a direct sinc3 of the model's bits | 0 | 0 | met, RTL |
 | logic_reset | outputs unknown after PD in Icarus | 0 | 0 | met, RTL |
 | flow_route | routing violations, ORFS on ihp-sg13g2 | 0 | 0 | met, routed |
 | flow_derate | derate applied at both timing corners | ≥ 5 % | 5 % | met, routed |
 | flow_setup_slow, flow_hold_slow | slacks at the slow corner, 16 MHz | ≥ 0 ns | 15.33, 0.569 ns | met, routed |
 | flow_setup_fast, flow_hold_fast | slacks at the fast corner | ≥ 0 ns | 19.37, 0.093 ns | met, routed |
-| loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0035 FS at ss_cold, fast | met, schematic |
-| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.041 FS at ss_cold, fast | met, schematic |
-| pattern_typ | blocks of eight bits without five ones, tt | 0 | 0 | met, schematic |
-| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.056 % at ff_hot | met, schematic |
-| mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.23 % at ff_hot | met, schematic |
-| release_mode | bias at the end of each release against the reference of the mode on the pin | ≤ 2 % | 0.52 % at ss_cold | met, schematic |
-| bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 0.95 % at ff_hot | met, schematic |
+| loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0029 FS at ff_hot, slow | met, drawn |
+| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.041 FS at ss_cold, fast | met, drawn |
+| pattern_typ | blocks of eight bits without five ones, tt | 0 | 0 | met, drawn |
+| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.24 % at ss_cold | met, drawn |
+| mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.11 % at tt | met, drawn |
+| release_mode | bias at the end of each release against the reference of the mode on the pin | ≤ 2 % | 0.58 % at ss_cold | met, drawn |
+| bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 1.87 % at tt, supply ramp | met, drawn |
 | comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.69 ns at ss_cold | met, schematic |
 | comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.51 at ss_cold | met, schematic |
 
 The rows from loop_eq1 down are the project's own. The four planted faults are caught: the comparator's tail switch at minimum width (comp_gap), the comparator's inputs swapped (model_density, through the model bench's transistor run), a decimator integrator one bit short (logic_bench) and a C_I1 unit on the wrong summing node in int1's layout (LVS).
 
-Slow-mode power is 0.267 mW and power-down current 0.099 µA at tt, against aims of 0.3 mW and 2 µA. About 90 µW of either mode's power is the VOCM divider's 100 µA, which holds the output common modes at VOCM through reset (doc/failures.md).
+Slow-mode power is 0.267 mW and power-down current 0.098 µA at tt, against aims of 0.3 mW and 2 µA. About 90 µW of either mode's power is the VOCM divider's 100 µA, which holds the output common modes at VOCM through reset (doc/failures.md).
 
-The untrimmed offset, referred to the input, was -0.22, -1.01, -0.63, +0.86, -0.20 and +0.14 mV in the six seeded mismatch samples of the sign-off run at tt in fast mode (largest 1.01 mV, mean -0.18 mV, standard deviation 0.64 mV), and -0.040 mV without mismatch.
+The untrimmed offset, referred to the input, was +0.71, -0.90, +1.31, +0.37, +1.00 and +0.87 mV in the six seeded mismatch samples of the sign-off run at tt in fast mode (largest 1.31 mV, mean +0.56 mV, standard deviation 0.78 mV), and +0.015 mV without mismatch.
 
 The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 dBFS coherent tone in bin 9 of 4,096 cycles after 64 cycles of settling, at tt in fast mode (`make sine`, 2026-12-23, 2 h 20 min with the cores shared, with an earlier, sparser set of clock-edge time points). The model gives 68.36 dB on the same tone with its noise off. The datasheet explains the difference.
 
-The drawn area of int1 is 61,123 µm² and that of bias 14,857 µm². The rest of the modulator (int2, clkgen, comp, dacgate) is not drawn, so its area is not known yet.
+The drawn area of int1 is 70,192 µm² and that of bias 14,857 µm² (the sign-off run of d107ed0). The rest of the modulator (int2, clkgen, comp, dacgate) is not drawn, so its area is not known yet.
 
-The sign-off run of daceb24 took 66 minutes in the fresh clone on the eight cores (2026-12-24): 34 minutes for the specification's rows of signoff/enscif.toml, 23 minutes for its planted faults, whose model fault reruns the model bench with its whole-modulator run at every corner, and 8 minutes for signoff/int1.toml. That is over the 30 minutes that CI aims at. The whole-modulator runs each take 9 to 20 minutes, depending on how many share the cores (signoff/pending, run_time).
+In the sign-off run of d107ed0 (fresh clone, eight cores, 2026-12-24) the rows of signoff/enscif.toml took 57 minutes (3,426 s), with signoff/int1.toml beside them, and the planted faults take about 25 more (1,488 s in the run of 392500d), so a whole CI run takes about 85 minutes. That is over the 30 minutes that CI aims at. The twelve whole-modulator runs, sharing the cores, had all ended about 31 minutes after they started, and slow mode now runs at reltol = 1e-4 (signoff/pending, run_time).
 
 ## Running it
 
@@ -97,7 +97,7 @@ Besides ngspice, xschem, Magic, netgen and KLayout, the project uses Verilator, 
 
 ## Layout
 
-int1 is drawn by one Magic script, layout/int1.tcl, which writes build/layout/int1.gds. The devices of ota1 and the switches of int1net stand in rows, one row for each kind and well, with their gates on Metal2 straps above the row and their sources, drains and taps on straps below it. Every strap runs left to a Metal3 spine of its net, and the ports are labelled on the spines. The input pair is an ABBA row in pairs of fingers with two dummies at each end. The sinks, both cascode pairs, the PMOS current sources and the booster pairs are interleaved. The six 1 pF MIM units of C_S1 and C_I1 form a 2 by 3 array in a ring of dummy units on VSS. The C_I1 units are cross-coupled about its centre and the two C_S1 units take its middle column. The plates are wired on Metal4 lines in the channels between the units, and each line, strap and spine of the summing nodes and of OTA1's CMFB nets has a VSS line on both sides. The int1net switches stand in the rows just above the array.
+int1 is drawn by one Magic script, layout/int1.tcl, which writes build/layout/int1.gds. The devices of ota1 and the switches of int1net stand in rows, one row for each kind and well, with their gates on Metal2 straps above the row and their sources, drains and taps on straps below it. Every strap runs left to a Metal3 spine of its net, and the ports are labelled on the spines. The input pair is an ABBA row in pairs of fingers with two dummies at each end. The sinks, both cascode pairs, the PMOS current sources and the booster pairs are interleaved. The six 1 pF MIM units of C_S1 and C_I1 form a 2 by 3 array in a ring of dummy units on VSS. The C_I1 units are cross-coupled about its centre and the two C_S1 units take its middle column. The plates are wired on Metal4 lines in the channels between the units, and each line, strap and spine of the summing nodes, of OTA1's CMFB nets and of IB1 has a VSS line on both sides. The int1net switches stand in the rows just above the array.
 
 ![int1 layout](doc/int1_layout.png)
 
@@ -113,16 +113,16 @@ To draw both cells, check them and print int1's settling on the extraction at tt
 
     make layout
 
-This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout deck, LVS in netgen, the extraction with capacitance only and the settle bench on the extractions of int1 and bias at every corner, and then reruns the settle bench at tt. The run of signoff/int1.toml in this tree (`signoff run -j 2 signoff/int1.toml`, 2026-12-24, SIGNOFF PASS) gave the figures below.
+This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout deck, LVS in netgen, the extraction with capacitance only and the settle bench on the extractions of int1 and bias at every corner, and then reruns the settle bench at tt. The run of signoff/int1.toml in the fresh-clone sign-off run of d107ed0 (`.ci/run`, 2026-12-24, SIGNOFF PASS) gave the figures below.
 
 | Check | int1 | bias |
 |---|---|---|
 | DRC, kit deck | no violation | no violation |
 | LVS | 80 devices and 25 ports match | 59 devices and 9 ports match |
-| Area (CELL.area_um2) | 67,095 µm² (232 µm by 289 µm) | 14,857 µm² (104 µm by 143 µm) |
-| Wiring capacitance (CELL.wiring_fF) | 2,646 fF | 558 fF |
+| Area (CELL.area_um2) | 70,192 µm² (238 µm by 294 µm) | 14,857 µm² (104 µm by 143 µm) |
+| Wiring capacitance (CELL.wiring_fF) | 3,346 fF | 558 fF |
 
-settle_int1 gives 0.0030 %, 0.016 % and 0.0012 % at tt, ss_cold and ff_hot on the extractions of both cells (limit 0.1 %). The planted fault, a C_I1 unit on the wrong summing node, is caught by LVS.
+settle_int1 gives 0.0047 %, 0.012 % and 0.0020 % at tt, ss_cold and ff_hot on the extractions of both cells (limit 0.1 %). The planted fault, a C_I1 unit on the wrong summing node, is caught by LVS.
 
 `make build/extracted/int1.reduced.spice` (and the same for bias) writes Magic's extraction with each device's fingers merged into one instance by tools/reduce_ext.py. A whole-modulator run on it takes 1.1 times its schematic time, against 2.7 times on the extraction as Magic writes it, because every finger is a PSP instance of its own there. signoff/enscif.toml lists both drawn cells, so every bench of the modulator runs on these merged extractions of int1 and bias, with the other cells as schematics.
 

@@ -83,65 +83,69 @@ Each word is the sinc3 of the 190 bits before its strobe, with a gain of 64^3, s
 
 ## Electrical characteristics
 
-The figures come from the sign-off run of commit daceb24 in a fresh clone (`.ci/run`, which runs `signoff run` on signoff/enscif.toml and signoff/int1.toml, 2026-12-24). "Schematic" means transistors with junction areas and estimated wire loads, "extracted" means int1's capacitance-only extraction, and "model" means the behavioural model with its parameters measured on the transistors at the same corner.
+The figures come from the sign-off run of commit d107ed0 in a fresh clone (`.ci/run`, which runs `signoff run` on signoff/enscif.toml and signoff/int1.toml, 2026-12-24), unless a line names another run. "Schematic" means transistors with junction areas and estimated wire loads. "Drawn" means that int1 and the bias cell are their capacitance-only extractions, with each device's fingers merged, and the other cells schematics: the whole-modulator, wake, power and settle benches run so. The loop bench runs the drawn bias cell with ota1 and int1's switches as schematics. "Model" means the behavioural model with its parameters measured on the transistors at the same corner.
 
 ### Whole modulator, 0.25 FS DC input
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Bit density error over 256 bits after 32 cycles, fast / slow mode | ≤ 0.02 FS | 0 / 0 | 0 / 0 | 0 / 0 | schematic |
-| Worst cycle against the first loop equation, fast mode | ≤ 0.1 FS | 0.0020 | 0.0035 | 0.0025 | schematic |
-| Worst cycle against the second loop equation, fast mode | ≤ 0.1 FS | 0.022 | 0.041 | 0.025 | schematic |
-| Input offset without mismatch, fast mode | | -0.040 mV | +0.077 mV | -0.033 mV | schematic |
+| Bit density error over 256 bits after 32 cycles, fast / slow mode | ≤ 0.02 FS | 0 / 0 | 0 / 0 | 0 / 0 | drawn |
+| Worst cycle against the first loop equation, fast / slow mode | ≤ 0.1 FS | 0.0023 / 0.0025 | 0.0010 / 0.0025 | 0.0023 / 0.0029 | drawn |
+| Worst cycle against the second loop equation, fast / slow mode | ≤ 0.1 FS | 0.022 / 0.020 | 0.041 / 0.011 | 0.020 / 0.025 | drawn |
+| Input offset without mismatch, fast mode | | +0.015 mV | +0.010 mV | +0.003 mV | drawn |
 
 ### Dynamic performance at -6 dBFS, fast mode
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, worst of seven tones from 10 to 41 kHz, 125 kHz band | ≥ 68 dB | **67.99 dB** | 68.33 dB | **67.07 dB** | model |
-| HD3, worst of the same tones | ≤ -80 dBc (stretch) | -78.8 dBc | -78.0 dBc | -78.8 dBc | model |
-| Model against transistors, 256-bit density at 0.25 FS DC | ≤ 0.02 FS | 0 | 0 | 0 | model and schematic |
+| SNDR, worst of seven tones from 10 to 41 kHz, 125 kHz band | ≥ 68 dB | 68.37 dB | 68.76 dB | 68.18 dB | model |
+| HD3, worst of the same tones | ≤ -80 dBc (stretch) | -76.9 dBc | -79.1 dBc | -77.1 dBc | model |
+| Model against transistors, 256-bit density at 0.25 FS DC | ≤ 0.02 FS | 0 | 0 | 0 | model and drawn |
 
-Each tone runs 2^18 output bits after 1,024 settling cycles, with a Hann window. The tone holds its own bin and the two beside it, and the band starts at bin 2. In slow mode (2 MHz, band and tones scaled by eight) the model gives 68.13, 68.50 and 67.64 dB of SNDR and -78.0, -79.3 and -77.2 dBc of HD3 at tt, ss_cold and ff_hot (`make spectrum MODE=slow` at tt and `signoff sim extra/spectrum.toml spectrum --at mode=0` at the other two, 2026-12-24), with the slow-mode parameters measured at each corner. The model's SNDR against level at 19.8 kHz peaks at 68.7 dB at -4 dBFS, and the loop overloads at 0 dBFS.
+Each tone runs 2^18 output bits after 1,024 settling cycles, with a Hann window. The tone holds its own bin and the two beside it, and the band starts at bin 2. In slow mode (2 MHz, band and tones scaled by eight) the model gives 68.65, 68.71 and 68.19 dB of SNDR and -78.8, -77.6 and -77.8 dBc of HD3 at tt, ss_cold and ff_hot (`make spectrum MODE=slow` at tt and `signoff sim extra/spectrum.toml spectrum --at mode=0` at the other two, on the tree of 0f336a1 with int1 and bias drawn, 2026-12-24), with the slow-mode parameters measured at each corner. The model's SNDR against level at 19.8 kHz peaks at 70.3 dB at -4 dBFS, and the loop overloads at 0 dBFS (tools/plots.py on the model bench's tt parameters of the same run).
 
 ### Blocks
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| OTA1 phase margin, worst network, fast / slow mode | ≥ 60° | 79.7 / 80.1 | 86.0 / 83.0 | 77.2 / 78.7 | schematic |
-| OTA2 phase margin, worst network, fast / slow mode | ≥ 60° | 80.3 / 80.3 | 80.8 / 80.5 | 78.8 / 79.8 | schematic |
-| OTA1 gain over ±0.25 V per side, fast mode | plan ≥ 55 dB | 60.1 dB | 62.8 dB | 56.2 dB | schematic |
-| OTA2 gain over ±0.25 V per side, fast mode | plan ≥ 40 dB | 46.1 dB | 49.2 dB | 42.6 dB | schematic |
-| int1 error 28 ns after a full-scale step, fast mode | ≤ 0.1 % | 0.0023 % | 0.017 % | 0.0024 % | extracted int1, bias cell as schematic |
+| OTA1 phase margin, worst network, fast / slow mode | ≥ 60° | 69.5 / 76.0 | 73.6 / 80.0 | 65.9 / 73.4 | schematic OTAs on the drawn bias cell |
+| OTA2 phase margin, worst network, fast / slow mode | ≥ 60° | 80.4 / 80.3 | 80.8 / 80.5 | 78.8 / 79.8 | schematic OTAs on the drawn bias cell |
+| OTA1 gain over ±0.25 V per side, fast mode | plan ≥ 55 dB | 63.2 dB | 65.5 dB | 59.1 dB | schematic OTAs on the drawn bias cell |
+| OTA2 gain over ±0.25 V per side, fast mode | plan ≥ 40 dB | 46.2 dB | 49.2 dB | 42.6 dB | schematic OTAs on the drawn bias cell |
+| int1 error 28 ns after a full-scale step, fast mode | ≤ 0.1 % | 0.0047 % | 0.012 % | 0.0020 % | drawn |
 | Comparator gap minus decision time at 1 mV | ≥ 0 ns | 0.95 ns | 0.90 ns | 0.93 ns | schematic |
-| Comparator decision at 1 mV as a share of the gap | ≤ 0.6 | 0.41 | 0.51 | 0.36 | schematic |
+| Comparator decision at 1 mV as a share of the gap | ≤ 0.6 | 0.41 | 0.52 | 0.36 | schematic |
 | int1 settling window, DP rise to P2E fall, 49 % duty | ≥ 28 ns | 28.97 ns | 28.69 ns | 29.14 ns | schematic |
+
+OTA1's phase margin fell from 77° to 66° at ff_hot in fast mode when OTA1 was resized for 1/f noise (doc/failures.md). The loop bench runs P1 at reltol = 1e-5, because with the drawn bias cell its operating points at ss_cold in slow mode failed at 1e-4.
 
 ### Wake-up, fast mode
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Bias 1.5 µs after PD release | ≤ 2 % | 0.086 % | 0.079 % | 0.075 % | schematic |
-| First integrator's output common mode 1.5 µs after PD release | ≤ 10 mV | 2.3 mV | 3.2 mV | 2.6 mV | schematic |
-| Second integrator's output common mode 1.5 µs after PD release | ≤ 10 mV | 0.65 mV | 1.6 mV | 0.25 mV | schematic |
-| Time for both common modes to stay within 10 mV | | 1.10 µs | 1.23 µs | 1.05 µs | schematic |
-| Bias 1.5 µs after a 10 µs supply ramp with PD low | ≤ 2 % | 0.17 % | 0.31 % | 0.17 % | schematic |
-| Bias when bias-good rises, every release and the supply ramp | ≤ 2 % | 0.86 % | 0.60 % | 0.95 % | schematic |
-| Bias moved by a MODE change while running | ≤ 2 % | 0.20 % | 0.20 % | 0.23 % | schematic |
+| Bias 1.5 µs after PD release | ≤ 2 % | 0.070 % | 0.0067 % | 0.045 % | drawn |
+| First integrator's output common mode 1.5 µs after PD release | ≤ 10 mV | 0.69 mV | 1.6 mV | 0.43 mV | drawn |
+| Second integrator's output common mode 1.5 µs after PD release | ≤ 10 mV | 0.70 mV | 2.2 mV | 0.57 mV | drawn |
+| Time for both common modes to stay within 10 mV | | 1.05 µs | 1.17 µs | 0.98 µs | drawn |
+| Bias 1.5 µs after a 10 µs supply ramp with PD low | ≤ 2 % | 0.18 % | 0.41 % | 0.12 % | drawn |
+| Bias when bias-good rises, every release and the supply ramp | ≤ 2 % | 1.87 % | 1.14 % | 1.21 % | drawn |
+| Bias moved by a MODE change while running | ≤ 2 % | 0.11 % | 0.041 % | 0.098 % | drawn |
+
+Bias-good rises 0.40, 0.61 and 0.28 µs after the first release at tt, ss_cold and ff_hot, and 7.6, 9.0 and 6.6 µs into the supply ramp. The bias-good figure at tt, 1.87 %, is the supply-ramp case, where IB still follows VDD when bias-good rises and the drawn cell's IB trails the bench's schematic reference cell.
 
 ### Power at tt
 
 | Parameter | Limit or aim | Value | Source |
 |---|---|---|---|
-| Fast mode, from VDD and the reference ports, decimator excluded | ≤ 2.4 mW | 1.201 mW | schematic |
-| Slow mode | aim 0.3 mW | 0.267 mW | schematic |
-| Power-down current | aim 2 µA | 0.099 µA | schematic |
+| Fast mode, from VDD and the reference ports, decimator excluded | ≤ 2.4 mW | 1.203 mW | drawn |
+| Slow mode | aim 0.3 mW | 0.267 mW | drawn |
+| Power-down current | aim 2 µA | 0.098 µA | drawn |
 
 About 90 µW of either mode's power is the VOCM divider's 100 µA, which holds the output common modes at VOCM through reset.
 
 ### Offset
 
-The untrimmed offset, referred differentially to the input, is the mean error of the first loop equation over the 256-cycle window, switch charge injection included. The six seeded mismatch samples of the sign-off run at tt in fast mode gave -0.22, -1.01, -0.63, +0.86, -0.20 and +0.14 mV (largest 1.01 mV, mean -0.18 mV, standard deviation 0.64 mV), and -0.040 mV without mismatch. An earlier `signoff sim` run of six samples (2026-12-23, with sparser clock-edge time points) gave different figures, up to 4.26 mV. The offset shifts the transfer by a constant and costs no SNDR.
+The untrimmed offset, referred differentially to the input, is the mean error of the first loop equation over the 256-cycle window, switch charge injection included. The six seeded mismatch samples of the sign-off run at tt in fast mode gave +0.71, -0.90, +1.31, +0.37, +1.00 and +0.87 mV (largest 1.31 mV, mean +0.56 mV, standard deviation 0.78 mV), and +0.015 mV without mismatch. The runs load the kit's mismatch libraries for every device, the extracted ones of int1 and the bias cell included, where each device's merged fingers are one instance. Earlier runs of six samples on other trees gave different figures (up to 4.26 mV on 2026-12-23, with sparser clock-edge time points). The offset shifts the transfer by a constant and costs no SNDR.
 
 ### Decimator
 
@@ -157,7 +161,7 @@ After global routing the decimator has 1,691 cells with 25,498 µm² of cell are
 
 ### Area
 
-int1 measures 61,123 µm² (228 µm by 268 µm), with 2,520 fF of wiring capacitance in its extraction, and bias 14,857 µm² (104 µm by 143 µm), with 558 fF. int2, clkgen, comp and dacgate are not drawn, so the modulator's area is not known yet.
+int1 measures 70,192 µm² (238 µm by 294 µm), with 3,346 fF of wiring capacitance in its extraction, and bias 14,857 µm² (104 µm by 143 µm), with 558 fF (signoff/int1.toml in the sign-off run of d107ed0). int2, clkgen, comp and dacgate are not drawn, so the modulator's area is not known yet.
 
 ## Main curves
 
@@ -171,7 +175,7 @@ int1 measures 61,123 µm² (228 µm by 268 µm), with 2,520 fF of wiring capacit
 
 ![int1 layout](int1_layout.png)
 
-The plots are made by `make plots` (tools/plots.py) from the runs of a sign-off folder. The wake-up and the model plots come from the schematic and the model at tt, the settling plot from int1's extraction at tt, and the layout picture from layout/picture.py.
+The plots are made by `make plots` (tools/plots.py) from the runs of a sign-off folder. The plots of this tree come from the sign-off run of d107ed0: the wake-up from the drawn modulator at tt, the model plots from the model at tt, the settling plot from int1's extraction at tt, and the layout picture from layout/picture.py.
 
 ## Noise budget
 
@@ -181,11 +185,11 @@ The figures below are estimates at -6 dBFS in the 125 kHz band, relative to the 
 |---|---|---|---|
 | Quantization, ideal loop, worst of the seven tones (2^18 points) | -69.6 dBc | -69.6 dBc | -69.6 dBc |
 | kT/C of C_S1, 4kT/(C·OSR) | -80.8 dBc | -82.3 dBc | -79.6 dBc |
-| OTA1's own in-band noise (1/f and white), 24.6 / 19.0 / 33.2 µV rms | -77.1 dBc | -79.4 dBc | -74.5 dBc |
-| OTA1's white noise density | 12.4 nV/√Hz | 11.0 nV/√Hz | 13.2 nV/√Hz |
-| Model's worst-tone SNDR, all sources with distortion and settling | 67.99 dB | 68.33 dB | 67.07 dB |
+| OTA1's own in-band noise (1/f and white, gate-current shot noise left out), 15.7 / 13.1 / 17.5 µV rms | -81.1 dBc | -82.6 dBc | -80.1 dBc |
+| OTA1's white noise density | 10.4 nV/√Hz | 9.3 nV/√Hz | 11.0 nV/√Hz |
+| Model's worst-tone SNDR, all sources with distortion and settling | 68.37 dB | 68.76 dB | 68.18 dB |
 
-The model adds kT/C noise of every sampling capacitor, OTA1's and OTA2's white noise through their closed-loop bandwidth, and their 1/f noise, all from a seeded generator. OTA1's 1/f noise was not in the plan's budget, and it is what makes the SNDR row miss at tt and ff_hot (doc/failures.md).
+The model adds kT/C noise of every sampling capacitor, OTA1's and OTA2's white noise through their closed-loop bandwidth, and their 1/f noise, all from a seeded generator. OTA1's 1/f noise was not in the plan's budget; OTA1 was resized for it (doc/failures.md). The input pair's gate tunnelling current, which .noise turns into a 1/f² voltage on the summing node (23.0 µV in band at ff_hot, 10.1 µV at tt), is integrated charge in the switched-capacitor loop, well under 1 µV in band, and the model bench prints it apart (ota1_inband_gate_current_uv) and leaves it out.
 
 ## Model parameters
 
@@ -195,13 +199,13 @@ The model bench measures these on the transistors at each corner of the sign-off
 |---|---|---|---|
 | C_S1 / C_I1 per side | 1.000 / 2.001 pF | 1.100 / 2.199 pF | 0.901 / 1.802 pF |
 | C_12 / C_FF / C_I2 per side | 1.000 / 0.500 / 2.499 pF | 1.099 / 0.549 / 2.747 pF | 0.900 / 0.450 / 2.251 pF |
-| Parasitic capacitance at OTA1's / OTA2's summing node | 290 / 229 fF | 255 / 203 fF | 316 / 265 fF |
-| OTA1 gain, c3 | 62.2 dB, 2.2e-4 /V² | 64.5 dB, 1.5e-4 /V² | 60.5 dB, 4.9e-4 /V² |
-| OTA1 unity-gain frequency, slew rate | 195 MHz, 183 V/µs | 175 MHz, 108 V/µs | 232 MHz, 287 V/µs |
-| OTA1 white noise, 1/f noise at 1 kHz | 12.4, 349 nV/√Hz | 11.0, 268 nV/√Hz | 13.2, 473 nV/√Hz |
-| OTA2 gain, c3 | 47.3 dB, 5.7e-4 /V² | 49.8 dB, 2.7e-4 /V² | 46.2 dB, 1.8e-3 /V² |
-| OTA2 unity-gain frequency, slew rate | 111 MHz, 72 V/µs | 91 MHz, 46 V/µs | 142 MHz, 92 V/µs |
-| OTA2 white noise, 1/f noise at 1 kHz | 12.0, 279 nV/√Hz | 11.1, 232 nV/√Hz | 12.2, 340 nV/√Hz |
+| Parasitic capacitance at OTA1's / OTA2's summing node | 388 / 228 fF | 338 / 202 fF | 423 / 265 fF |
+| OTA1 gain, c3 | 65.7 dB, 1.8e-4 /V² | 67.6 dB, 1.3e-4 /V² | 64.1 dB, 4.0e-4 /V² |
+| OTA1 unity-gain frequency, slew rate | 201 MHz, 141 V/µs | 182 MHz, 82 V/µs | 234 MHz, 212 V/µs |
+| OTA1 white noise, 1/f noise at 1 kHz | 10.4, 219 nV/√Hz | 9.3, 183 nV/√Hz | 11.0, 246 nV/√Hz |
+| OTA2 gain, c3 | 47.3 dB, 5.6e-4 /V² | 49.8 dB, 2.7e-4 /V² | 46.2 dB, 1.8e-3 /V² |
+| OTA2 unity-gain frequency, slew rate | 109 MHz, 65 V/µs | 89 MHz, 42 V/µs | 139 MHz, 81 V/µs |
+| OTA2 white noise, 1/f noise at 1 kHz | 11.8, 268 nV/√Hz | 11.0, 229 nV/√Hz | 12.1, 297 nV/√Hz |
 | Comparator offset without mismatch | 0 | 0 | 0 |
 
 The white noise is the lowest input-referred density of the OTA's closed-loop .noise between 0.1 and 100 MHz. The 1/f coefficient is set so that it and the white noise give the in-band power of the OTA's own devices from 1 kHz to the band edge, because the closed network's density also holds its switches' noise. OTA2's slew rate is a lower bound, since it settles linearly after its step.
@@ -214,9 +218,9 @@ The whole modulator at the transistor level gave 67.26 dB SNDR with a -6 dBFS co
 
 | Row | Limit | Best figure | Worst figure | Reason |
 |---|---|---|---|---|
-| sndr | ≥ 68 dB at every corner | 68.33 dB at ss_cold | 67.07 dB at ff_hot, 67.99 dB at tt | OTA1's 1/f noise (doc/failures.md). Without it the model gives 68.86, 68.92 and 68.14 dB |
-| settle_int1 | ≤ 0.1 % extracted | 0.0023 % | 0.017 % at ss_cold | met on the extractions of int1 and bias in signoff/int1.toml, open in signoff/enscif.toml, which holds no layout |
-| sndr_stretch | ≥ 72 dB (stretch) | 68.33 dB | 67.07 dB | lies above the ideal loop's SQNR |
-| hd3_stretch | ≤ -80 dBc (stretch) | -78.8 dBc | -78.0 dBc | the loop's own third harmonic near 40 kHz; the ideal loop gives -77.9 dBc at 41 kHz |
+| sndr_stretch | ≥ 72 dB (stretch) | 68.76 dB | 68.18 dB | lies above the ideal loop's SQNR |
+| hd3_stretch | ≤ -80 dBc (stretch) | -79.1 dBc | -76.9 dBc | the loop's own third harmonic near 40 kHz; the ideal loop gives -77.9 dBc at 41 kHz |
+
+Every row of the specification is met in the sign-off run of d107ed0 except these two stretch rows. The sndr row is met with 0.18 dB to spare at ff_hot, where the worst of seven tones moves by about 0.2 dB with sub-percent changes of the model's parameters on one noise seed.
 
 signoff/pending lists these with the other open items.
