@@ -212,7 +212,7 @@ The white noise is the lowest input-referred density of the OTA's closed-loop .n
 
 ## Model against transistors
 
-The whole modulator at the transistor level gave 67.26 dB SNDR with a -6 dBFS coherent tone in bin 9 of 4,096 cycles at tt in fast mode (`make sine`, 2026-12-23, schematic, with an earlier and sparser set of clock-edge time points). The model on the tt parameter file of the sign-off run gives 68.36 dB on the same tone with its noise switched off, because ngspice's devices are silent in transient. The model is 1.1 dB better. It leaves out the first integrator's dip while it drives C_12 in P1, switch charge injection and the signal dependence of the switches' resistance, and the comparator's delay and hysteresis, which the transistor run holds. A 4,096-point record also leaves the quantization noise of one tone with a spread of about a decibel, and the ideal loop gives 70.55 dB on that tone. The main comparison of the model with the transistors is the 256-bit density at 0.25 FS DC from the same reset state, which agrees exactly at every corner.
+The whole modulator at the transistor level gave 67.26 dB SNDR with a -6 dBFS coherent tone in bin 9 of 4,096 cycles at tt in fast mode (`make sine`, 2026-12-23, schematic, with an earlier and sparser set of clock-edge time points). The model on the tt parameter file of the sign-off run of daceb24 (before OTA1's resize and with int1 as a schematic) gave 68.36 dB on the same tone with its noise switched off; neither run was repeated on this tree, because ngspice's devices are silent in transient. The model is 1.1 dB better. It leaves out the first integrator's dip while it drives C_12 in P1, switch charge injection and the signal dependence of the switches' resistance, and the comparator's delay and hysteresis, which the transistor run holds. A 4,096-point record also leaves the quantization noise of one tone with a spread of about a decibel, and the ideal loop gives 70.55 dB on that tone. The main comparison of the model with the transistors is the 256-bit density at 0.25 FS DC from the same reset state, which agrees exactly at every corner.
 
 ## Unmet rows
 
