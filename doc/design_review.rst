@@ -116,7 +116,7 @@ The plan of the modulator was reviewed against the specification before the circ
 Recorded runs
 -------------
 
-The figures below come from ``signoff run signoff/enscif.toml`` on the schematics of this tree (run of 2026-12-23), unless a line names another command. Each one is the worst over the runs named.
+The figures below come from ``signoff run signoff/enscif.toml`` on the schematics (run of 2026-12-23), unless a line names another command. Each one is the worst over the runs named. They were not rerun with int1 and the bias cell drawn; the datasheet gives the figures of the fresh-clone sign-off run of d107ed0, in which every bench of the modulator runs on their extractions.
 
 Phase margin and gain (DR-2, DR-5)
     The loop bench breaks each OTA's loop in its integrating and its hold network, with the real next stage as load. The lower of the two margins is the row's figure.
