@@ -83,7 +83,9 @@ To build the netlists from the schematics, run the project's own tests and sign 
 
     make test
 
-`make corners MODE=slow` runs the whole modulator at every corner and the seeded mismatch samples at typical. Misses against the specification's 0.02 FS show in its printed figures. `.ci/run` installs what the project uses and calls `make test`.
+`make corners MODE=slow` runs the whole modulator at every corner and the seeded mismatch samples at typical. Misses against the specification's 0.02 FS show in its printed figures.
+
+`.ci/run` installs what the project uses and calls `make test`. It installs the Debian packages make, verilator, iverilog and python3-venv where they are missing (python3-venv only where python3 cannot bootstrap pip into a virtual environment, as with Debian's own python3), then numpy and pytest from PyPI into a virtual environment in build/venv. It puts build/venv/bin first on PATH, so that the Python scripts that signoff starts as `python3` (the model bench, the mod and sine post-processing, the logic bench) find those packages. It works with the system's python3 first on PATH as well as with a user-installed one. To run the make targets by hand outside CI, put a python3 with numpy on PATH, for example with `export PATH=$PWD/build/venv/bin:$PATH` after a CI run.
 
 To measure the model's parameters on the transistors at tt and print the model's SNDR and HD3 (about 3 minutes):
 
