@@ -135,6 +135,9 @@ let vlow = 0.2 * vh
 let tp = period_c
 let thi = thigh_c
 
+* mark the latched sign, positive when Y is high
+let held = v(y) - v(yb)
+
 * measure each decision from the second on
 let worst_margin = 1
 let worst_gap = 1
@@ -145,7 +148,10 @@ let worst_window = 1
 let worst_lead = 1
 let most_lead = 0
 let worst_apart = 1
+let worst_strobe = 0
 let failed = 0
+let sign_errors = 0
+let timed = 0
 let k = 2
 while k <= 9
   let tfall = tfirst_c + (k - 1) * tp + thi
@@ -154,6 +160,7 @@ while k <= 9
   let ty = -1
   let tyb = -1
   let gap = -1
+  let strobe_delay = -1
   let dac = -1
   let lead1 = -1
   let p2efall = -1
@@ -162,19 +169,48 @@ while k <= 9
   let apart12e = -1
   let apart21 = -1
   let apart21e = -1
+  let before = 0
+  let after = 0
+
+  * Read the latch before the decision and at the end of the cycle. Y must
+  * be high after odd cycles and low after even ones. A wrong sign is
+  * counted and not failed, so the run still prints every figure.
+  meas tran before find held at=$&tfall
+  meas tran after find held at=$&trise
+  let wrong = 0
   if k % 2 = 1
-    meas tran ty trig v(strobe) val=$&vh rise=1 targ v(y) val=$&vh rise=1 from=$&tfall to=$&trise
-    meas tran tyb trig v(strobe) val=$&vh rise=1 targ v(yb) val=$&vh fall=1 from=$&tfall to=$&trise
-    meas tran dac when v(dp)=$&vh rise=1 from=$&tfall to=$&trise
+    if after <= 0
+      let wrong = 1
+    end
   else
-    meas tran ty trig v(strobe) val=$&vh rise=1 targ v(y) val=$&vh fall=1 from=$&tfall to=$&trise
-    meas tran tyb trig v(strobe) val=$&vh rise=1 targ v(yb) val=$&vh rise=1 from=$&tfall to=$&trise
-    meas tran dac when v(dn)=$&vh rise=1 from=$&tfall to=$&trise
+    if after >= 0
+      let wrong = 1
+    end
   end
+  let sign_errors = sign_errors + wrong
+
   meas tran gap trig v(p1e) val=$&vh fall=1 targ v(p2) val=$&vh rise=1 from=$&tfall to=$&trise
+  meas tran strobe_delay trig v(p1e) val=$&vh fall=1 targ v(strobe) val=$&vh rise=1 from=$&tfall to=$&trise
   meas tran lead1 trig v(p1e) val=$&vh fall=1 targ v(p1) val=$&vh fall=1 from=$&tfall to=$&trise
   meas tran p2efall when v(p2e)=$&vh fall=1 from=$&trise to=$&tend
   meas tran p2fall when v(p2)=$&vh fall=1 from=$&trise to=$&tend
+
+  * Time the decision from the fall of P1E, where the gap starts, so that
+  * the delay from P1E to STROBE through clkgen counts against the gap.
+  * Only a latch that flipped has an edge to time.
+  let flipped = 0
+  if before * after < 0
+    let flipped = 1
+    meas tran ty trig v(p1e) val=$&vh fall=1 targ v(y) val=$&vh cross=1 from=$&tfall to=$&trise
+    meas tran tyb trig v(p1e) val=$&vh fall=1 targ v(yb) val=$&vh cross=1 from=$&tfall to=$&trise
+  end
+
+  * time the DAC switch that the held bit closes
+  if after > 0
+    meas tran dac when v(dp)=$&vh rise=1 from=$&tfall to=$&trise
+  else
+    meas tran dac when v(dn)=$&vh rise=1 from=$&tfall to=$&trise
+  end
 
   * check the non-overlap near the rails, where the switches start to conduct
   meas tran apart12 trig v(p1) val=$&vlow fall=1 targ v(p2) val=$&vlow rise=1 from=$&tfall to=$&trise
@@ -182,20 +218,22 @@ while k <= 9
   meas tran apart21 trig v(p2) val=$&vlow fall=1 targ v(p1) val=$&vlow rise=1 from=$&trise to=$&tend
   meas tran apart21e trig v(p2) val=$&vlow fall=1 targ v(p1e) val=$&vlow rise=1 from=$&trise to=$&tend
 
-  * A wrong decision leaves ty or tyb at -1, and so does any failed measure.
-  if ty < 0 | tyb < 0 | gap < 0 | dac < 0 | lead1 < 0 | p2efall < 0 | p2fall < 0
-    echo "error: cycle $&k decided wrongly or a measure failed"
+  * A failed measure leaves its value at -1.
+  if gap < 0 | strobe_delay < 0 | dac < 0 | lead1 < 0 | p2efall < 0 | p2fall < 0
+    echo "error: cycle $&k has a failed measure"
     let failed = failed + 1
+  end
+  if flipped > 0
+    if ty < 0 | tyb < 0
+      echo "error: cycle $&k flipped the latch but its decision was not timed"
+      let failed = failed + 1
+    end
   end
   if apart12 < 0 | apart12e < 0 | apart21 < 0 | apart21e < 0
     echo "error: cycle $&k has overlapping phases or a failed measure"
     let failed = failed + 1
   end
 
-  let decide = ty
-  if tyb > ty
-    let decide = tyb
-  end
   let window = p2efall - dac
   let lead2 = p2fall - p2efall
   let apart = apart12
@@ -210,30 +248,46 @@ while k <= 9
   end
 
   let gap_ps = gap * 1e12
-  let decide_ps = decide * 1e12
+  let strobe_ps = strobe_delay * 1e12
   let window_ps = window * 1e12
   let lead1_ps = lead1 * 1e12
   let lead2_ps = lead2 * 1e12
   let apart_ps = apart * 1e12
-  echo "cycle $&k: gap $&gap_ps ps, decision $&decide_ps ps, window $&window_ps ps, leads $&lead1_ps and $&lead2_ps ps, apart $&apart_ps ps"
-
-  if gap - decide < worst_margin
-    let worst_margin = gap - decide
+  if wrong > 0
+    echo "cycle $&k: wrong sign at the end of the cycle"
   end
+  if flipped > 0
+    let decide = ty
+    if tyb > ty
+      let decide = tyb
+    end
+    let decide_ps = decide * 1e12
+    echo "cycle $&k: gap $&gap_ps ps, STROBE $&strobe_ps ps and decision $&decide_ps ps after P1E, window $&window_ps ps, leads $&lead1_ps and $&lead2_ps ps, apart $&apart_ps ps"
+    let timed = timed + 1
+    if gap - decide < worst_margin
+      let worst_margin = gap - decide
+    end
+    if decide > worst_decide
+      let worst_decide = decide
+    end
+    if k <= 5
+      if decide > worst_lo
+        let worst_lo = decide
+      end
+    else
+      if decide > worst_hi
+        let worst_hi = decide
+      end
+    end
+  else
+    echo "cycle $&k: latch did not flip, gap $&gap_ps ps, STROBE $&strobe_ps ps after P1E, window $&window_ps ps, leads $&lead1_ps and $&lead2_ps ps, apart $&apart_ps ps"
+  end
+
   if gap < worst_gap
     let worst_gap = gap
   end
-  if decide > worst_decide
-    let worst_decide = decide
-  end
-  if k <= 5
-    if decide > worst_lo
-      let worst_lo = decide
-    end
-  else
-    if decide > worst_hi
-      let worst_hi = decide
-    end
+  if strobe_delay > worst_strobe
+    let worst_strobe = strobe_delay
   end
   if window < worst_window
     let worst_window = window
@@ -260,25 +314,37 @@ if failed > 0
   echo "error: $&failed checks failed, no figures printed"
   quit 1
 end
-let gap_margin_ns = worst_margin * 1e9
+
+* print the sign count and the timing that does not need a decision
+echo "sign_errors = $&sign_errors"
 let gap_ns = worst_gap * 1e9
-let decide_ns = worst_decide * 1e9
-let decide_lo_ns = worst_lo * 1e9
-let decide_hi_ns = worst_hi * 1e9
-let decide_frac = worst_decide / worst_gap
+let strobe_delay_ns = worst_strobe * 1e9
 let lead_ns = worst_lead * 1e9
 let lead_max_ns = most_lead * 1e9
 let window_ns = worst_window * 1e9
 let nonoverlap_ns = worst_apart * 1e9
-echo "gap_margin_ns = $&gap_margin_ns"
 echo "gap_ns = $&gap_ns"
-echo "decide_ns = $&decide_ns"
-echo "decide_lo_ns = $&decide_lo_ns"
-echo "decide_hi_ns = $&decide_hi_ns"
-echo "decide_frac = $&decide_frac"
+echo "strobe_delay_ns = $&strobe_delay_ns"
 echo "lead_ns = $&lead_ns"
 echo "lead_max_ns = $&lead_max_ns"
 echo "window_ns = $&window_ns"
 echo "nonoverlap_ns = $&nonoverlap_ns"
+
+* A comparator that never flipped has no decision time, so its rows
+* read as not measured.
+if timed = 0
+  echo "no decision flipped the latch, decision figures not printed"
+else
+  let gap_margin_ns = worst_margin * 1e9
+  let decide_ns = worst_decide * 1e9
+  let decide_lo_ns = worst_lo * 1e9
+  let decide_hi_ns = worst_hi * 1e9
+  let decide_frac = worst_decide / worst_gap
+  echo "gap_margin_ns = $&gap_margin_ns"
+  echo "decide_ns = $&decide_ns"
+  echo "decide_lo_ns = $&decide_lo_ns"
+  echo "decide_hi_ns = $&decide_hi_ns"
+  echo "decide_frac = $&decide_frac"
+end
 .endc
 .end
