@@ -56,6 +56,9 @@ vhi hi 0 {vdd}
 xo1 vdd1 0 x1p x1n out1p out1n ib1 vocm p1 p1b p2 p2b lo hi ota1
 xnet1 vdd 0 vinp vinn vrefp vrefn vcm p1 p1b p1e p2e dp dpb dn dnb lo sum1p sum1n out1p out1n int1net
 
+* add int1's drawn wiring on OTA1
+.include benches/ota1_wires.spice
+
 * Second integrator into the comparator (INP from OUTN). With equal inputs
 * and STROBE high the comparator rests at its balance point, where its input
 * pair is in triode as when latched, so it loads OTA2 as in P2.

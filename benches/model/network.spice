@@ -56,6 +56,9 @@ vhi hi 0 {vdd}
 xo1 vdd1 0 x1p x1n out1p out1n ib1 vocm p1 p1b p2 p2b lo hi ota1
 xnet1 vdd 0 vinp vinn vrefp vrefn vcm p1 p1b p1e p2e dp dpb dn dnb lo sum1p sum1n out1p out1n int1net
 
+* add int1's drawn wiring on OTA1
+.include benches/ota1_wires.spice
+
 * Second integrator into the comparator, which rests at its balance point
 xo2 vdd2 0 x2p x2n out2p out2n ib2 vocm p1 p1b p2 p2b lo hi ota2
 xnet2 vdd 0 vinp vinn vrefp vrefn vcm vocm p1 p1b p1e p2 p2b p2e dp dpb dn dnb lo hi out1p out1n sum2p sum2n out2p out2n int2net
