@@ -135,9 +135,6 @@ let vlow = 0.2 * vh
 let tp = period_c
 let thi = thigh_c
 
-* mark the latched sign, positive when Y is high
-let held = v(y) - v(yb)
-
 * measure each decision from the second on
 let worst_margin = 1
 let worst_gap = 1
@@ -152,6 +149,7 @@ let worst_strobe = 0
 let failed = 0
 let sign_errors = 0
 let timed = 0
+let windowed = 0
 let k = 2
 while k <= 9
   let tfall = tfirst_c + (k - 1) * tp + thi
@@ -169,23 +167,46 @@ while k <= 9
   let apart12e = -1
   let apart21 = -1
   let apart21e = -1
-  let before = 0
-  let after = 0
+  let y0 = -9
+  let yb0 = -9
+  let y1 = -9
+  let yb1 = -9
 
-  * Read the latch before the decision and at the end of the cycle. Y must
-  * be high after odd cycles and low after even ones. A wrong sign is
-  * counted and not failed, so the run still prints every figure.
-  meas tran before find held at=$&tfall
-  meas tran after find held at=$&trise
-  let wrong = 0
-  if k % 2 = 1
-    if after <= 0
-      let wrong = 1
+  * Read the latch before the decision and at the end of the cycle, as 1
+  * for Y high and YB low, -1 for the reverse and 0 for anything else. Y
+  * must be high after odd cycles and low after even ones. A wrong state is
+  * counted and not failed, so the run still prints its figures.
+  meas tran y0 find v(y) at=$&tfall
+  meas tran yb0 find v(yb) at=$&tfall
+  meas tran y1 find v(y) at=$&trise
+  meas tran yb1 find v(yb) at=$&trise
+  let before = 0
+  if y0 > vh
+    if yb0 < vh
+      let before = 1
     end
   else
-    if after >= 0
-      let wrong = 1
+    if yb0 > vh
+      let before = -1
     end
+  end
+  let after = 0
+  if y1 > vh
+    if yb1 < vh
+      let after = 1
+    end
+  else
+    if yb1 > vh
+      let after = -1
+    end
+  end
+  let expected = -1
+  if k % 2 = 1
+    let expected = 1
+  end
+  let wrong = 0
+  if after <> expected
+    let wrong = 1
   end
   let sign_errors = sign_errors + wrong
 
@@ -208,7 +229,8 @@ while k <= 9
   * time the DAC switch that the held bit closes
   if after > 0
     meas tran dac when v(dp)=$&vh rise=1 from=$&tfall to=$&trise
-  else
+  end
+  if after < 0
     meas tran dac when v(dn)=$&vh rise=1 from=$&tfall to=$&trise
   end
 
@@ -218,8 +240,12 @@ while k <= 9
   meas tran apart21 trig v(p2) val=$&vlow fall=1 targ v(p1) val=$&vlow rise=1 from=$&trise to=$&tend
   meas tran apart21e trig v(p2) val=$&vlow fall=1 targ v(p1e) val=$&vlow rise=1 from=$&trise to=$&tend
 
-  * A failed measure leaves its value at -1.
-  if gap < 0 | strobe_delay < 0 | dac < 0 | lead1 < 0 | p2efall < 0 | p2fall < 0
+  * A failed measure leaves its value at -1, or at -9 for the latch.
+  if y0 < -1 | yb0 < -1 | y1 < -1 | yb1 < -1
+    echo "error: cycle $&k has a failed measure of the latch"
+    let failed = failed + 1
+  end
+  if gap < 0 | strobe_delay < 0 | lead1 < 0 | p2efall < 0 | p2fall < 0
     echo "error: cycle $&k has a failed measure"
     let failed = failed + 1
   end
@@ -229,12 +255,17 @@ while k <= 9
       let failed = failed + 1
     end
   end
+  if after <> 0
+    if dac < 0
+      echo "error: cycle $&k holds a bit but its DAC switch was not timed"
+      let failed = failed + 1
+    end
+  end
   if apart12 < 0 | apart12e < 0 | apart21 < 0 | apart21e < 0
     echo "error: cycle $&k has overlapping phases or a failed measure"
     let failed = failed + 1
   end
 
-  let window = p2efall - dac
   let lead2 = p2fall - p2efall
   let apart = apart12
   if apart12e < apart
@@ -249,20 +280,21 @@ while k <= 9
 
   let gap_ps = gap * 1e12
   let strobe_ps = strobe_delay * 1e12
-  let window_ps = window * 1e12
   let lead1_ps = lead1 * 1e12
   let lead2_ps = lead2 * 1e12
   let apart_ps = apart * 1e12
+  echo "cycle $&k: gap $&gap_ps ps, STROBE $&strobe_ps ps after P1E, leads $&lead1_ps and $&lead2_ps ps, apart $&apart_ps ps"
   if wrong > 0
-    echo "cycle $&k: wrong sign at the end of the cycle"
+    echo "cycle $&k: wrong state at the end of the cycle, $&after against $&expected"
   end
+
   if flipped > 0
     let decide = ty
     if tyb > ty
       let decide = tyb
     end
     let decide_ps = decide * 1e12
-    echo "cycle $&k: gap $&gap_ps ps, STROBE $&strobe_ps ps and decision $&decide_ps ps after P1E, window $&window_ps ps, leads $&lead1_ps and $&lead2_ps ps, apart $&apart_ps ps"
+    echo "cycle $&k: decision $&decide_ps ps after P1E"
     let timed = timed + 1
     if gap - decide < worst_margin
       let worst_margin = gap - decide
@@ -280,7 +312,17 @@ while k <= 9
       end
     end
   else
-    echo "cycle $&k: latch did not flip, gap $&gap_ps ps, STROBE $&strobe_ps ps after P1E, window $&window_ps ps, leads $&lead1_ps and $&lead2_ps ps, apart $&apart_ps ps"
+    echo "cycle $&k: latch did not flip"
+  end
+
+  if after <> 0
+    let window = p2efall - dac
+    let window_ps = window * 1e12
+    echo "cycle $&k: window $&window_ps ps"
+    let windowed = windowed + 1
+    if window < worst_window
+      let worst_window = window
+    end
   end
 
   if gap < worst_gap
@@ -288,9 +330,6 @@ while k <= 9
   end
   if strobe_delay > worst_strobe
     let worst_strobe = strobe_delay
-  end
-  if window < worst_window
-    let worst_window = window
   end
   if lead1 < worst_lead
     let worst_lead = lead1
@@ -321,17 +360,21 @@ let gap_ns = worst_gap * 1e9
 let strobe_delay_ns = worst_strobe * 1e9
 let lead_ns = worst_lead * 1e9
 let lead_max_ns = most_lead * 1e9
-let window_ns = worst_window * 1e9
 let nonoverlap_ns = worst_apart * 1e9
 echo "gap_ns = $&gap_ns"
 echo "strobe_delay_ns = $&strobe_delay_ns"
 echo "lead_ns = $&lead_ns"
 echo "lead_max_ns = $&lead_max_ns"
-echo "window_ns = $&window_ns"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 
-* A comparator that never flipped has no decision time, so its rows
-* read as not measured.
+* A latch that never held a bit has no DAC switch to time, and one that
+* never flipped has no decision time, so their rows read as not measured.
+if windowed = 0
+  echo "no cycle held a bit, window not printed"
+else
+  let window_ns = worst_window * 1e9
+  echo "window_ns = $&window_ns"
+end
 if timed = 0
   echo "no decision flipped the latch, decision figures not printed"
 else
