@@ -162,8 +162,8 @@ Phase margin and gain (DR-2, DR-5)
 
     The plan's gain budgets (55 dB for OTA1, 40 dB for OTA2) hold at every corner. The smallest margin is OTA1 at ff_hot in fast mode, 1.2 dB.
 
-Settling window (DR-3) and comparator (DR-4)
-    The comparator bench runs clkgen, comp and dacgate with a 49% duty clock (CLK low for 49% of the period) and decides 1 mV at a common mode of 0.50 V and 0.62 V. Figures are for fast mode. The slow-mode runs of the same bench (``signoff sim`` at each corner with ``--at mode=0``) give windows of 243.1 to 243.6 ns, gap margins of 0.83 to 0.90 ns and decision shares of 0.37 to 0.54.
+Settling window (DR-3) and comparator (DR-4, DR-27)
+    The comparator bench runs clkgen, comp and dacgate with a 49% duty clock (CLK low for 49% of the period) and decides 1 mV at a common mode of 0.50 V and 0.62 V, in alternating signs. The decision and the gap are both timed from the fall of P1E, where the gap opens, so the delay from P1E to STROBE through clkgen's NOR counts against the comparator. The bench also reads the latch at the end of every cycle and counts the decisions of the wrong sign (row comp_sign). Figures from ``signoff sim signoff/enscif.toml comp --corner tt,ss_cold,ff_hot --at mode=0,1`` (2026-12-25), fast mode, with the slow-mode figure in parentheses where it differs:
 
     .. list-table::
        :header-rows: 1
@@ -171,27 +171,37 @@ Settling window (DR-3) and comparator (DR-4)
        * - Corner
          - Window, DP or DN rise to P2E fall (ns)
          - Gap (ns)
-         - Decision at 0.50 V / 0.62 V (ns)
+         - P1E fall to STROBE rise (ps)
+         - Decision from P1E fall (ns)
          - Decision over gap
          - Gap margin (ns)
+         - Wrong signs
        * - tt
-         - 29.01
-         - 1.557
-         - 0.652 / 0.567
-         - 0.419
-         - 0.905
+         - 28.97 (243.34)
+         - 1.603
+         - 82
+         - 0.734 (0.737)
+         - 0.458 (0.460)
+         - 0.869 (0.866)
+         - 0
        * - ss_cold
-         - 28.76
-         - 1.790
-         - 0.956 / 0.815
-         - 0.534
-         - 0.834
+         - 28.69 (243.06)
+         - 1.858
+         - 111
+         - 1.069 (1.072)
+         - 0.575 (0.577)
+         - 0.791 (0.787)
+         - 0
        * - ff_hot
-         - 29.18
-         - 1.413
-         - 0.518 / 0.456
-         - 0.366
-         - 0.895
+         - 29.14 (243.52)
+         - 1.452
+         - 62
+         - 0.579 (0.580)
+         - 0.399 (0.400)
+         - 0.872 (0.871)
+         - 0
+
+    Timed from the rise of STROBE, as the bench did before, the decision took 0.515 of the gap at ss_cold. The delay to STROBE takes 0.06 of the gap there, which leaves comp_budget 0.023 under its 0.6.
 
 Wake-up and mode (DR-6, DR-8, DR-12, DR-14, DR-15, DR-20)
     The wake bench starts the whole modulator from its operating point with PD high, releases PD at 0.2 µs into the run's mode, toggles MODE while running at 3 µs, holds PD high for 50 µs with CLK stopped while MODE stays at the other level, releases into the other mode at 54.5 µs, and after a short power-down with MODE back releases into the run's mode at 63.5 µs. The host's CLK follows the MODE pin. Two reference bias cells with the mode wired stand beside the modulator. A second run ramps the supply over 10 µs with PD low and MODE on the pin. From ``signoff sim signoff/enscif.toml wake --corner tt``, ``--corner ss_cold`` and ``--corner ff_hot`` with the supply detector in the bias cell (2026-12-24, second-order gear, trtol = 40, 1 GΩ shunt, the clock-edge time points of benches/edges.spice), all three runs finishing:
@@ -267,19 +277,19 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          - ss_cold_fastrc
          - ff_hot_slowrc
          - ss_cold
-       * - Gap margin at 1 mV (ns)
+       * - Gap margin at 1 mV, from P1E fall (ns)
          - ≥ 0
-         - 0.901
-         - 1.074
-         - 0.901
-         - 0.933
+         - 0.787
+         - 1.000
+         - 0.787
+         - 0.871
          -
-       * - Decision over gap
+       * - Decision from P1E fall over gap
          - ≤ 0.6
-         - 0.516
-         - 0.350
-         - 0.516
-         - 0.357
+         - 0.577
+         - 0.394
+         - 0.577
+         - 0.400
          -
        * - Window, DP or DN rise to P2E fall (ns)
          - ≥ 28
@@ -287,6 +297,13 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          - 28.93
          - 28.69
          - 29.14
+         -
+       * - Decisions of the wrong sign
+         - 0
+         - 0
+         - 0
+         - 0
+         - 0
          -
        * - OTA1 / OTA2 phase margin (deg)
          - ≥ 60
@@ -429,7 +446,7 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          -
          - 0.805 / 0.071, 1.77 / 0.391
 
-    Every row of the specification that these benches judge holds at every crossing, the wake rows and the project's own row bgood_bias included. The wake figures of the four crossings come from ``signoff sim crossings/crossings.toml wake`` with the supply detector in the bias cell (2026-12-24). Before the detector, bgood_bias was missed at ss_cold_typ (6.37 %), ff_hot_low (2.91 %) and ss_cold_fastrc (11.5 %), where BGOOD rose before the supply ramp was over (doc/failures.md). The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold. The loop rows of the table come from the crossing runs before the supply detector. Rerun with the detector and the loop bench's present solver options (2026-12-24), the loop bench's operating points fail at ss_cold_typ in fast mode and at ss_cold_fastrc in slow mode, and the other six runs give phase margins of at least 78.7 degrees (doc/failures.md, signoff/pending). The bias cell's bias-good times come from its own bench at the four crossings with the detector (``signoff sim crossings/crossings.toml bias``, 2026-12-24). In fast mode at ss_cold_typ BGOOD rises 543 ns after release, over the plan's 500 ns (bold above), which costs nothing while the wake rows hold. The other figures come from ``make crossings`` on the repaired circuit (2026-12-23, 20:47 to 21:48 UTC), whose wake runs had the earlier, sparser clock-edge time points. There the wake run at ss_cold_fastrc stopped 1.9 ns after a CLK rise (doc/failures.md). int1 is a schematic in all of them.
+    Every row of the specification that these benches judge holds at every crossing, the wake rows and the project's own row bgood_bias included. The wake figures of the four crossings come from ``signoff sim crossings/crossings.toml wake`` with the supply detector in the bias cell (2026-12-24). Before the detector, bgood_bias was missed at ss_cold_typ (6.37 %), ff_hot_low (2.91 %) and ss_cold_fastrc (11.5 %), where BGOOD rose before the supply ramp was over (doc/failures.md). The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator rows come from ``signoff sim crossings/crossings.toml comp --at mode=0,1`` (2026-12-25), which times the decision from the fall of P1E and counts decisions of the wrong sign, and each figure is the worst of both modes. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold. The loop rows of the table come from the crossing runs before the supply detector. Rerun with the detector and the loop bench's present solver options (2026-12-24), the loop bench's operating points fail at ss_cold_typ in fast mode and at ss_cold_fastrc in slow mode, and the other six runs give phase margins of at least 78.7 degrees (doc/failures.md, signoff/pending). The bias cell's bias-good times come from its own bench at the four crossings with the detector (``signoff sim crossings/crossings.toml bias``, 2026-12-24). In fast mode at ss_cold_typ BGOOD rises 543 ns after release, over the plan's 500 ns (bold above), which costs nothing while the wake rows hold. The other figures come from ``make crossings`` on the repaired circuit (2026-12-23, 20:47 to 21:48 UTC), whose wake runs had the earlier, sparser clock-edge time points. There the wake run at ss_cold_fastrc stopped 1.9 ns after a CLK rise (doc/failures.md). int1 is a schematic in all of them.
 
     The one miss is the plan's gain budget at ff_hot_low in fast mode (bold above), where OTA1 loses 7.5 dB and OTA2 6.3 dB against ff_hot on the 1.26 V supply (doc/failures.md). It stands open, because the fix lies in the OTA cells.
 
