@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed against the specification before the circuit was built. Each finding below names the case that breaks the plan, how serious it is, the fix that went into the plan or the circuit, and the bench or run that covers it in this project. Findings DR-1 to DR-11 come from the review of the plan; DR-12 and DR-13 come from a second reading of the plan and the specification, and DR-14 to DR-20 from the review of the first circuit.
+The plan of the modulator was reviewed against the specification before the circuit was built. Each finding below names the case that breaks the plan, how serious it is, the fix that went into the plan or the circuit, and the bench or run that covers it in this project. Findings DR-1 to DR-11 come from the review of the plan; DR-12 and DR-13 come from a second reading of the plan and the specification, DR-14 to DR-20 from the review of the first circuit, and DR-23, DR-27 and DR-28 from the review of the built specification.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,16 @@ The plan of the modulator was reviewed against the specification before the circ
      - serious
      - Two reference bias cells with the mode wired stand beside the modulator, and each release is judged against the one of the mode on the pin. The bench releases into the other mode after a long power-down and back after a short one.
      - wake: row release_mode (bias at the end of each release, at most 2%)
+   * - DR-23
+     - The model's OTA1 parameters came from the schematic in int1's network, while the sign-off simulates int1's extraction. The summing nodes carry about 540 fF in the extraction against 388 fF of cp1 in the network, so the model and the loop bench judged an OTA1 with lighter loads than the drawn one.
+     - serious
+     - The loop bench and the model's OTA deck carry the wiring of int1's extraction on OTA1 as net totals (summing nodes, fold nodes and their coupling, gain-boost gates, outputs). ota1's schematic stays without them, because it is part of int1's LVS netlist.
+     - loop: pm_ota1 71.3° at ff_hot in fast mode (65.9° before); model: cp1 526 fF at tt and sndr 68.61, 68.59 and 68.16 dB at tt, ss_cold and ff_hot (``signoff sim extra/spectrum.toml spectrum``, 2026-12-25)
+   * - DR-27
+     - The comparator bench timed the decision at 1 mV from the rise of STROBE, while the gap opens at the fall of P1E. STROBE follows P1E by 62 ps at ff_hot, 82 ps at tt and 111 ps at ss_cold, so comp_gap and comp_budget left that delay out, and the decision timed from P1E takes 0.577 of the gap at ss_cold against 0.517 as recorded. The bench also stopped without figures on a decision of the wrong sign, so swapped comparator inputs were caught only by the model bench's whole-modulator run.
+     - minor
+     - The bench times the decision and the gap from the fall of P1E and prints the delay to STROBE. It reads the latch at the end of every cycle, counts the decisions of the wrong sign and still prints every figure. Row comp_sign holds that count at zero, and the planted fault comp_inputs_swapped swaps the gates of the comparator's input pair.
+     - comp: rows comp_gap, comp_budget and comp_sign at every corner in both modes (0.787 ns, 0.577 and no wrong sign at ss_cold in slow mode); the fault comp_inputs_swapped reads 8 wrong signs at tt
 
 Recorded runs
 -------------
@@ -161,6 +171,49 @@ Phase margin and gain (DR-2, DR-5)
          - 44.2
 
     The plan's gain budgets (55 dB for OTA1, 40 dB for OTA2) hold at every corner. The smallest margin is OTA1 at ff_hot in fast mode, 1.2 dB.
+
+    Since then OTA1 carries the wiring of int1's extraction in this bench (DR-23), and the drawn bias cell runs in it. ``signoff sim signoff/enscif.toml loop --corner tt,ss_cold,ff_hot --at mode=0,1`` (2026-12-25) gives these figures, the phase margin being the lower of both networks:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner, mode
+         - OTA1 PM (deg)
+         - OTA1 unity-gain frequency, integrating (MHz)
+         - OTA2 PM (deg)
+         - OTA1 / OTA2 gain at ±0.25 V per side (dB)
+       * - tt, fast
+         - 73.4
+         - 106.3
+         - 80.4
+         - 63.2 / 46.2
+       * - tt, slow
+         - 75.6
+         - 23.8
+         - 80.3
+         - 69.7 / 46.4
+       * - ss_cold, fast
+         - 78.9
+         - 97.5
+         - 80.8
+         - 65.5 / 49.2
+       * - ss_cold, slow
+         - 77.8
+         - 19.9
+         - 80.5
+         - 71.4 / 50.5
+       * - ff_hot, fast
+         - 71.3
+         - 123.1
+         - 78.8
+         - 59.1 / 42.6
+       * - ff_hot, slow
+         - 74.4
+         - 29.3
+         - 79.8
+         - 68.2 / 44.2
+
+    Without the wiring the same tree gave 65.9° for OTA1 at ff_hot in fast mode, at 157.6 MHz. The wiring lowers the unity-gain frequency by about a quarter and moves the gain-boost doublet less.
 
 Settling window (DR-3) and comparator (DR-4, DR-27)
     The comparator bench runs clkgen, comp and dacgate with a 49% duty clock (CLK low for 49% of the period) and decides 1 mV at a common mode of 0.50 V and 0.62 V, in alternating signs. The decision and the gap are both timed from the fall of P1E, where the gap opens, so the delay from P1E to STROBE through clkgen's NOR counts against the comparator. The bench also reads the latch at the end of every cycle and counts the decisions of the wrong sign (row comp_sign). Figures from ``signoff sim signoff/enscif.toml comp --corner tt,ss_cold,ff_hot --at mode=0,1`` (2026-12-25), fast mode, with the slow-mode figure in parentheses where it differs:
