@@ -213,7 +213,7 @@ Phase margin and gain (DR-2, DR-5)
          - 79.8
          - 68.2 / 44.2
 
-    Without the wiring the same tree gave 65.9° for OTA1 at ff_hot in fast mode, at 157.6 MHz. The wiring lowers the unity-gain frequency by about a quarter and moves the gain-boost doublet less.
+    Without the wiring the same tree gave 65.9° for OTA1 at ff_hot in fast mode, at 157.6 MHz. The wiring lowers OTA1's unity-gain frequency by about a fifth, which raises its phase margin at every corner in fast mode.
 
 Settling window (DR-3) and comparator (DR-4, DR-27)
     The comparator bench runs clkgen, comp and dacgate with a 49% duty clock (CLK low for 49% of the period) and decides 1 mV at a common mode of 0.50 V and 0.62 V, in alternating signs. The decision and the gap are both timed from the fall of P1E, where the gap opens, so the delay from P1E to STROBE through clkgen's NOR counts against the comparator. The bench also reads the latch at the end of every cycle and counts the decisions of the wrong sign (row comp_sign). Figures from ``signoff sim signoff/enscif.toml comp --corner tt,ss_cold,ff_hot --at mode=0,1`` (2026-12-25), fast mode, with the slow-mode figure in parentheses where it differs:
