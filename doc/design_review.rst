@@ -360,24 +360,24 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          -
        * - OTA1 / OTA2 phase margin (deg)
          - ≥ 60
-         - 82.2 / 80.0
-         - 78.7 / 79.0
-         - 81.3 / 79.2
-         - 78.7 / 80.2
+         - 76.8 / 80.0
+         - 72.4 / 79.0
+         - 75.6 / 79.2
+         - 72.8 / 80.2
          -
        * - OTA1 gain at ±0.25 V per side, fast / slow (dB)
          - 55 (plan)
-         - 62.2 / 69.4
-         - **48.7** / 63.2
-         - 61.4 / 69.2
-         - 58.7 / 65.2
+         - 64.9 / 71.4
+         - **51.1** / 66.3
+         - 64.1 / 71.3
+         - 61.8 / 68.3
          -
        * - OTA2 gain at ±0.25 V per side, fast / slow (dB)
          - 40 (plan)
-         - 48.9 / 50.7
-         - **36.1** / 42.9
-         - 48.5 / 50.8
-         - 44.2 / 43.9
+         - 48.9 / 50.6
+         - **36.4** / 42.9
+         - 48.6 / 50.7
+         - 44.3 / 43.9
          -
        * - int1 error 28 ns after a full-scale step, schematic (%)
          - ≤ 0.1
@@ -499,9 +499,9 @@ Corner crossings and switch sweep (DR-4, DR-5, DR-6, DR-10)
          -
          - 0.805 / 0.071, 1.77 / 0.391
 
-    Every row of the specification that these benches judge holds at every crossing, the wake rows and the project's own row bgood_bias included. The wake figures of the four crossings come from ``signoff sim crossings/crossings.toml wake`` with the supply detector in the bias cell (2026-12-24). Before the detector, bgood_bias was missed at ss_cold_typ (6.37 %), ff_hot_low (2.91 %) and ss_cold_fastrc (11.5 %), where BGOOD rose before the supply ramp was over (doc/failures.md). The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator rows come from ``signoff sim crossings/crossings.toml comp --at mode=0,1`` (2026-12-25), which times the decision from the fall of P1E and counts decisions of the wrong sign, and each figure is the worst of both modes. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold. The loop rows of the table come from the crossing runs before the supply detector. Rerun with the detector and the loop bench's present solver options (2026-12-24), the loop bench's operating points fail at ss_cold_typ in fast mode and at ss_cold_fastrc in slow mode, and the other six runs give phase margins of at least 78.7 degrees (doc/failures.md, signoff/pending). The bias cell's bias-good times come from its own bench at the four crossings with the detector (``signoff sim crossings/crossings.toml bias``, 2026-12-24). In fast mode at ss_cold_typ BGOOD rises 543 ns after release, over the plan's 500 ns (bold above), which costs nothing while the wake rows hold. The other figures come from ``make crossings`` on the repaired circuit (2026-12-23, 20:47 to 21:48 UTC), whose wake runs had the earlier, sparser clock-edge time points. There the wake run at ss_cold_fastrc stopped 1.9 ns after a CLK rise (doc/failures.md). int1 is a schematic in all of them.
+    Every row of the specification that these benches judge holds at every crossing, the wake rows and the project's own row bgood_bias included. The wake figures of the four crossings come from ``signoff sim crossings/crossings.toml wake`` with the supply detector in the bias cell (2026-12-24). Before the detector, bgood_bias was missed at ss_cold_typ (6.37 %), ff_hot_low (2.91 %) and ss_cold_fastrc (11.5 %), where BGOOD rose before the supply ramp was over (doc/failures.md). The settle row stays not measured, because it judges the drawn int1, so the run ends with exit status 1 and the schematic figures stand in the table. The comparator rows come from ``signoff sim crossings/crossings.toml comp --at mode=0,1`` (2026-12-25), which times the decision from the fall of P1E and counts decisions of the wrong sign, and each figure is the worst of both modes. The comparator bench holds no resistor or capacitor of the kit, so its figures at ss_cold_typ and ss_cold_fastrc equal those at ss_cold. The loop rows come from ``signoff sim crossings/crossings.toml loop --at mode=0,1`` (2026-12-25), with the drawn bias cell and int1's wiring on OTA1 (DR-23), in which every operating point of all eight runs converged. The run of 2026-12-24, before the wiring, had failed every homotopy at ss_cold_typ in fast mode and at ss_cold_fastrc in slow mode (doc/failures.md). The bias cell's bias-good times come from its own bench at the four crossings with the detector (``signoff sim crossings/crossings.toml bias``, 2026-12-24). In fast mode at ss_cold_typ BGOOD rises 543 ns after release, over the plan's 500 ns (bold above), which costs nothing while the wake rows hold. The other figures come from ``make crossings`` on the repaired circuit (2026-12-23, 20:47 to 21:48 UTC), whose wake runs had the earlier, sparser clock-edge time points. There the wake run at ss_cold_fastrc stopped 1.9 ns after a CLK rise (doc/failures.md). int1 is a schematic in all of them.
 
-    The one miss is the plan's gain budget at ff_hot_low in fast mode (bold above), where OTA1 loses 7.5 dB and OTA2 6.3 dB against ff_hot on the 1.26 V supply (doc/failures.md). It stands open, because the fix lies in the OTA cells.
+    The one miss is the plan's gain budget at ff_hot_low in fast mode (bold above), where OTA1 loses 8.0 dB and OTA2 6.2 dB against ff_hot on the 1.26 V supply (doc/failures.md). It stands open, because the fix lies in the OTA cells.
 
     The CMFB control-side NMOS reads 42.7 kΩ at 0.50 V and 856 kΩ at 0.60 V at ss_cold. Against the 60 fF sense capacitor that would be 2.6 ns and 51 ns, and a fast-mode phase lasts about 29 ns (half of the 62.5 ns period less the gap), so the switch would not settle within a phase at 0.60 V. The switch only passes the CMFB reference, though, and VBN and CMREF read 0.35 V at ss_cold in fast mode. There the switch reads 7.5 kΩ, and the measured time constant into the sense capacitor is 0.50 ns in ota1 and 0.57 ns in ota2, about a sixtieth of the phase. Over the seven corners of both configurations in both modes (``signoff sim crossings/crossings.toml switches --corner tt,ss_cold,ff_hot,ss_cold_typ,ff_hot_low,ss_cold_fastrc,ff_hot_slowrc --at mode=0,1 --samples 0 -j 2``, run of 2026-12-23), the references are highest at ss_cold_fastrc in fast mode (VBN 0.364 V), where the time constant is 0.44 ns in ota1 and 0.51 ns in ota2.
 
