@@ -45,11 +45,29 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 
 .control
 set num_threads=1
-save v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-let tstep = tclk_c/64
-tran $&tstep $&tstop_c 0 $&tmax_c
 set wr_singlescale
 set wr_vecnames
+save v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+let tstep = tclk_c/64
+
+* Write the table every 512 cycles and once more at the end, so that a run
+* that stops or is killed keeps the cycles it has; sine_post.py counts them
+* and fails a short record.
+let tpart = 512*tclk_c
+let tnext = tpart
+stop when time > $&tnext
+tran $&tstep $&tstop_c 0 $&tmax_c
+let tlast = time[length(time) - 1]
+while tlast >= tnext
+  wrdata sine.dat v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+  echo "sine: table written to $&tlast s"
+  delete all
+  let tnext = tnext + tpart
+  stop when time > $&tnext
+  resume
+  let tlast = time[length(time) - 1]
+end
 wrdata sine.dat v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+echo "sine: the transient reached $&tlast s of $&tstop_c s"
 .endc
 .end

@@ -31,14 +31,11 @@ class Run:
     v2: list        # v2[n], loop units, at the end of P1 of cycle n
 
 
-def extract(table, vdd, cycles, guard=1e-9):
-    """Cut a bench table into cycles from the first P1 and read y, v1 and v2."""
+def _cycle_starts(table, vdd):
+    """CLK rises and falls, the period and the index of the rise that starts the first P1."""
     time = column(table, "time")
     clk = column(table, "v(clk)")
     p1 = column(table, "v(xdut.p1)")
-    bit = column(table, "v(bit)")
-    out1 = [p - n for p, n in zip(column(table, "v(xdut.out1p)"), column(table, "v(xdut.out1n)"))]
-    out2 = [p - n for p, n in zip(column(table, "v(xdut.out2p)"), column(table, "v(xdut.out2n)"))]
 
     half = vdd / 2
     p1_rises = crossings(time, p1, half)
@@ -55,7 +52,24 @@ def extract(table, vdd, cycles, guard=1e-9):
     starts = [t for t in rises if abs(p1_rises[0] - t) < period / 4]
     if not starts:
         raise TableError("no CLK rise within a quarter period of the first P1")
-    first = rises.index(starts[0])
+    return rises, falls, period, rises.index(starts[0])
+
+
+def cycles_held(table, vdd):
+    """Whole cycles in the table from the first P1, each with the CLK rise that ends it."""
+    rises, _, _, first = _cycle_starts(table, vdd)
+    return len(rises) - first - 1
+
+
+def extract(table, vdd, cycles, guard=1e-9):
+    """Cut a bench table into cycles from the first P1 and read y, v1 and v2."""
+    time = column(table, "time")
+    bit = column(table, "v(bit)")
+    out1 = [p - n for p, n in zip(column(table, "v(xdut.out1p)"), column(table, "v(xdut.out1n)"))]
+    out2 = [p - n for p, n in zip(column(table, "v(xdut.out2p)"), column(table, "v(xdut.out2n)"))]
+
+    half = vdd / 2
+    rises, falls, period, first = _cycle_starts(table, vdd)
     if len(rises) < first + cycles + 1:
         raise TableError(f"the run holds {len(rises) - first - 1} cycles after the first P1, "
                          f"{cycles} are needed")
