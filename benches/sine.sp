@@ -51,8 +51,8 @@ save v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.o
 let tstep = tclk_c/64
 
 * Write the table every 512 cycles and once more at the end, so that a run
-* that stops or is killed keeps the cycles it has; sine_post.py counts them
-* and fails a short record.
+* that stops or is killed keeps the cycles it has. sine_post.py counts them
+* and fails a record that is short.
 let tpart = 512*tclk_c
 let tnext = tpart
 stop when time > $&tnext
