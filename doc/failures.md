@@ -80,6 +80,14 @@ The cause of the stops of the two entries above was found on a deck that stopped
 
 In the fresh-clone sign-off run of 0f336a1 (2026-12-24), the first with both extractions in every bench, the mod run at ff_hot in slow mode stopped at 99.9 µs with 'timestep too small, trouble with node vdd', the NaN of the notes above, and the loop bench at ss_cold in slow mode failed every homotopy at the operating point of P1 after the CMFB step, and then at the operating points of the AC runs in P1. Both ran on the schematics before. The loop deck of that run, rerun by hand with only that operating point's reltol changed, converged at 1e-3 and at 1e-5 to the same solution (23.4 µA in OTA2, 0.84 mV of common-mode offset), and failed at 1e-4. With a 0.1 GΩ shunt it converged to a wrong one (OTA2's output common mode 0.59 V off). P1 of the loop bench now runs at reltol = 1e-5, and `signoff sim signoff/enscif.toml loop` at the three corners in both modes gives every figure (pm_ota1 65.9° at ff_hot in fast mode, pm_ota2 78.8°). The mod bench runs slow mode at reltol = 1e-4, which passed such stops before at about twice the run time; fast mode stays at 1e-3.
 
+### A long sine run stopped where a step crossed the comparator's decision
+
+A sine run at ff_hot with a -3 dBFS tone (`signoff sim extra/sine.toml sine --corner ff_hot --samples 0 --at mode=1 --at amp=0.7079 -j 1`, 2026-12-25, with the clock-edge breakpoints every 0.2 ns) stopped at 96.860 µs, 0.65 ns after a CLK fall and 1,539 cycles after the first P1, with 'timestep too small, trouble with node vdd'. The deck was rerun by hand under gdb with floating-point traps armed from 96.80 µs, and the solution handed to the OSDI models was logged at every Newton iteration. The comparator was deciding late on about 17 mV, and SP - SN had tripled over the last accepted step of 39 ps, a regeneration time constant of about 35 ps. ngspice doubled the step to 77 ps. In the first Newton iteration of that step the latch nodes left the rails by kilovolts (SNB -2.3 kV, SP -1.2 kV, SN +0.9 kV), while P1 did not move. The supply and the integrators followed, and in the 21st iteration the kit's MOS model took the square root of a negative number in OTA1, the first NaN. Every retry started from that iterate and failed.
+
+Two faults combine. ngspice retries a rejected step from the failed iterate, and the OSDI model limits no terminal voltage, so a Newton run that fails is never recovered. benches/nan_case.sp shows this on the comparator alone, started from its recorded state (`signoff sim extra/nan_case.toml nan_case --corner ff_hot --samples 0 -j 1`). Steps of 9 ps and 40 ps keep the decision (SP - SN = +0.39 V and +0.74 V). A 71 ps step fails and is retried at 8.9 ps, which gives -0.55 V, against +0.39 V for the same step taken from the accepted point. The 77 ps step of the modulator run gives -0.62 V directly. The benches' step control lets such steps happen. ngspice judges each device charge's truncation error against reltol times the larger of the charge and chgtol (1e-14 C by default), and every charge in the comparator is a few femtocoulombs. With trtol = 40 the step grows across a decision to twice its regeneration time constant.
+
+Over 139 cycles of the same deck, the longest step taken while the latch regenerated was 70 ps, and 143 steps let |SN - SP| grow more than threefold. With chgtol = 1e-17 these were 40 ps and 69 steps, at 1.7 times the time points. With the default trtol as well they were 16.7 ps and 37 steps, at 3.1 times (10 µs runs, 2026-12-25). Neither removes the hazard, and the cure belongs in ngspice, so the stop stands in signoff/pending (nan_stop). The sine bench now writes its table every 512 cycles, and tools/sine_post.py fails a record of fewer than 4,160 cycles. On the stopped run it reports 1,539 cycles.
+
 ### The loop bench's operating point failed at ss_cold in slow mode
 
 In a fresh-clone CI run of the repaired circuit, the third operating point of the loop bench at ss_cold in slow mode (after the level shifts of the CMFB loops are trimmed from the second) failed dynamic and true gmin stepping, source stepping and the transient fallback, with NaN at every node, and the rows pm_ota1 and pm_ota2 had no value. The level shifts were sane (0.168 V and 0.178 V). A 1 TΩ shunt on every node, a gmin of 1e-11 or a reltol of 1e-4 each let it converge, to the same point within 0.003 µA of supply current, so the fault lies in the homotopy's path, not in the circuit. The bench then carried the 1 TΩ shunt. Once the bias cell had its supply detector, the next fresh-clone CI run failed the same way at the operating point with OTA1's output driven to +0.25 V per side, at ss_cold in slow mode again, and a .nodeset on the bias core, larger iteration limits or stepping the output in four parts did not help, because ngspice starts every operating point afresh. A 1 GΩ shunt converged that run but then the same operating point failed in fast mode. The bench now carries the 1 GΩ shunt and reltol = 1e-4, which converge both ss_cold runs, and all six loop runs at tt, ss_cold and ff_hot in both modes give their figures (``signoff sim signoff/enscif.toml loop``, 2026-12-24). The shunt moves OTA1's swing gain at ss_cold in slow mode by 0.4 dB and its phase margin by 0.003 degrees. The fix is not complete: at the crossings the same kind of operating point still fails at ss_cold_typ in fast mode and at ss_cold_fastrc in slow mode (``signoff sim crossings/crossings.toml loop``, 2026-12-24), while the other six crossing runs converge with phase margins of at least 78.7 degrees. A cure at the source needs an operating point that does not start from nothing, which ngspice's op command does not offer, or a bias cell whose DC solution the homotopies find more easily. Once the loop bench carried the wiring of int1's extraction on OTA1, every operating point of the eight crossing runs converged (``signoff sim crossings/crossings.toml loop --at mode=0,1``, 2026-12-25). That shows the fragility of the homotopy path rather than a cure.
