@@ -17,9 +17,11 @@
 .param tstop={tpd + twake + 292*tclk}
 .csparam tclk_c={tclk}
 
-* Limit the step to 1.25 ns in fast mode and 5 ns in slow mode. With longer
-* steps into the switching edges the Newton solution often turns NaN.
-.csparam tmax_c={mode > 0.5 ? tclk/50 : tclk/100}
+* Limit the step to 2.5 ns in fast mode and 20 ns in slow mode, where only
+* the OTAs settle. benches/edges.spice holds it short at the clock edges and
+* through the wake-up, to about 1.2 ns in fast mode and 0.3 ns in slow mode.
+.param tmax={tclk/25}
+.csparam tmax_c={tmax}
 .csparam tstop_c={tstop}
 
 * host sources
@@ -30,7 +32,8 @@ vrefps vrefps 0 {vcm0 + fs/2}
 vrefns vrefns 0 {vcm0 - fs/2}
 vcms vcms 0 {vcm0}
 vclks clks 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2 - 200p} {tclk})
-xedges 0 edgebreaks tdel={tclk/4} tper={tclk}
+xedges 0 edgesteps tdel={tclk/4} tper={tclk} hmax={tmax}
+xwake 0 stepwindow start={tpd} length={twake} step={mode > 0.5 ? 1n : 0.25n} hmax={tmax}
 vmodes modes 0 {mode*vdd}
 vpds pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 200p} 0)
 
@@ -46,21 +49,13 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk mode pd bit enscif
 * alike on both sides.
 * trtol=40 lets the step grow between edges, where only the OTAs settle
 * slowly; with second-order gear it left the loop figures within 2%.
-* The stops at clock edges came from steps that crossed clkgen's chain at
-* once, and the time points of benches/edges.spice keep them short there.
+* The stops at clock edges came from steps that ran into clkgen's chain,
+* and benches/edges.spice keeps the step short there. Its reltol and trtol
+* follow these.
 .options method=gear reltol=1e-3 trtol=40 rshunt=1e9
-
-* With int1 and bias drawn, the slow-mode run at ff_hot stopped at 99.9 us
-* with 'timestep too small, trouble with node vdd' (a NaN, as in the stops
-* of doc/failures.md); slow mode runs at reltol = 1e-4, which passes such
-* stops at about twice the run time
-.csparam slow_c={mode > 0.5 ? 0 : 1}
 
 .control
 set num_threads=1
-if slow_c > 0.5
-  option reltol=1e-4
-end
 save v(xin) v(clk) v(xdut.p1) v(bit) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 let tstep = tclk_c/64
 tran $&tstep $&tstop_c 0 $&tmax_c

@@ -20,7 +20,9 @@
 .param twake={mode > 0.5 ? 1u : 8u}
 .param tstop={tpd + twake + (settle + cycles + 4)*tclk}
 .csparam tclk_c={tclk}
-.csparam tmax_c={mode > 0.5 ? tclk/50 : tclk/100}
+* Step limits as in the mod bench
+.param tmax={tclk/25}
+.csparam tmax_c={tmax}
 .csparam tstop_c={tstop}
 
 * host sources
@@ -31,7 +33,8 @@ vrefps vrefps 0 {vcm0 + fs/2}
 vrefns vrefns 0 {vcm0 - fs/2}
 vcms vcms 0 {vcm0}
 vclks clks 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2 - 200p} {tclk})
-xedges 0 edgebreaks tdel={tclk/4} tper={tclk}
+xedges 0 edgesteps tdel={tclk/4} tper={tclk} hmax={tmax}
+xwake 0 stepwindow start={tpd} length={twake} step={mode > 0.5 ? 1n : 0.25n} hmax={tmax}
 vmodes modes 0 {mode*vdd}
 vpds pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 200p} 0)
 vxin xin 0 sin(0 {amp} {ftone})

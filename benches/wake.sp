@@ -12,9 +12,11 @@
 .param xin=0.25
 .csparam tclk_c={tclk}
 
-* Limit the step to 1.25 ns in fast mode and 5 ns in slow mode. With longer
-* steps into the switching edges the Newton solution often turns NaN.
-.csparam tmax_c={mode > 0.5 ? tclk/50 : tclk/100}
+* Limit the step to 1.25 ns in fast mode and 5 ns in slow mode, since PD,
+* MODE and the supply change at times of their own here.
+* benches/edges.spice holds it shorter at the clock edges.
+.param tmax={mode > 0.5 ? tclk/50 : tclk/100}
+.csparam tmax_c={tmax}
 .csparam vdd_c={vdd}
 .csparam mode_c={mode}
 
@@ -36,16 +38,16 @@ vrefns vrefns 0 {vcm0 - fs/2}
 vcms vcms 0 {vcm0}
 vckfast ckfast 0 pulse(0 {vdd} {tfast/4} 200p 200p {tfast/2 - 200p} {tfast})
 vckslow ckslow 0 pulse(0 {vdd} {tslow/4} 200p 200p {tslow/2 - 200p} {tslow})
-* Time points after the edges of the clock that runs: the run's mode up to
+* Short steps after the edges of the clock that runs: the run's mode up to
 * 13.3 us (the supply-ramp run starts its clocks 10 us late, a whole number
 * of periods) and from 62.9 us, the other mode from 2.9 to 5.1 us and from
-* 54.3 to 63.1 us. Time points on a stopped clock only cost time.
+* 54.3 to 63.1 us. Short steps on a stopped clock only cost time.
 .param trun={mode > 0.5 ? tfast : tslow}
 .param toth={mode > 0.5 ? tslow : tfast}
-xedgea 0 edgebreaks tdel={trun/4} tper={trun} np={ceil(13.3u/trun)}
-xedgeb 0 edgebreaks tdel={floor(62.9u/trun)*trun + trun/4} tper={trun} np={ceil(3.5u/trun) + 1}
-xedgec 0 edgebreaks tdel={floor(2.9u/toth)*toth + toth/4} tper={toth} np={ceil(2.2u/toth) + 1}
-xedged 0 edgebreaks tdel={floor(54.3u/toth)*toth + toth/4} tper={toth} np={ceil(8.8u/toth) + 1}
+xedgea 0 edgesteps tdel={trun/4} tper={trun} np={ceil(13.3u/trun)} hmax={tmax} reltol=1e-4
+xedgeb 0 edgesteps tdel={floor(62.9u/trun)*trun + trun/4} tper={trun} np={ceil(3.5u/trun) + 1} hmax={tmax} reltol=1e-4
+xedgec 0 edgesteps tdel={floor(2.9u/toth)*toth + toth/4} tper={toth} np={ceil(2.2u/toth) + 1} hmax={tmax} reltol=1e-4
+xedged 0 edgesteps tdel={floor(54.3u/toth)*toth + toth/4} tper={toth} np={ceil(8.8u/toth) + 1} hmax={tmax} reltol=1e-4
 vclkon clkon 0 pwl(0 1 5u 1 5.0002u 0 54.4u 0 54.4002u 1)
 bclks clks 0 v = v(clkon)*(v(modes) > {vdd/2} ? v(ckfast) : v(ckslow))
 vmodes modes 0 pwl(0 {mode*vdd} 3u {mode*vdd} 3.0002u {(1 - mode)*vdd}
@@ -86,8 +88,9 @@ xibcopy ibcopy xdut.ib1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
 * alike on both sides.
 * trtol=40 lets the step grow between edges, where only the OTAs settle
 * slowly; with second-order gear it left the loop figures within 2%.
-* The stops at clock edges came from steps that crossed clkgen's chain at
-* once, and the time points of benches/edges.spice keep them short there.
+* The stops at clock edges came from steps that ran into clkgen's chain,
+* and benches/edges.spice keeps the step short there. Its reltol and trtol
+* follow these.
 * With the drawn int1 the run at tt stopped the same way at 7.82 us, in
 * power-down with the clock stopped, at reltol=1e-3, so this bench runs at
 * reltol=1e-4.

@@ -80,6 +80,14 @@ The cause of the stops of the two entries above was found on a deck that stopped
 
 In the fresh-clone sign-off run of 0f336a1 (2026-12-24), the first with both extractions in every bench, the mod run at ff_hot in slow mode stopped at 99.9 µs with 'timestep too small, trouble with node vdd', the NaN of the notes above, and the loop bench at ss_cold in slow mode failed every homotopy at the operating point of P1 after the CMFB step, and then at the operating points of the AC runs in P1. Both ran on the schematics before. The loop deck of that run, rerun by hand with only that operating point's reltol changed, converged at 1e-3 and at 1e-5 to the same solution (23.4 µA in OTA2, 0.84 mV of common-mode offset), and failed at 1e-4. With a 0.1 GΩ shunt it converged to a wrong one (OTA2's output common mode 0.59 V off). P1 of the loop bench now runs at reltol = 1e-5, and `signoff sim signoff/enscif.toml loop` at the three corners in both modes gives every figure (pm_ota1 65.9° at ff_hot in fast mode, pm_ota2 78.8°). The mod bench runs slow mode at reltol = 1e-4, which passed such stops before at about twice the run time; fast mode stays at 1e-3.
 
+### Slow mode stopped at ff_hot at reltol = 1e-3, and the clock-edge breakpoints cost most of the run time
+
+The deck of the mod run at ff_hot in slow mode, rerun at reltol = 1e-3 with the breakpoints every 0.2 ns after each CLK edge, stopped at 99.876 µs, 0.6 ns after a CLK fall, with 'timestep too small, trouble with node vdd' (rerun by hand from `signoff sim signoff/enscif.toml mod --corner ff_hot --at mode=0`, 2026-12-25). After the corner at 0.5 ns the step had doubled from 4.8 ps to 39 ps, and the next step, of up to 77 ps, ran into the fall of P1, the rise of P1B and the comparator's SR latch, which all switch between 0.50 and 0.72 ns after a CLK fall at ff_hot. At reltol = 1e-4 the truncation-error control had kept the step shorter there, at about twice the run time. The breakpoints were also most of the time points: each corner cut the step to a tenth and reset the integration order, so the steps after each edge started at a few picoseconds and never settled.
+
+benches/edges.spice now holds the step through a window after each edge with the truncation-error control instead. Three unloaded capacitors are driven by a sine whose phase advances by about a radian in the step wanted, so their charge alone limits the step, to about 50 ps for the first 2.5 ns after each edge and about 100 ps to 3.3 ns. The step across each P1 edge was at most 53 ps at all three corners in fast mode, against up to 46 ps for P1 and 70 ps for P2E with the breakpoints at tt. Two things had to be added after trial runs. The controller cannot see a window coming: with the sine alone, a run at tt stepped 0.44 ns across the fall of P2E, and a slow-mode run at ff_hot stopped at 19.125 µs, exactly at a CLK rise, after steps of 10 ns and 9.4 ns. In both, ngspice had not renewed the CLK source's own breakpoints and the sine had not shortened the step, because a step of several radians of the sine shows no large derivative. A breakpoint 0.15 ns before each edge now makes the step start short at the window. And slow-mode runs stopped in the wake-up, where clkgen's reset ends when bias-good rises, at a time that no window covers: at tt at 3.08 µs with steps of 2 to 7 ns, and at ss_cold at 5.88 µs with the step held to about 1.2 ns. From PD release to the end of the wake-up time the step is now held to about 1.2 ns in fast mode, as the 1.25 ns step limit had done before, and to about 0.3 ns in slow mode. An attempt to run the slow-mode wake-up alone at reltol = 1e-4 failed, because ngspice keeps the old reltol when a stopped transient is resumed.
+
+Outside the windows the step limit is now 2.5 ns in fast mode and 20 ns in slow mode, where only the OTAs settle. With 5 ns in fast mode the loop figures at tt doubled (loop2_err_fs 0.043 against 0.022), because the loop equations are read from the last table point before their instant, so fast mode keeps 2.5 ns. Slow mode runs at reltol = 1e-3 again.
+
 ### The loop bench's operating point failed at ss_cold in slow mode
 
 In a fresh-clone CI run of the repaired circuit, the third operating point of the loop bench at ss_cold in slow mode (after the level shifts of the CMFB loops are trimmed from the second) failed dynamic and true gmin stepping, source stepping and the transient fallback, with NaN at every node, and the rows pm_ota1 and pm_ota2 had no value. The level shifts were sane (0.168 V and 0.178 V). A 1 TΩ shunt on every node, a gmin of 1e-11 or a reltol of 1e-4 each let it converge, to the same point within 0.003 µA of supply current, so the fault lies in the homotopy's path, not in the circuit. The bench then carried the 1 TΩ shunt. Once the bias cell had its supply detector, the next fresh-clone CI run failed the same way at the operating point with OTA1's output driven to +0.25 V per side, at ss_cold in slow mode again, and a .nodeset on the bias core, larger iteration limits or stepping the output in four parts did not help, because ngspice starts every operating point afresh. A 1 GΩ shunt converged that run but then the same operating point failed in fast mode. The bench now carries the 1 GΩ shunt and reltol = 1e-4, which converge both ss_cold runs, and all six loop runs at tt, ss_cold and ff_hot in both modes give their figures (``signoff sim signoff/enscif.toml loop``, 2026-12-24). The shunt moves OTA1's swing gain at ss_cold in slow mode by 0.4 dB and its phase margin by 0.003 degrees. The fix is not complete: at the crossings the same kind of operating point still fails at ss_cold_typ in fast mode and at ss_cold_fastrc in slow mode (``signoff sim crossings/crossings.toml loop``, 2026-12-24), while the other six crossing runs converge with phase margins of at least 78.7 degrees. It stands in signoff/pending. A cure at the source needs an operating point that does not start from nothing, which ngspice's op command does not offer, or a bias cell whose DC solution the homotopies find more easily.
