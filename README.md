@@ -69,7 +69,7 @@ The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 
 
 The drawn area of int1 is 70,192 µm² and that of bias 14,857 µm² (the sign-off run of d107ed0). The rest of the modulator (int2, clkgen, comp, dacgate) is not drawn, so its area is not known yet.
 
-In the sign-off run of d107ed0 (fresh clone, eight cores, 2026-12-24) the rows of signoff/enscif.toml took 57 minutes (3,426 s), with signoff/int1.toml beside them, and the planted faults take about 25 more (1,488 s in the run of 392500d), so a whole CI run takes about 85 minutes. That is over the 30 minutes that CI aims at. The twelve whole-modulator runs, sharing the cores, had all ended about 31 minutes after they started, and slow mode now runs at reltol = 1e-4 (signoff/pending, run_time).
+In the sign-off run of d107ed0 (fresh clone, eight cores, 2026-12-24) the rows of signoff/enscif.toml took 57 minutes (3,426 s), with signoff/int1.toml beside them, and the planted faults take about 25 more (1,488 s in the run of 392500d), so a whole CI run takes about 85 minutes. That is over the 30 minutes that CI aims at. The twelve whole-modulator runs, sharing the cores, had all ended about 31 minutes after they started (signoff/pending, run_time). The clock-edge breakpoints of those runs have since given way to step windows held by the truncation-error control, and slow mode runs at reltol = 1e-3 again (doc/failures.md). With four runs on the eight cores a mod run then took 7.5 to 8.4 minutes of CPU, against 11.4 minutes for the fast-mode run at tt with the breakpoints under a similar load (`signoff sim` and its deck rerun by hand, 2026-12-25).
 
 ## Running it
 

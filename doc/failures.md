@@ -82,11 +82,13 @@ In the fresh-clone sign-off run of 0f336a1 (2026-12-24), the first with both ext
 
 ### Slow mode stopped at ff_hot at reltol = 1e-3, and the clock-edge breakpoints cost most of the run time
 
-The deck of the mod run at ff_hot in slow mode, rerun at reltol = 1e-3 with the breakpoints every 0.2 ns after each CLK edge, stopped at 99.876 µs, 0.6 ns after a CLK fall, with 'timestep too small, trouble with node vdd' (rerun by hand from `signoff sim signoff/enscif.toml mod --corner ff_hot --at mode=0`, 2026-12-25). After the corner at 0.5 ns the step had doubled from 4.8 ps to 39 ps, and the next step, of up to 77 ps, ran into the fall of P1, the rise of P1B and the comparator's SR latch, which all switch between 0.50 and 0.72 ns after a CLK fall at ff_hot. At reltol = 1e-4 the truncation-error control had kept the step shorter there, at about twice the run time. The breakpoints were also most of the time points: each corner cut the step to a tenth and reset the integration order, so the steps after each edge started at a few picoseconds and never settled.
+The deck of the mod run at ff_hot in slow mode, rerun at reltol = 1e-3 with the breakpoints every 0.2 ns after each CLK edge, stopped at 99.876 µs, 0.6 ns after a CLK fall, with 'timestep too small, trouble with node vdd' (rerun by hand from `signoff sim signoff/enscif.toml mod --corner ff_hot --at mode=0`, 2026-12-25). After the corner at 0.5 ns the step had doubled from 4.8 ps to 39 ps, and the next step, of up to 77 ps, ran into the fall of P1, the rise of P1B and the comparator's SR latch, which all switch between 0.50 and 0.72 ns after a CLK fall at ff_hot. At reltol = 1e-4 the same deck had run to its end, with twice the time points (153,895 table rows). The breakpoints were also most of the time points: each corner cut the step to a tenth and reset the integration order, so the steps after each edge started at a few picoseconds and never settled.
 
-benches/edges.spice now holds the step through a window after each edge with the truncation-error control instead. Three unloaded capacitors are driven by a sine whose phase advances by about a radian in the step wanted, so their charge alone limits the step, to about 50 ps for the first 2.5 ns after each edge and about 100 ps to 3.3 ns. The step across each P1 edge was at most 53 ps at all three corners in fast mode, against up to 46 ps for P1 and 70 ps for P2E with the breakpoints at tt. Two things had to be added after trial runs. The controller cannot see a window coming: with the sine alone, a run at tt stepped 0.44 ns across the fall of P2E, and a slow-mode run at ff_hot stopped at 19.125 µs, exactly at a CLK rise, after steps of 10 ns and 9.4 ns. In both, ngspice had not renewed the CLK source's own breakpoints and the sine had not shortened the step, because a step of several radians of the sine shows no large derivative. A breakpoint 0.15 ns before each edge now makes the step start short at the window. And slow-mode runs stopped in the wake-up, where clkgen's reset ends when bias-good rises, at a time that no window covers: at tt at 3.08 µs with steps of 2 to 7 ns, and at ss_cold at 5.88 µs with the step held to about 1.2 ns. From PD release to the end of the wake-up time the step is now held to about 1.2 ns in fast mode, as the 1.25 ns step limit had done before, and to about 0.3 ns in slow mode. An attempt to run the slow-mode wake-up alone at reltol = 1e-4 failed, because ngspice keeps the old reltol when a stopped transient is resumed.
+benches/edges.spice now holds the step through a window after each edge with the truncation-error control instead. Three unloaded capacitors are driven by a sine whose phase advances by about a radian in the step wanted, so their charge alone limits the step, to about 50 ps for the first 2.5 ns after each edge and about 100 ps to 3.3 ns. The step across each P1 edge was at most 53 ps at all three corners in fast mode, against up to 46 ps for P1 and 70 ps for P2E with the breakpoints at tt. Two things had to be added after trial runs. The controller cannot see a window coming: with the sine alone, a run at tt stepped 0.44 ns across the fall of P2E, and a slow-mode run at ff_hot stopped at 19.125 µs, exactly at a CLK rise, after steps of 10 ns and 9.4 ns. In the first, ngspice had not renewed the CLK source's breakpoint at the end of the rise. In both, the sine had not shortened the step, because a step of several radians of the sine shows no large derivative. A breakpoint 0.15 ns before each edge now makes the step start short at the window. And slow-mode runs stopped in the wake-up, where clkgen's reset ends when bias-good rises, at a time that no window covers: at tt at 3.08 µs with steps of 2 to 7 ns, and at ss_cold at 5.88 µs with the step held to about 1.2 ns. From PD release to the end of the wake-up time the step is now held to about 1.2 ns in fast mode, as the 1.25 ns step limit had done before, and to about 0.3 ns in slow mode. An attempt to run the slow-mode wake-up alone at reltol = 1e-4 failed, because ngspice keeps the old reltol when a stopped transient is resumed.
 
 Outside the windows the step limit is now 2.5 ns in fast mode and 20 ns in slow mode, where only the OTAs settle. With 5 ns in fast mode the loop figures at tt doubled (loop2_err_fs 0.043 against 0.022), because the loop equations are read from the last table point before their instant, so fast mode keeps 2.5 ns. Slow mode runs at reltol = 1e-3 again.
+
+With these settings every run of the following went to its end (`signoff sim`, 2026-12-25, int1 and bias drawn): the mod bench at tt, ss_cold and ff_hot in both modes, the slow-mode runs at ff_hot and ss_cold among them, the nominal and six mismatch samples at tt in fast mode, and the wake bench at tt, ss_cold, ff_hot and the crossing ss_cold_fastrc. Every density error of the corner runs stayed 0 and every blocks_off of them 0, and the loop figures moved by at most 0.005 FS against the limit of 0.1 FS (loop2_err_fs from 0.041 to 0.037 at ss_cold and from 0.020 to 0.024 at ff_hot, both in fast mode). The samples' offsets stayed within 0.05 mV of the sign-off run's, and samples 2 and 3 read one bit of density off (0.0078 FS) where the sign-off run had read none. Any change of the time points moves the phase of the 0.25 FS bit pattern, so single samples of v1 and such counts move with it. With four runs on the eight cores a mod run took 7.5 to 7.7 minutes of CPU in fast mode and 8.3 to 8.4 minutes in slow mode, against 11.4 minutes for the fast-mode run at tt with the breakpoints under a similar load. The wake runs still took 21 to 23 minutes, because more than half of their time points fall in the 49 µs with the clock stopped, at the wake bench's own 1.25 ns step limit and reltol = 1e-4.
 
 ### The loop bench's operating point failed at ss_cold in slow mode
 
