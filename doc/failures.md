@@ -84,7 +84,7 @@ In the fresh-clone sign-off run of 0f336a1 (2026-12-24), the first with both ext
 
 The deck of the mod run at ff_hot in slow mode, rerun at reltol = 1e-3 with the breakpoints every 0.2 ns after each CLK edge, stopped at 99.876 µs, 0.6 ns after a CLK fall, with 'timestep too small, trouble with node vdd' (rerun by hand from `signoff sim signoff/enscif.toml mod --corner ff_hot --at mode=0`, 2026-12-25). After the corner at 0.5 ns the step had doubled from 4.8 ps to 39 ps, and the next step, of up to 77 ps, ran into the fall of P1, the rise of P1B and the comparator's SR latch, which all switch between 0.50 and 0.72 ns after a CLK fall at ff_hot. At reltol = 1e-4 the same deck had run to its end, with twice the time points (153,895 table rows). The breakpoints were also most of the time points: each corner cut the step to a tenth and reset the integration order, so the steps after each edge started at a few picoseconds and never settled.
 
-benches/edges.spice now holds the step through a window after each edge with the truncation-error control instead. Three unloaded capacitors are driven by a sine whose phase advances by about a radian in the step wanted, so their charge alone limits the step, to about 50 ps for the first 2.5 ns after each edge and about 100 ps to 3.3 ns. The step across each P1 edge was at most 53 ps at all three corners in fast mode, against up to 46 ps for P1 and 70 ps for P2E with the breakpoints at tt. Two things had to be added after trial runs. The controller cannot see a window coming: with the sine alone, a run at tt stepped 0.44 ns across the fall of P2E, and a slow-mode run at ff_hot stopped at 19.125 µs, exactly at a CLK rise, after steps of 10 ns and 9.4 ns. In the first, ngspice had not renewed the CLK source's breakpoint at the end of the rise. In both, the sine had not shortened the step, because a step of several radians of the sine shows no large derivative. A breakpoint 0.15 ns before each edge now makes the step start short at the window. And slow-mode runs stopped in the wake-up, where clkgen's reset ends when bias-good rises, at a time that no window covers: at tt at 3.08 µs with steps of 2 to 7 ns, and at ss_cold at 5.88 µs with the step held to about 1.2 ns. From PD release to the end of the wake-up time the step is now held to about 1.2 ns in fast mode, as the 1.25 ns step limit had done before, and to about 0.3 ns in slow mode. An attempt to run the slow-mode wake-up alone at reltol = 1e-4 failed, because ngspice keeps the old reltol when a stopped transient is resumed.
+benches/edges.spice now holds the step through a window after each edge with the truncation-error control instead. Three unloaded capacitors are driven by a sine whose phase advances by about a radian in the step wanted, so their charge alone limits the step, to about 50 ps for the first 2.5 ns after each edge and about 100 ps to 3.3 ns. The step across each P1 edge was at most 53 ps at all three corners in fast mode, against up to 46 ps for P1 and 70 ps for P2E with the breakpoints at tt. Two things had to be added after trial runs. The controller cannot see a window coming: with the sine alone, a run at tt stepped 0.44 ns across the fall of P2E, and a slow-mode run at ff_hot stopped at 19.125 µs, exactly at a CLK rise, after steps of 10 ns and 9.4 ns. In the first, ngspice had not renewed the CLK source's breakpoint at the end of the rise. In both, the sine had not shortened the step, because a step of several radians of the sine shows no large derivative. A breakpoint 0.15 ns before each edge now makes the step start short at the window. And slow-mode runs stopped in the wake-up, where clkgen's reset ends when bias-good rises, at a time that no window covers: at tt at 3.08 µs with steps of 2 to 7 ns, and at ss_cold at 5.88 µs with the step held to about 1.2 ns. From PD release to the end of the wake-up time the step is now held to about 1.2 ns in fast mode, as the 1.25 ns step limit had done before, and to about 0.3 ns in slow mode. Running the slow-mode wake-up alone at reltol = 1e-4 did not work: after `stop when` and `option reltol=1e-3` the resumed transient kept the time points of 1e-4 (565 a cycle, against 188 in a run at 1e-3 throughout), so ngspice does not seem to take a new reltol on resume.
 
 Outside the windows the step limit is now 2.5 ns in fast mode and 20 ns in slow mode, where only the OTAs settle. With 5 ns in fast mode the loop figures at tt doubled (loop2_err_fs 0.043 against 0.022), because the loop equations are read from the last table point before their instant, so fast mode keeps 2.5 ns. Slow mode runs at reltol = 1e-3 again.
 
