@@ -80,6 +80,16 @@ The cause of the stops of the two entries above was found on a deck that stopped
 
 In the fresh-clone sign-off run of 0f336a1 (2026-12-24), the first with both extractions in every bench, the mod run at ff_hot in slow mode stopped at 99.9 µs with 'timestep too small, trouble with node vdd', the NaN of the notes above, and the loop bench at ss_cold in slow mode failed every homotopy at the operating point of P1 after the CMFB step, and then at the operating points of the AC runs in P1. Both ran on the schematics before. The loop deck of that run, rerun by hand with only that operating point's reltol changed, converged at 1e-3 and at 1e-5 to the same solution (23.4 µA in OTA2, 0.84 mV of common-mode offset), and failed at 1e-4. With a 0.1 GΩ shunt it converged to a wrong one (OTA2's output common mode 0.59 V off). P1 of the loop bench now runs at reltol = 1e-5, and `signoff sim signoff/enscif.toml loop` at the three corners in both modes gives every figure (pm_ota1 65.9° at ff_hot in fast mode, pm_ota2 78.8°). The mod bench runs slow mode at reltol = 1e-4, which passed such stops before at about twice the run time; fast mode stays at 1e-3.
 
+### Slow mode stopped at ff_hot at reltol = 1e-3, and the clock-edge breakpoints cost most of the run time
+
+The deck of the mod run at ff_hot in slow mode, rerun at reltol = 1e-3 with the breakpoints every 0.2 ns after each CLK edge, stopped at 99.876 µs, 0.6 ns after a CLK fall, with 'timestep too small, trouble with node vdd' (rerun by hand from `signoff sim signoff/enscif.toml mod --corner ff_hot --at mode=0`, 2026-12-25). After the corner at 0.5 ns the step had doubled from 4.8 ps to 39 ps, and the next step, of up to 77 ps, ran into the fall of P1, the rise of P1B and the comparator's SR latch, which all switch between 0.50 and 0.72 ns after a CLK fall at ff_hot. At reltol = 1e-4 the same deck had run to its end, with twice the time points (153,895 table rows). The breakpoints were also most of the time points: each corner cut the step to a tenth and reset the integration order, so the steps after each edge started at a few picoseconds and never settled.
+
+benches/edges.spice now holds the step through a window after each edge with the truncation-error control instead. Three unloaded capacitors are driven by a sine whose phase advances by about a radian in the step wanted, so their charge alone limits the step, to about 50 ps for the first 2.5 ns after each edge and about 100 ps to 3.3 ns. The step across each P1 edge was at most 53 ps at all three corners in fast mode, against up to 46 ps for P1 and 70 ps for P2E with the breakpoints at tt. Two things had to be added after trial runs. The controller cannot see a window coming: with the sine alone, a run at tt stepped 0.44 ns across the fall of P2E, and a slow-mode run at ff_hot stopped at 19.125 µs, exactly at a CLK rise, after steps of 10 ns and 9.4 ns. In the first, ngspice had not renewed the CLK source's breakpoint at the end of the rise. In both, the sine had not shortened the step, because a step of several radians of the sine shows no large derivative. A breakpoint 0.15 ns before each edge now makes the step start short at the window. And slow-mode runs stopped in the wake-up, where clkgen's reset ends when bias-good rises, at a time that no window covers: at tt at 3.08 µs with steps of 2 to 7 ns, and at ss_cold at 5.88 µs with the step held to about 1.2 ns. From PD release to the end of the wake-up time the step is now held to about 1.2 ns in fast mode, as the 1.25 ns step limit had done before, and to about 0.3 ns in slow mode. Running the slow-mode wake-up alone at reltol = 1e-4 did not work: after `stop when` and `option reltol=1e-3` the resumed transient kept the time points of 1e-4 (565 a cycle, against 188 in a run at 1e-3 throughout), so ngspice does not seem to take a new reltol on resume.
+
+Outside the windows the step limit is now 2.5 ns in fast mode and 20 ns in slow mode, where only the OTAs settle. With 5 ns in fast mode the loop figures at tt doubled (loop2_err_fs 0.043 against 0.022), because the loop equations are read from the last table point before their instant, so fast mode keeps 2.5 ns. Slow mode runs at reltol = 1e-3 again.
+
+With these settings every run of the following went to its end (`signoff sim`, 2026-12-25, int1 and bias drawn): the mod bench at tt, ss_cold and ff_hot in both modes, the slow-mode runs at ff_hot and ss_cold among them, the nominal and six mismatch samples at tt in fast mode, and the wake bench at tt, ss_cold, ff_hot and the crossing ss_cold_fastrc. Every density error of the corner runs stayed 0 and every blocks_off of them 0, and the loop figures moved by at most 0.005 FS against the limit of 0.1 FS (loop2_err_fs from 0.041 to 0.037 at ss_cold and from 0.020 to 0.024 at ff_hot, both in fast mode). The samples' offsets stayed within 0.05 mV of the sign-off run's, and samples 2 and 3 read one bit of density off (0.0078 FS) where the sign-off run had read none. Any change of the time points moves the phase of the 0.25 FS bit pattern, so single samples of v1 and such counts move with it. With four runs on the eight cores a mod run took 7.5 to 7.7 minutes of CPU in fast mode and 8.3 to 8.4 minutes in slow mode, against 11.4 minutes for the fast-mode run at tt with the breakpoints under a similar load. The wake runs still took 21 to 23 minutes, because more than half of their time points fall in the 49 µs with the clock stopped, at the wake bench's own 1.25 ns step limit and reltol = 1e-4.
+
 ### A long sine run stopped where a step crossed the comparator's decision
 
 A sine run at ff_hot with a -3 dBFS tone (`signoff sim extra/sine.toml sine --corner ff_hot --samples 0 --at mode=1 --at amp=0.7079 -j 1`, 2026-12-25, with the clock-edge breakpoints every 0.2 ns) stopped at 96.860 µs, 0.65 ns after a CLK fall and 1,539 cycles after the first P1, with 'timestep too small, trouble with node vdd'. The deck was rerun by hand under gdb with floating-point traps armed from 96.80 µs, and the solution handed to the OSDI models was logged at every Newton iteration. The comparator was deciding late on about 17 mV, and SP - SN had tripled over the last accepted step of 39 ps, a regeneration time constant of about 35 ps. ngspice doubled the step to 77 ps. In the first Newton iteration of that step the latch nodes left the rails by kilovolts (SNB -2.3 kV, SP -1.2 kV, SN +0.9 kV), while P1 did not move. The supply and the integrators followed, and in the 21st iteration the kit's MOS model took the square root of a negative number in OTA1, the first NaN. Every retry started from that iterate and failed.
