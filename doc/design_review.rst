@@ -122,6 +122,11 @@ The plan of the modulator was reviewed against the specification before the circ
      - minor
      - The bench times the decision and the gap from the fall of P1E and prints the delay to STROBE. It reads the latch at the end of every cycle, counts the decisions of the wrong sign and still prints every figure. Row comp_sign holds that count at zero, and the planted fault comp_inputs_swapped swaps the gates of the comparator's input pair.
      - comp: rows comp_gap, comp_budget and comp_sign at every corner in both modes (0.787 ns, 0.577 and no wrong sign at ss_cold in slow mode); the fault comp_inputs_swapped reads 8 wrong signs at tt
+   * - DR-28
+     - The NaN stop of DR-19 survived in long runs. A 4,164-cycle sine run at ff_hot with a -3 dBFS tone stopped at 96.86 µs, 1,539 cycles in and 0.65 ns after a CLK fall, with 'timestep too small, trouble with node vdd', and wrote nothing. A 77 ps step crossed the comparator's regeneration, Newton sent the latch nodes kilovolts off the rails, the kit's MOS model gave NaN in OTA1, and ngspice retried from the failed iterate.
+     - serious
+     - The simulator's part (retry from the failed iterate, no voltage limiting in the OSDI model) stands in signoff/pending as a tool row, with benches/nan_case.sp as its smallest case. The whole-modulator benches hold the step after each CLK edge with truncation-error windows in place of breakpoints (benches/edges.spice). The sine bench writes its table every 512 cycles, and tools/sine_post.py fails a record that is too short.
+     - nan_case at ff_hot (steps of 9 and 40 ps keep the decision, a 71 ps step retried from the failed iterate reverses it); sine at ff_hot with -3 dBFS and make sine at tt on the step windows (see Run time below); tests/test_sine.py
 
 Recorded runs
 -------------
