@@ -23,7 +23,7 @@ The first integrator samples the input on C_S1 in P1 and integrates it with the 
 
 ## Results
 
-The table's figures come from the sign-off run of commit d107ed0 in a fresh clone (`.ci/run`, 2026-12-24), in which every row of signoff/enscif.toml was met (31 of 31 items) and signoff/int1.toml gave SIGNOFF PASS. Its faults stage did not give a verdict in that run, because files of an earlier, unfinished run stood in its folder; the faults were rerun on their own in the same clone (see below). "Drawn" figures come from transistor-level ngspice runs in which int1 and the bias cell are their capacitance-only extractions, with each device's fingers merged (tools/reduce_ext.py), and the other cells schematics with junction areas and estimated wire loads; "schematic" figures have no drawn cell; "model" figures come from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The loop bench runs the drawn bias cell with the OTAs as schematics. The datasheet (doc/datasheet.md) gives every corner's figures from the same run. Every row that is not met stands in signoff/pending with its reason.
+The table's figures come from the sign-off run of commit d107ed0 in a fresh clone (`.ci/run`, 2026-12-24), in which every row of signoff/enscif.toml was met (31 of 31 items) and signoff/int1.toml gave SIGNOFF PASS. Its faults stage did not give a verdict in that run, because files of an earlier, unfinished run stood in its folder; the faults were rerun on their own in the same clone (see below). "Drawn" figures come from transistor-level ngspice runs in which int1 and the bias cell are their capacitance-only extractions, with each device's fingers merged (tools/reduce_ext.py), and the other cells schematics with junction areas and estimated wire loads; "schematic" figures have no drawn cell; "model" figures come from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The loop bench runs the drawn bias cell with the OTAs as schematics. Two benches read ota1's schematic rather than int1's extraction: the loop bench and the model's OTA deck (benches/model/ota.sp, through benches/model/network.spice), which measures OTA1's gain, unity-gain frequency, input capacitance and noise for the model. Both carry the wiring of int1's extraction on OTA1 as net totals (benches/ota1_wires.spice), because ota1's schematic is part of int1's LVS netlist and cannot carry it. The datasheet (doc/datasheet.md) gives every corner's figures from the same run. Every row that is not met stands in signoff/pending with its reason.
 
 | Row | Measures | Limit | Worst figure | Status |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The table's figures come from the sign-off run of commit d107ed0 in a fresh clon
 | comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.69 ns at ss_cold | met, schematic |
 | comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.51 at ss_cold | met, schematic |
 
-The rows from loop_eq1 down are the project's own. The four planted faults are caught: the comparator's tail switch at minimum width (comp_gap), the comparator's inputs swapped (model_density, through the model bench's transistor run), a decimator integrator one bit short (logic_bench) and a C_I1 unit on the wrong summing node in int1's layout (LVS).
+The rows from loop_eq1 down are the project's own. The four planted faults are caught: the comparator's tail switch at minimum width (comp_gap), the gates of the comparator's input pair swapped (comp_sign, on the comparator bench), a decimator integrator one bit short (logic_bench) and a C_I1 unit on the wrong summing node in int1's layout (LVS). Each is caught on a short bench, so the faults stage reruns no whole-modulator run.
 
 Slow-mode power is 0.267 mW and power-down current 0.098 µA at tt, against aims of 0.3 mW and 2 µA. About 90 µW of either mode's power is the VOCM divider's 100 µA, which holds the output common modes at VOCM through reset (doc/failures.md).
 
