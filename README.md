@@ -23,26 +23,26 @@ The first integrator samples the input on C_S1 in P1 and integrates it with the 
 
 ## Results
 
-The table's figures come from the sign-off run of commit d107ed0 in a fresh clone (`.ci/run`, 2026-12-24), in which every row of signoff/enscif.toml was met (31 of 31 items) and signoff/int1.toml gave SIGNOFF PASS. Its faults stage did not give a verdict in that run, because files of an earlier, unfinished run stood in its folder; the faults were rerun on their own in the same clone (see below). "Drawn" figures come from transistor-level ngspice runs in which int1 and the bias cell are their capacitance-only extractions, with each device's fingers merged (tools/reduce_ext.py), and the other cells schematics with junction areas and estimated wire loads; "schematic" figures have no drawn cell; "model" figures come from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The loop bench runs the drawn bias cell with the OTAs as schematics. Two benches read ota1's schematic rather than int1's extraction: the loop bench and the model's OTA deck (benches/model/ota.sp, through benches/model/network.spice), which measures OTA1's gain, unity-gain frequency, input capacitance and noise for the model. Both carry the wiring of int1's extraction on OTA1 as net totals (benches/ota1_wires.spice), because ota1's schematic is part of int1's LVS netlist and cannot carry it. The datasheet (doc/datasheet.md) gives every corner's figures from the same run. Every row that is not met stands in signoff/pending with its reason.
+The table's figures come from the sign-off run of commit 8e4fe20 in a fresh clone (`.ci/run` with the system's python3 first on PATH and an empty HOME, 2026-12-25), in which every row of signoff/enscif.toml was met (32 of 32 items), its three planted faults were caught, and both configurations gave SIGNOFF PASS. "Drawn" figures come from transistor-level ngspice runs in which int1 and the bias cell are their capacitance-only extractions, with each device's fingers merged (tools/reduce_ext.py), and the other cells schematics with junction areas and estimated wire loads; "schematic" figures have no drawn cell; "model" figures come from the behavioural model, whose parameters the model bench measures on the transistors at the same corner. The loop bench runs the drawn bias cell with the OTAs as schematics. Two benches read ota1's schematic rather than int1's extraction: the loop bench and the model's OTA deck (benches/model/ota.sp, through benches/model/network.spice), which measures OTA1's gain, unity-gain frequency, input capacitance and noise for the model. Both carry the wiring of int1's extraction on OTA1 as net totals (benches/ota1_wires.spice), because ota1's schematic is part of int1's LVS netlist and cannot carry it. The datasheet (doc/datasheet.md) gives every corner's figures from the same run. Every row that is not met stands in signoff/pending with its reason.
 
 | Row | Measures | Limit | Worst figure | Status |
 |---|---|---|---|---|
 | density_typ | whole modulator at tt, fast mode, 0.25 FS DC: 256-bit density error | ≤ 0.02 FS | 0 FS | met, drawn |
 | density | the same at every corner, both modes | ≤ 0.02 FS | 0 FS | met, drawn |
-| density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0 FS | met, drawn |
+| density_mismatch | the same with six seeded mismatch samples at tt | ≤ 0.02 FS | 0.0078 FS (samples 2 and 3, one bit) | met, drawn |
 | settle_int1 | int1 settling 28 ns after a full-scale step | ≤ 0.1 % | 0.012 % at ss_cold | met, drawn |
-| pm_ota1 | OTA1 phase margin, both networks and modes | ≥ 60° | 65.9° at ff_hot, fast | met, schematic OTAs, drawn bias |
+| pm_ota1 | OTA1 phase margin, both networks and modes | ≥ 60° | 71.3° at ff_hot, fast | met, schematic OTAs, drawn bias |
 | pm_ota2 | OTA2 phase margin, both networks and modes | ≥ 60° | 78.8° at ff_hot, fast | met, schematic OTAs, drawn bias |
-| comp_gap | gap minus decision time at 1 mV | ≥ 0 ns | 0.90 ns at ss_cold | met, schematic |
-| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.070 % at tt | met, drawn |
-| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 1.64 mV at ss_cold | met, drawn |
-| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 2.16 mV at ss_cold | met, drawn |
+| comp_gap | gap minus decision time at 1 mV, from the fall of P1E | ≥ 0 ns | 0.79 ns at ss_cold | met, schematic |
+| wake_bias | bias 1.5 µs after PD release | ≤ 2 % | 0.069 % at tt | met, drawn |
+| wake_cm1 | first integrator CM 1.5 µs after PD release | ≤ 10 mV | 1.65 mV at ss_cold | met, drawn |
+| wake_cm2 | second integrator CM 1.5 µs after PD release | ≤ 10 mV | 2.13 mV at ss_cold | met, drawn |
 | startup_ramp | bias 1.5 µs after a 10 µs supply ramp | ≤ 2 % | 0.41 % at ss_cold | met, drawn |
 | power_fast | power in fast mode at tt | ≤ 2.4 mW | 1.203 mW | met, drawn |
-| sndr | worst of seven tones at -6 dBFS, 125 kHz band, fast mode | ≥ 68 dB | 68.18 dB at ff_hot (68.37 at tt, 68.76 at ss_cold) | met, model |
+| sndr | worst of seven tones at -6 dBFS, 125 kHz band, fast mode | ≥ 68 dB | 68.16 dB at ff_hot (68.61 at tt, 68.59 at ss_cold) | met, model |
 | model_density | model against transistors, 256-bit density at 0.25 FS DC | ≤ 0.02 FS | 0 FS | met, model and drawn |
-| sndr_stretch | the same as sndr | ≥ 72 dB | 68.18 dB at ff_hot | missed, stretch |
-| hd3_stretch | worst HD3 of the same tones | ≤ -80 dBc | -76.9 dBc at tt | missed, stretch |
+| sndr_stretch | the same as sndr | ≥ 72 dB | 68.16 dB at ff_hot | missed, stretch |
+| hd3_stretch | worst HD3 of the same tones | ≤ -80 dBc | -77.0 dBc at ss_cold | missed, stretch |
 | logic_bench | decimator words, flags and strobes against a direct sinc3 of the model's bits | 0 | 0 | met, RTL |
 | logic_reset | outputs unknown after PD in Icarus | 0 | 0 | met, RTL |
 | flow_route | routing violations, ORFS on ihp-sg13g2 | 0 | 0 | met, routed |
@@ -50,26 +50,27 @@ The table's figures come from the sign-off run of commit d107ed0 in a fresh clon
 | flow_setup_slow, flow_hold_slow | slacks at the slow corner, 16 MHz | ≥ 0 ns | 15.33, 0.569 ns | met, routed |
 | flow_setup_fast, flow_hold_fast | slacks at the fast corner | ≥ 0 ns | 19.37, 0.093 ns | met, routed |
 | loop_eq1 | first loop equation, worst cycle | ≤ 0.1 FS | 0.0029 FS at ff_hot, slow | met, drawn |
-| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.041 FS at ss_cold, fast | met, drawn |
+| loop_eq2 | second loop equation, worst cycle | ≤ 0.1 FS | 0.037 FS at ss_cold, fast | met, drawn |
 | pattern_typ | blocks of eight bits without five ones, tt | 0 | 0 | met, drawn |
-| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.24 % at ss_cold | met, drawn |
+| ramp_mode | bias after the ramp against the fast-mode bias | ≤ 2 % | 0.23 % at ss_cold | met, drawn |
 | mode_toggle | bias moved by a MODE toggle while running | ≤ 2 % | 0.11 % at tt | met, drawn |
 | release_mode | bias at the end of each release against the reference of the mode on the pin | ≤ 2 % | 0.58 % at ss_cold | met, drawn |
-| bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 1.87 % at tt, supply ramp | met, drawn |
+| bgood_bias | bias when BGOOD rises, against the reference of the mode on the pin | ≤ 2 % | 1.89 % at tt, supply ramp | met, drawn |
 | comp_window | DP rise to P2E fall, 49 % duty clock | ≥ 28 ns | 28.69 ns at ss_cold | met, schematic |
-| comp_budget | decision at 1 mV over the gap | ≤ 0.6 | 0.51 at ss_cold | met, schematic |
+| comp_budget | decision at 1 mV from the fall of P1E, over the gap | ≤ 0.6 | 0.58 at ss_cold | met, schematic |
+| comp_sign | comparator decisions of the wrong sign at ±1 mV | 0 | 0 | met, schematic |
 
 The rows from loop_eq1 down are the project's own. The four planted faults are caught: the comparator's tail switch at minimum width (comp_gap), the gates of the comparator's input pair swapped (comp_sign, on the comparator bench), a decimator integrator one bit short (logic_bench) and a C_I1 unit on the wrong summing node in int1's layout (LVS). Each is caught on a short bench, so the faults stage reruns no whole-modulator run.
 
 Slow-mode power is 0.267 mW and power-down current 0.098 µA at tt, against aims of 0.3 mW and 2 µA. About 90 µW of either mode's power is the VOCM divider's 100 µA, which holds the output common modes at VOCM through reset (doc/failures.md).
 
-The untrimmed offset, referred to the input, was +0.71, -0.90, +1.31, +0.37, +1.00 and +0.87 mV in the six seeded mismatch samples of the sign-off run at tt in fast mode (largest 1.31 mV, mean +0.56 mV, standard deviation 0.78 mV), and +0.015 mV without mismatch.
+The untrimmed offset, referred to the input, was +0.74, -0.86, +1.32, +0.39, +1.03 and +0.88 mV in the six seeded mismatch samples of the sign-off run of 8e4fe20 at tt in fast mode (largest 1.32 mV, mean +0.58 mV, standard deviation 0.77 mV), and +0.033 mV without mismatch.
 
-The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 dBFS coherent tone in bin 9 of 4,096 cycles after 64 cycles of settling, at tt in fast mode (`make sine`, 2026-12-23, 2 h 20 min with the cores shared, with an earlier, sparser set of clock-edge time points). The model gives 68.36 dB on the same tone with its noise off. The datasheet explains the difference.
+The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 dBFS coherent tone in bin 9 of 4,096 cycles after 64 cycles of settling, at tt in fast mode (`make sine`, 2026-12-23, 2 h 20 min with the cores shared, with an earlier, sparser set of clock-edge time points). The model gives 68.36 dB on the same tone with its noise off. The datasheet explains the difference. That run used the clock-edge breakpoints that the benches no longer carry, and `make sine` was not run to its end on this tree (see the datasheet's unmet items). A single 4,096-cycle record also cannot resolve a difference of a decibel, because the tone's phase alone moves its SNDR by more (Design review, DR-25).
 
 The drawn area of int1 is 70,192 µm² and that of bias 14,857 µm² (the sign-off run of d107ed0). The rest of the modulator (int2, clkgen, comp, dacgate) is not drawn, so its area is not known yet.
 
-In the sign-off run of d107ed0 (fresh clone, eight cores, 2026-12-24) the rows of signoff/enscif.toml took 57 minutes (3,426 s), with signoff/int1.toml beside them, and the planted faults take about 25 more (1,488 s in the run of 392500d), so a whole CI run takes about 85 minutes. That is over the 30 minutes that CI aims at. The twelve whole-modulator runs, sharing the cores, had all ended about 31 minutes after they started (signoff/pending, run_time). The clock-edge breakpoints of those runs have since given way to step windows held by the truncation-error control, and slow mode runs at reltol = 1e-3 again (doc/failures.md). With four runs on the eight cores a mod run then took 7.5 to 8.4 minutes of CPU, against 11.4 minutes for the fast-mode run at tt with the breakpoints under a similar load (`signoff sim` and its deck rerun by hand, 2026-12-25).
+A whole `.ci/run` of commit 8e4fe20 in a fresh clone (eight cores, empty HOME, the system's python3 first on PATH, 2026-12-25) took 42 minutes (2,521 s). The rows of signoff/enscif.toml took 2,405 s and its planted faults 76 s, with signoff/int1.toml beside them (642 s), and one or two long sine runs shared the cores throughout. The slowest runs were the wake bench (22.6 to 23.5 minutes at the three corners), the mismatch samples and slow-mode mod runs (8.1 to 16.5 minutes), the fast-mode mod runs (11.5 to 11.8 minutes) and the model bench (9.1 to 9.4 minutes, its transistor run included). The clock-edge breakpoints of the earlier runs have given way to step windows held by the truncation-error control, slow mode runs at reltol = 1e-3 again, and every planted fault is caught on a short bench (doc/failures.md, Design review DR-28). The earlier run of d107ed0 (2026-12-24) had taken 57 minutes for the rows and about 25 more for the faults. The 30 minutes that CI aims at, and the plan's 6 minutes for one whole-modulator run on one thread, are not reached yet (signoff/pending, run_time). Since that run the configuration lists the wake and model benches first, because signoff started the runs in the order of the benches and the wake runs, started 17 minutes in, set its length.
 
 ## Running it
 
