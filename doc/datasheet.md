@@ -98,8 +98,8 @@ The figures come from the sign-off run of commit d107ed0 in a fresh clone (`.ci/
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, worst of seven tones from 10 to 41 kHz, 125 kHz band | ≥ 68 dB | 68.37 dB | 68.76 dB | 68.18 dB | model |
-| HD3, worst of the same tones | ≤ -80 dBc (stretch) | -76.9 dBc | -79.1 dBc | -77.1 dBc | model |
+| SNDR, worst of seven tones from 10 to 41 kHz, 125 kHz band | ≥ 68 dB | 68.61 dB | 68.59 dB | 68.16 dB | model |
+| HD3, worst of the same tones | ≤ -80 dBc (stretch) | -78.6 dBc | -77.0 dBc | -77.9 dBc | model |
 | Model against transistors, 256-bit density at 0.25 FS DC | ≤ 0.02 FS | 0 | 0 | 0 | model and drawn |
 
 Each tone runs 2^18 output bits after 1,024 settling cycles, with a Hann window. The tone holds its own bin and the two beside it, and the band starts at bin 2. In slow mode (2 MHz, band and tones scaled by eight) the model gives 68.65, 68.71 and 68.19 dB of SNDR and -78.8, -77.6 and -77.8 dBc of HD3 at tt, ss_cold and ff_hot (`make spectrum MODE=slow` at tt and `signoff sim extra/spectrum.toml spectrum --at mode=0` at the other two, on the tree of 0f336a1 with int1 and bias drawn, 2026-12-24), with the slow-mode parameters measured at each corner. The model's SNDR against level at 19.8 kHz peaks at 70.3 dB at -4 dBFS, and the loop overloads at 0 dBFS (tools/plots.py on the model bench's tt parameters of the same run).
@@ -108,16 +108,17 @@ Each tone runs 2^18 output bits after 1,024 settling cycles, with a Hann window.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| OTA1 phase margin, worst network, fast / slow mode | ≥ 60° | 69.5 / 76.0 | 73.6 / 80.0 | 65.9 / 73.4 | schematic OTAs on the drawn bias cell |
+| OTA1 phase margin, worst network, fast / slow mode | ≥ 60° | 73.4 / 75.6 | 78.9 / 77.8 | 71.3 / 74.4 | schematic OTAs on the drawn bias cell |
 | OTA2 phase margin, worst network, fast / slow mode | ≥ 60° | 80.4 / 80.3 | 80.8 / 80.5 | 78.8 / 79.8 | schematic OTAs on the drawn bias cell |
 | OTA1 gain over ±0.25 V per side, fast mode | plan ≥ 55 dB | 63.2 dB | 65.5 dB | 59.1 dB | schematic OTAs on the drawn bias cell |
 | OTA2 gain over ±0.25 V per side, fast mode | plan ≥ 40 dB | 46.2 dB | 49.2 dB | 42.6 dB | schematic OTAs on the drawn bias cell |
 | int1 error 28 ns after a full-scale step, fast mode | ≤ 0.1 % | 0.0047 % | 0.012 % | 0.0020 % | drawn |
-| Comparator gap minus decision time at 1 mV | ≥ 0 ns | 0.95 ns | 0.90 ns | 0.93 ns | schematic |
-| Comparator decision at 1 mV as a share of the gap | ≤ 0.6 | 0.41 | 0.52 | 0.36 | schematic |
+| Comparator gap minus decision time at 1 mV, from the fall of P1E | ≥ 0 ns | 0.87 ns | 0.79 ns | 0.87 ns | schematic |
+| Comparator decision at 1 mV from the fall of P1E, as a share of the gap | ≤ 0.6 | 0.46 | 0.58 | 0.40 | schematic |
+| Comparator decisions of the wrong sign at ±1 mV | 0 | 0 | 0 | 0 | schematic |
 | int1 settling window, DP rise to P2E fall, 49 % duty | ≥ 28 ns | 28.97 ns | 28.69 ns | 29.14 ns | schematic |
 
-OTA1's phase margin fell from 77° to 66° at ff_hot in fast mode when OTA1 was resized for 1/f noise (doc/failures.md). The loop bench runs P1 at reltol = 1e-5, because with the drawn bias cell its operating points at ss_cold in slow mode failed at 1e-4.
+The phase margins, the SNDR and HD3 rows and the comparator rows above come from the fresh-clone sign-off run of 8e4fe20 (2026-12-25), in which the loop bench and the model's OTA deck carry the wiring of int1's extraction on OTA1 and the comparator is timed from the fall of P1E. OTA1's phase margin fell from 77° to 66° at ff_hot in fast mode when OTA1 was resized for 1/f noise (doc/failures.md), and the drawn wiring on its nodes brought it back to 71°. The loop bench runs P1 at reltol = 1e-5, because with the drawn bias cell its operating points at ss_cold in slow mode failed at 1e-4.
 
 ### Wake-up, fast mode
 

@@ -100,7 +100,7 @@ Over 139 cycles of the same deck, the longest step taken while the latch regener
 
 ### The loop bench's operating point failed at ss_cold in slow mode
 
-In a fresh-clone CI run of the repaired circuit, the third operating point of the loop bench at ss_cold in slow mode (after the level shifts of the CMFB loops are trimmed from the second) failed dynamic and true gmin stepping, source stepping and the transient fallback, with NaN at every node, and the rows pm_ota1 and pm_ota2 had no value. The level shifts were sane (0.168 V and 0.178 V). A 1 TΩ shunt on every node, a gmin of 1e-11 or a reltol of 1e-4 each let it converge, to the same point within 0.003 µA of supply current, so the fault lies in the homotopy's path, not in the circuit. The bench then carried the 1 TΩ shunt. Once the bias cell had its supply detector, the next fresh-clone CI run failed the same way at the operating point with OTA1's output driven to +0.25 V per side, at ss_cold in slow mode again, and a .nodeset on the bias core, larger iteration limits or stepping the output in four parts did not help, because ngspice starts every operating point afresh. A 1 GΩ shunt converged that run but then the same operating point failed in fast mode. The bench now carries the 1 GΩ shunt and reltol = 1e-4, which converge both ss_cold runs, and all six loop runs at tt, ss_cold and ff_hot in both modes give their figures (``signoff sim signoff/enscif.toml loop``, 2026-12-24). The shunt moves OTA1's swing gain at ss_cold in slow mode by 0.4 dB and its phase margin by 0.003 degrees. The fix is not complete: at the crossings the same kind of operating point still fails at ss_cold_typ in fast mode and at ss_cold_fastrc in slow mode (``signoff sim crossings/crossings.toml loop``, 2026-12-24), while the other six crossing runs converge with phase margins of at least 78.7 degrees. A cure at the source needs an operating point that does not start from nothing, which ngspice's op command does not offer, or a bias cell whose DC solution the homotopies find more easily. Once the loop bench carried the wiring of int1's extraction on OTA1, every operating point of the eight crossing runs converged (``signoff sim crossings/crossings.toml loop --at mode=0,1``, 2026-12-25). That shows the fragility of the homotopy path rather than a cure.
+In a fresh-clone CI run of the repaired circuit, the third operating point of the loop bench at ss_cold in slow mode (after the level shifts of the CMFB loops are trimmed from the second) failed dynamic and true gmin stepping, source stepping and the transient fallback, with NaN at every node, and the rows pm_ota1 and pm_ota2 had no value. The level shifts were sane (0.168 V and 0.178 V). A 1 TΩ shunt on every node, a gmin of 1e-11 or a reltol of 1e-4 each let it converge, to the same point within 0.003 µA of supply current, so the fault lies in the homotopy's path, not in the circuit. The bench then carried the 1 TΩ shunt. Once the bias cell had its supply detector, the next fresh-clone CI run failed the same way at the operating point with OTA1's output driven to +0.25 V per side, at ss_cold in slow mode again, and a .nodeset on the bias core, larger iteration limits or stepping the output in four parts did not help, because ngspice starts every operating point afresh. A 1 GΩ shunt converged that run but then the same operating point failed in fast mode. The bench now carries the 1 GΩ shunt and reltol = 1e-4, which converge both ss_cold runs, and all six loop runs at tt, ss_cold and ff_hot in both modes give their figures (``signoff sim signoff/enscif.toml loop``, 2026-12-24). The shunt moves OTA1's swing gain at ss_cold in slow mode by 0.4 dB and its phase margin by 0.003 degrees. The fix is not complete: at the crossings the same kind of operating point still fails at ss_cold_typ in fast mode and at ss_cold_fastrc in slow mode (``signoff sim crossings/crossings.toml loop``, 2026-12-24), while the other six crossing runs converge with phase margins of at least 78.7 degrees. A cure at the source needs an operating point that does not start from nothing, which ngspice's op command does not offer, or a bias cell whose DC solution the homotopies find more easily. Once the loop bench carried the wiring of int1's extraction on OTA1, every operating point of the eight crossing runs converged (``signoff sim crossings/crossings.toml loop --at mode=0,1``, 2026-12-25). That shows the fragility of the homotopy path rather than a cure. In the fresh-clone sign-off run of 8e4fe20 (2026-12-25) the first operating point of the loop bench at ss_cold in slow mode failed gmin and source stepping and converged only through ngspice's transient fallback, which signoff notes as a node that may float or be unsettled. The trimmed operating points that follow it converged, and the run gave pm_ota1 77.8° and pm_ota2 80.5°, as ``signoff sim`` of the same bench gave, so the figures stand, but the fallback is not mended.
 
 ### Bias-good rose on a slow edge
 
