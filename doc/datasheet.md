@@ -188,7 +188,7 @@ The figures below are estimates at -6 dBFS in the 125 kHz band, relative to the 
 | kT/C of C_S1, 4kT/(C·OSR) | -80.8 dBc | -82.3 dBc | -79.6 dBc |
 | OTA1's own in-band noise (1/f and white, gate-current shot noise left out), 15.7 / 13.1 / 17.5 µV rms | -81.1 dBc | -82.6 dBc | -80.1 dBc |
 | OTA1's white noise density | 10.4 nV/√Hz | 9.3 nV/√Hz | 11.0 nV/√Hz |
-| Model's worst-tone SNDR, all sources with distortion and settling | 68.37 dB | 68.76 dB | 68.18 dB |
+| Model's worst-tone SNDR, all sources with distortion and settling, run of d107ed0 (run of 8e4fe20 with OTA1's drawn wiring) | 68.37 dB (68.61) | 68.76 dB (68.59) | 68.18 dB (68.16) |
 
 The model adds kT/C noise of every sampling capacitor, OTA1's and OTA2's white noise through their closed-loop bandwidth, and their 1/f noise, all from a seeded generator. OTA1's 1/f noise was not in the plan's budget; OTA1 was resized for it (doc/failures.md). The input pair's gate tunnelling current, which .noise turns into a 1/f² voltage on the summing node (23.0 µV in band at ff_hot, 10.1 µV at tt), is integrated charge in the switched-capacitor loop, well under 1 µV in band, and the model bench prints it apart (ota1_inband_gate_current_uv) and leaves it out.
 
@@ -219,9 +219,9 @@ The whole modulator at the transistor level gave 67.26 dB SNDR with a -6 dBFS co
 
 | Row | Limit | Best figure | Worst figure | Reason |
 |---|---|---|---|---|
-| sndr_stretch | ≥ 72 dB (stretch) | 68.76 dB | 68.18 dB | lies above the ideal loop's SQNR |
-| hd3_stretch | ≤ -80 dBc (stretch) | -79.1 dBc | -76.9 dBc | the loop's own third harmonic near 40 kHz; the ideal loop gives -77.9 dBc at 41 kHz |
+| sndr_stretch | ≥ 72 dB (stretch) | 68.61 dB | 68.16 dB | lies above the ideal loop's SQNR |
+| hd3_stretch | ≤ -80 dBc (stretch) | -78.6 dBc | -77.0 dBc | the loop's own third harmonic near 40 kHz; the ideal loop gives -77.9 dBc at 41 kHz |
 
-Every row of the specification is met in the sign-off run of d107ed0 except these two stretch rows. The sndr row is met with 0.18 dB to spare at ff_hot, where the worst of seven tones moves by about 0.2 dB with sub-percent changes of the model's parameters on one noise seed.
+Every row of the specification is met in the sign-off run of 8e4fe20 (2026-12-25) except these two stretch rows. The sndr row is met with 0.16 dB to spare at ff_hot, where the worst of seven tones moves by about 0.2 dB with sub-percent changes of the model's parameters on one noise seed.
 
 signoff/pending lists these with the other open items.
