@@ -342,7 +342,7 @@ Run time (DR-9, DR-16, DR-28)
 
     Every density error stayed 0 at the corners, and the loop figures moved by at most 0.005 FS (loop2_err_fs 0.041 to 0.037 at ss_cold, fast mode). Idle on one thread the fast-mode run at tt had taken 8.4 minutes with the breakpoints. Scaled by the ratio above, the step windows would give about 5.5 minutes, but that figure is an estimate. The wake runs are not faster, because more than half of their time points fall in the 49 µs with the clock stopped, at their own 1.25 ns step limit and reltol = 1e-4. The plan's 6 minutes stays a listed miss (run_time in signoff/pending).
 
-    The slowest run of each bench in the fresh-clone sign-off run of 8e4fe20 (``.ci/run``, 2026-12-25, eight cores, one or two long sine runs beside it, wall time from each run's deck to its log) was: wake 23.5 minutes, mod 16.5 minutes (a mismatch sample at tt; 13.8 minutes in slow mode and 11.8 minutes in fast mode at the corners), model 9.4 minutes with its transistor run, power 2.9 minutes, settle 2.1 minutes, comp 0.9 minutes and loop 0.5 minutes. The whole ``.ci/run`` took 2,521 s, of which the rows of signoff/enscif.toml took 2,405 s and its planted faults 76 s. Before these changes a fresh-clone run of 6aa73d6 had taken 65.5 minutes, 2,797 s for the rows and 1,093 s for the faults, when the fault on the comparator's inputs reran the whole model bench at every corner. No per-bench log of that run was kept, and the baseline run started for it here was stopped unfinished, so the earlier per-bench figures are those below. The wake runs started 17 minutes into the run of 8e4fe20 and set its length, so the configuration now lists the wake and model benches first.
+    The slowest run of each bench in the fresh-clone sign-off run of 8e4fe20 (``.ci/run``, 2026-12-25, eight cores, one or two long sine runs beside it, wall time from each run's deck to its log) was: wake 23.5 minutes, mod 16.5 minutes (a mismatch sample at tt; 13.8 minutes in slow mode and 11.8 minutes in fast mode at the corners), model 9.4 minutes with its transistor run, power 2.9 minutes, settle 2.1 minutes, comp 0.9 minutes and loop 0.5 minutes. The whole ``.ci/run`` took 2,521 s, of which the rows of signoff/enscif.toml took 2,405 s and its planted faults 76 s. Before these changes a fresh-clone run of 6aa73d6 had taken 65.5 minutes, 2,797 s for the rows and 1,093 s for the faults, when the fault on the comparator's inputs reran the whole model bench at every corner. No per-bench log of that run was kept, and the baseline run started for it here was stopped unfinished, so the earlier per-bench figures are those below. The wake runs started 17 minutes into the run of 8e4fe20, after the mod runs, because signoff starts the runs in the order of the specification's rows, and they set its length. Listing the wake and model benches first in the configuration did not change that order (a second fresh-clone run, 2026-12-25).
 
     The earlier records follow. Timed alone on one thread before the repairs: 8 min 35 s for the fast-mode mod run at tt and 9 min 21 s for the slow-mode one. On the repaired circuit, with second-order gear, trtol = 40 and the earlier, sparser clock-edge time points (up to four per edge), the mod run at tt took 7 min 48 s in fast mode and 9 min 54 s in slow mode, each on one thread with four or five other runs on the eight cores (``signoff sim signoff/enscif.toml mod --corner tt``, 2026-12-23); with thirteen mod runs sharing the eight cores (three corners in both modes, and the nominal and six mismatch samples at tt) each took 8 to 14 minutes. With the present time points, every 0.2 ns through 3.5 ns after each edge, the six corner and mode runs took 18.5 to 20.7 minutes each with twelve runs on the eight cores. The wake run at tt took 19 min 36 s beside four other runs. With the present time points the mod run at tt in fast mode took 10 min 11 s with up to four other runs on the eight cores (``signoff sim signoff/enscif.toml mod --corner tt``, 2026-12-24), and the model bench's whole-modulator run took 8.7 to 8.8 minutes at tt, ss_cold and ff_hot with two others beside it. The runs miss the plan's 8 minutes (row run_time in signoff/pending); none was timed on an otherwise idle machine. The whole sign-off run in a fresh clone took 66 minutes on the eight cores (commit daceb24, 2026-12-24), 23 of them for the planted faults. Backward Euler, which the benches used for a while, took about three times as long. With int1's extraction in place of its schematic, the first 3 µs at tt took 209 s against 77 s, because every finger of Magic's extraction is a PSP instance of its own; with the fingers merged by tools/reduce_ext.py they took 86 s, on the same number of time points (ngspice's rusage, three runs side by side, 2026-12-24), and a whole mod run at tt in fast mode on the merged extractions of int1 and bias took 10 min 50 s beside five other runs. Every bench of the modulator now runs on the merged extractions of int1 and bias, and slow mode runs at reltol = 1e-4 after a stop at ff_hot (doc/failures.md). The wake bench now runs at reltol = 1e-4 (doc/failures.md) and took 23 to 24 minutes at tt, ss_cold and ff_hot with three other runs on the eight cores. Every time-out is doubled (patience = 2), so a mod or wake run may take 60 minutes. `make signoff` runs signoff/int1.toml beside signoff/enscif.toml rather than after it.
 

@@ -70,7 +70,7 @@ The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 
 
 The drawn area of int1 is 70,192 µm² and that of bias 14,857 µm² (the sign-off run of d107ed0). The rest of the modulator (int2, clkgen, comp, dacgate) is not drawn, so its area is not known yet.
 
-A whole `.ci/run` of commit 8e4fe20 in a fresh clone (eight cores, empty HOME, the system's python3 first on PATH, 2026-12-25) took 42 minutes (2,521 s). The rows of signoff/enscif.toml took 2,405 s and its planted faults 76 s, with signoff/int1.toml beside them (642 s), and one or two long sine runs shared the cores throughout. The slowest runs were the wake bench (22.6 to 23.5 minutes at the three corners), the mismatch samples and slow-mode mod runs (8.1 to 16.5 minutes), the fast-mode mod runs (11.5 to 11.8 minutes) and the model bench (9.1 to 9.4 minutes, its transistor run included). The clock-edge breakpoints of the earlier runs have given way to step windows held by the truncation-error control, slow mode runs at reltol = 1e-3 again, and every planted fault is caught on a short bench (doc/failures.md, Design review DR-28). The earlier run of d107ed0 (2026-12-24) had taken 57 minutes for the rows and about 25 more for the faults. The 30 minutes that CI aims at, and the plan's 6 minutes for one whole-modulator run on one thread, are not reached yet (signoff/pending, run_time). Since that run the configuration lists the wake and model benches first, because signoff started the runs in the order of the benches and the wake runs, started 17 minutes in, set its length.
+A whole `.ci/run` of commit 8e4fe20 in a fresh clone (eight cores, empty HOME, the system's python3 first on PATH, 2026-12-25) took 42 minutes (2,521 s). The rows of signoff/enscif.toml took 2,405 s and its planted faults 76 s, with signoff/int1.toml beside them (642 s), and one or two long sine runs shared the cores throughout. The slowest runs were the wake bench (22.6 to 23.5 minutes at the three corners), the mismatch samples and slow-mode mod runs (8.1 to 16.5 minutes), the fast-mode mod runs (11.5 to 11.8 minutes) and the model bench (9.1 to 9.4 minutes, its transistor run included). The clock-edge breakpoints of the earlier runs have given way to step windows held by the truncation-error control, slow mode runs at reltol = 1e-3 again, and every planted fault is caught on a short bench (doc/failures.md, Design review DR-28). The earlier run of d107ed0 (2026-12-24) had taken 57 minutes for the rows and about 25 more for the faults. The 30 minutes that CI aims at, and the plan's 6 minutes for one whole-modulator run on one thread, are not reached yet (signoff/pending, run_time). signoff started the runs in the order of the specification's rows, so the wake runs started 17 minutes in, after the mod runs, and set the run's length.
 
 ## Running it
 
