@@ -126,7 +126,7 @@ The plan of the modulator was reviewed against the specification before the circ
      - The NaN stop of DR-19 survived in long runs. A 4,164-cycle sine run at ff_hot with a -3 dBFS tone stopped at 96.86 µs, 1,539 cycles in and 0.65 ns after a CLK fall, with 'timestep too small, trouble with node vdd', and wrote nothing. A 77 ps step crossed the comparator's regeneration, Newton sent the latch nodes kilovolts off the rails, the kit's MOS model gave NaN in OTA1, and ngspice retried from the failed iterate.
      - serious
      - The simulator's part (retry from the failed iterate, no voltage limiting in the OSDI model) stands in signoff/pending as a tool row, with benches/nan_case.sp as its smallest case. The whole-modulator benches hold the step after each CLK edge with truncation-error windows in place of breakpoints (benches/edges.spice). The sine bench writes its table every 512 cycles, and tools/sine_post.py fails a record that is too short.
-     - nan_case at ff_hot (steps of 9 and 40 ps keep the decision, a 71 ps step retried from the failed iterate reverses it); sine at ff_hot with -3 dBFS and make sine at tt on the step windows (see Run time below); tests/test_sine.py
+     - nan_case at ff_hot (steps of 9 and 40 ps keep the decision, a 71 ps step retried from the failed iterate reverses it); sine at ff_hot with -3 dBFS on the step windows ran its 4,096 cycles to the end, 68.46 dB (``signoff sim extra/sine.toml sine --corner ff_hot --at mode=1 --at amp=0.7079``, 2026-12-25, 97 minutes with the cores shared); make sine at tt not rerun; tests/test_sine.py
 
 Recorded runs
 -------------

@@ -66,7 +66,7 @@ Slow-mode power is 0.267 mW and power-down current 0.098 µA at tt, against aims
 
 The untrimmed offset, referred to the input, was +0.74, -0.86, +1.32, +0.39, +1.03 and +0.88 mV in the six seeded mismatch samples of the sign-off run of 8e4fe20 at tt in fast mode (largest 1.32 mV, mean +0.58 mV, standard deviation 0.77 mV), and +0.033 mV without mismatch.
 
-The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 dBFS coherent tone in bin 9 of 4,096 cycles after 64 cycles of settling, at tt in fast mode (`make sine`, 2026-12-23, 2 h 20 min with the cores shared, with an earlier, sparser set of clock-edge time points). The model gives 68.36 dB on the same tone with its noise off. The datasheet explains the difference. That run used the clock-edge breakpoints that the benches no longer carry, and `make sine` was not run to its end on this tree (see the datasheet's unmet items). A single 4,096-cycle record also cannot resolve a difference of a decibel, because the starting phase of the tone alone moves its SNDR by more than that.
+The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 dBFS coherent tone in bin 9 of 4,096 cycles after 64 cycles of settling, at tt in fast mode (`make sine`, 2026-12-23, 2 h 20 min with the cores shared, with an earlier, sparser set of clock-edge time points). The model gives 68.36 dB on the same tone with its noise off. The datasheet explains the difference. That run used the clock-edge breakpoints that the benches no longer carry, and `make sine` was not run to its end on this tree. On this tree the same bench at ff_hot with a -3 dBFS tone (amp = 0.7079), where a run had stopped after 1,539 cycles before, ran to its end and gave 68.46 dB (`signoff sim extra/sine.toml sine --corner ff_hot --at mode=1 --at amp=0.7079`, 2026-12-25, int1 and bias drawn). A single 4,096-cycle record also cannot resolve a difference of a decibel, because the starting phase of the tone alone moves its SNDR by more than that.
 
 The drawn area of int1 is 70,192 µm² and that of bias 14,857 µm² (the sign-off run of d107ed0). The rest of the modulator (int2, clkgen, comp, dacgate) is not drawn, so its area is not known yet.
 

@@ -215,6 +215,8 @@ The white noise is the lowest input-referred density of the OTA's closed-loop .n
 
 The whole modulator at the transistor level gave 67.26 dB SNDR with a -6 dBFS coherent tone in bin 9 of 4,096 cycles at tt in fast mode (`make sine`, 2026-12-23, schematic, with an earlier and sparser set of clock-edge time points). The model on the tt parameter file of the sign-off run of daceb24 (before OTA1's resize and with int1 as a schematic) gave 68.36 dB on the same tone with its noise switched off; neither run was repeated on this tree, because ngspice's devices are silent in transient. The model is 1.1 dB better. It leaves out the first integrator's dip while it drives C_12 in P1, switch charge injection and the signal dependence of the switches' resistance, and the comparator's delay and hysteresis, which the transistor run holds. A 4,096-point record also leaves the quantization noise of one tone with a spread of about a decibel, and the ideal loop gives 70.55 dB on that tone. The main comparison of the model with the transistors is the 256-bit density at 0.25 FS DC from the same reset state, which agrees exactly at every corner.
 
+On this tree, with int1 and the bias cell drawn and the step windows after each clock edge, the same bench at ff_hot with a -3 dBFS tone (amp = 0.7079, bin 9 of 4,096 cycles after 64 cycles of settling) ran to its end and gave 68.46 dB (`signoff sim extra/sine.toml sine --corner ff_hot --samples 0 --at mode=1 --at amp=0.7079 -j 1`, 2026-12-25). One record of 4,096 cycles cannot resolve a decibel, because the starting phase of the tone alone moves the SNDR of the ideal loop by a few decibels on such a record, so the figure shows that the long run completes rather than a margin.
+
 ## Unmet rows
 
 | Row | Limit | Best figure | Worst figure | Reason |

@@ -96,7 +96,7 @@ A sine run at ff_hot with a -3 dBFS tone (`signoff sim extra/sine.toml sine --co
 
 Two faults combine. ngspice retries a rejected step from the failed iterate, and the OSDI model limits no terminal voltage, so a Newton run that fails is never recovered. benches/nan_case.sp shows this on the comparator alone, started from its recorded state (`signoff sim extra/nan_case.toml nan_case --corner ff_hot --samples 0 -j 1`). Steps of 9 ps and 40 ps keep the decision (SP - SN = +0.39 V and +0.74 V). A 71 ps step fails and is retried at 8.9 ps, which gives -0.55 V, against +0.39 V for the same step taken from the accepted point. The 77 ps step of the modulator run gives -0.62 V directly. The benches' step control lets such steps happen. ngspice judges each device charge's truncation error against reltol times the larger of the charge and chgtol (1e-14 C by default), and every charge in the comparator is a few femtocoulombs. With trtol = 40 the step grows across a decision to twice its regeneration time constant.
 
-Over 139 cycles of the same deck, the longest step taken while the latch regenerated was 70 ps, and 143 steps let |SN - SP| grow more than threefold. With chgtol = 1e-17 these were 40 ps and 69 steps, at 1.7 times the time points. With the default trtol as well they were 16.7 ps and 37 steps, at 3.1 times (10 µs runs, 2026-12-25). Neither removes the hazard, and the cure belongs in ngspice, so the stop stands in signoff/pending (nan_stop). The sine bench now writes its table every 512 cycles, and tools/sine_post.py fails a record of fewer than 4,160 cycles. On the stopped run it reports 1,539 cycles.
+Over 139 cycles of the same deck, the longest step taken while the latch regenerated was 70 ps, and 143 steps let |SN - SP| grow more than threefold. With chgtol = 1e-17 these were 40 ps and 69 steps, at 1.7 times the time points. With the default trtol as well they were 16.7 ps and 37 steps, at 3.1 times (10 µs runs, 2026-12-25). Neither removes the hazard, and the cure belongs in ngspice, so the stop stands in signoff/pending (nan_stop). The sine bench now writes its table every 512 cycles, and tools/sine_post.py fails a record of fewer than 4,160 cycles. On the stopped run it reports 1,539 cycles. On the step windows that benches/edges.spice now holds after each clock edge (about 50 ps through 2.5 ns), the same -3 dBFS run at ff_hot ran its 4,096 cycles to the end and gave 68.46 dB (`signoff sim extra/sine.toml sine --corner ff_hot --samples 0 --at mode=1 --at amp=0.7079 -j 1`, 2026-12-25). That step is still longer than the 40 ps that nan_case shows safe, so the hazard is rarer, not gone.
 
 ### The loop bench's operating point failed at ss_cold in slow mode
 
