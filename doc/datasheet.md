@@ -1,6 +1,6 @@
 # Enscif datasheet
 
-Enscif is a second-order, one-bit, fully differential switched-capacitor delta-sigma modulator for IHP SG13G2 at 1.2 V, with a sinc3 decimator by 64 in logic. It converts a differential input, each side swinging up to ±0.25 V about 0.30 V, into a bit stream at 16 MHz (fast mode) or 2 MHz (slow mode), both at an oversampling ratio of 64, so the signal band is 125 kHz in fast mode and 15.6 kHz in slow mode. The decimator turns the bits into 19-bit words at fs/64. A power-down pin stops the modulator between bursts, and it gives valid bits about 1.5 µs after you release it.
+Enscif is a second-order, one-bit, fully differential switched-capacitor delta-sigma modulator for IHP SG13G2 at 1.2 V, with a sinc3 decimator by 64 in logic. It converts a differential input, each side swinging up to ±0.25 V about 0.30 V, into a bit stream at 16 MHz (fast mode) or 2 MHz (slow mode), both at an oversampling ratio of 64, so the signal band is 125 kHz in fast mode and 15.6 kHz in slow mode. The decimator turns the bits into 19-bit words at fs/64. A power-down pin stops the modulator between bursts. In fast mode it gives valid bits about 1.5 µs after you release it. In slow mode the bits are not yet valid 1.5 µs after the release, because the bias settles more slowly there and bias-good rises later: 1.6 to 3.7 µs after the release in the bias cell's own bench at the four corner crossings of the design review (`signoff sim crossings/crossings.toml bias`, 2026-12-24), and the loop starts at the first P1 after bias-good.
 
 The loop is a CIFB structure with capacitive input feedforward. The first integrator is delaying and the second non-delaying, so the signal transfer is exactly 1 and the noise transfer is (1 - z^-1)^2, and the first integrator carries shaped quantization noise only (Gharbiya and Johns, On the Implementation of Input-Feedforward Delta-Sigma Modulators, section IV).
 
