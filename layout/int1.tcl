@@ -93,6 +93,9 @@ set shielded {SUMP SUMN CMC CSP CSN CSCP CSCN IB1}
 set track 0.7
 set spine_pitch 0.8
 set lu_span 25.0
+# The kit's latch-up rules: every part of a transistor's diffusion within
+# 20 um of a tap of its well or substrate
+set lu_max 20.0
 
 proc um {v} { return [format %.3fum $v] }
 
@@ -192,7 +195,7 @@ proc tapcol {tap tcont body tx y0 wmax sdxvar} {
 # One band of diffusion islands of one type on one body net, gates on
 # straps above, sources, drains and taps on straps below.
 proc band {type body ybot x0 islands} {
-    global track lu_span
+    global track lu_span lu_max
     set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
     set diff [expr {$type eq "p" ? "pdiff" : "ndiff"}]
     set dcont [expr {$type eq "p" ? "pdc" : "ndc"}]
@@ -266,9 +269,13 @@ proc band {type body ybot x0 islands} {
         set p [expr {$l + 0.44}]
         set n [llength $gates]
         set width [expr {0.30 + $n * $p}]
+        if {$width / 2 + 0.70 > $lu_max} {
+            error "band: an island of $width um has its middle over $lu_max um from a tap"
+        }
 
-        # Tap column where the last one is too far for latch-up
-        if {$x + $width - $lasttap > $lu_span || $lasttap < $x0} {
+        # Tap column where the last one is too far for latch-up, unless one
+        # stands just before
+        if {($x + $width - $lasttap > $lu_span && $x - $lasttap > 1.2) || $lasttap < $x0} {
             tapcol $tap $tcont $body $x $y0 $wmax sdx
             set lasttap $x
             set x [expr {$x + 0.30 + 0.40}]
@@ -483,22 +490,18 @@ lassign [band p VREFP [expr {$ybot + 1.0}] 0 {
     {srpp_p srpp_p srpp_p srpp_p} {srpn_p srpn_p srpn_p srpn_p}
 }] ybot
 
-# Sinks, interleaved in pairs of fingers, with the bias devices
-proc interleave {a b pairs} {
-    set seq [list $a]
-    for {set i 0} {$i < $pairs} {incr i} {
-        lappend seq {*}[expr {$i % 2 ? [list $a $a] : [list $b $b]}]
-    }
-    for {set i 0} {$i < $pairs} {incr i} {
-        lappend seq {*}[expr {$i % 2 ? [list $b $b] : [list $a $a]}]
-    }
-    return $seq
+# Sinks with the bias devices. The sinks stand in five islands of 18
+# fingers with taps between them, each island interleaved in pairs with one
+# finger of each side at its ends.
+set sinks {}
+for {set k 0} {$k < 5} {incr k} {
+    set island [list XM13]
+    for {set i 0} {$i < 4} {incr i} { lappend island XM14 XM14 XM13 XM13 }
+    lappend island XM14
+    lappend sinks $island
 }
-set sinks [list XM13]
-for {set i 0} {$i < 22} {incr i} { lappend sinks XM14 XM14 XM13 XM13 }
-lappend sinks XM14
 lassign [band n VSS [expr {$ybot + 1.0}] 0 [list \
-    dummy $sinks dummy [lrepeat 3 XM3] [lrepeat 3 XM6] {XM5} [lrepeat 20 XM4]]] ybot
+    dummy {*}$sinks dummy [lrepeat 3 XM3] [lrepeat 3 XM6] {XM5} [lrepeat 20 XM4]]] ybot
 
 # NMOS cascodes in groups of four, booster mirrors and CMFB switches
 set casc {}
