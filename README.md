@@ -68,7 +68,7 @@ The untrimmed offset, referred to the input, was +0.74, -0.86, +1.32, +0.39, +1.
 
 The whole modulator at the transistor level gives an SNDR of 67.26 dB with a -6 dBFS coherent tone in bin 9 of 4,096 cycles after 64 cycles of settling, at tt in fast mode (`make sine`, 2026-12-23, 2 h 20 min with the cores shared, with an earlier, sparser set of clock-edge time points). The model gives 68.36 dB on the same tone with its noise off. The datasheet explains the difference. That run used the clock-edge breakpoints that the benches no longer carry, and `make sine` was not run to its end on this tree. On this tree the same bench at ff_hot with a -3 dBFS tone (amp = 0.7079), where a run had stopped after 1,539 cycles before, ran to its end and gave 68.46 dB (`signoff sim extra/sine.toml sine --corner ff_hot --at mode=1 --at amp=0.7079`, 2026-12-25, int1 and bias drawn). A single 4,096-cycle record also cannot resolve a difference of a decibel, because the starting phase of the tone alone moves its SNDR by more than that.
 
-The drawn area of int1 is 70,192 µm² and that of bias 14,857 µm² (the sign-off run of d107ed0). The rest of the modulator (int2, clkgen, comp, dacgate) is not drawn, so its area is not known yet.
+The drawn area of int1 is 70,269 µm² and that of bias 14,857 µm² (`make layout` at 57d082c, 2026-12-26). The rest of the modulator (int2, clkgen, comp, dacgate) is not drawn, so its area is not known yet.
 
 A whole `.ci/run` of commit 8e4fe20 in a fresh clone (eight cores, empty HOME, the system's python3 first on PATH, 2026-12-25) took 42 minutes (2,521 s). The rows of signoff/enscif.toml took 2,405 s and its planted faults 76 s, with signoff/int1.toml beside them (642 s), and one or two long sine runs shared the cores throughout. The slowest runs were the wake bench (22.6 to 23.5 minutes at the three corners), the mismatch samples and slow-mode mod runs (8.1 to 16.5 minutes), the fast-mode mod runs (11.5 to 11.8 minutes) and the model bench (9.1 to 9.4 minutes, its transistor run included). The clock-edge breakpoints of the earlier runs have given way to step windows held by the truncation-error control, slow mode runs at reltol = 1e-3 again, and every planted fault is caught on a short bench (doc/failures.md, Design review DR-28). The earlier run of d107ed0 (2026-12-24) had taken 57 minutes for the rows and about 25 more for the faults. The 30 minutes that CI aims at, and the plan's 6 minutes for one whole-modulator run on one thread, are not reached yet (signoff/pending, run_time). signoff started the runs in the order of the specification's rows, so the wake runs started 17 minutes in, after the mod runs, and set the run's length.
 
@@ -100,7 +100,7 @@ Besides ngspice, xschem, Magic, netgen and KLayout, the project uses Verilator, 
 
 ## Layout
 
-int1 is drawn by one Magic script, layout/int1.tcl, which writes build/layout/int1.gds. The devices of ota1 and the switches of int1net stand in rows, one row for each kind and well, with their gates on Metal2 straps above the row and their sources, drains and taps on straps below it. Every strap runs left to a Metal3 spine of its net, and the ports are labelled on the spines. The input pair is an ABBA row in pairs of fingers with two dummies at each end. The sinks, both cascode pairs, the PMOS current sources and the booster pairs are interleaved. The six 1 pF MIM units of C_S1 and C_I1 form a 2 by 3 array in a ring of dummy units on VSS. The C_I1 units are cross-coupled about its centre and the two C_S1 units take its middle column. The plates are wired on Metal4 lines in the channels between the units, and each line, strap and spine of the summing nodes, of OTA1's CMFB nets and of IB1 has a VSS line on both sides. The int1net switches stand in the rows just above the array.
+int1 is drawn by one Magic script, layout/int1.tcl, which writes build/layout/int1.gds. The devices of ota1 and the switches of int1net stand in rows, one row for each kind and well, with their gates on Metal2 straps above the row and their sources, drains and taps on straps below it. Every strap runs left to a Metal3 spine of its net, and the ports are labelled on the spines. The input pair is an ABBA row in pairs of fingers with two dummies at each end. The sinks, both cascode pairs, the PMOS current sources and the booster pairs are interleaved. Every row has a tap column of its well or of the substrate at least every 25 µm, and the sinks stand in five islands of 18 fingers with tap columns between them, so that each part of every diffusion lies within 20 µm of a tap (the kit's latch-up rules LU.a and LU.b). The kit's KLayout deck flags only a diffusion shape that no tap grown by 20 µm reaches at all, so the sign-off's DRC does not judge that distance; the script stops with an error on an island too wide for the taps on its two sides to reach its middle. The six 1 pF MIM units of C_S1 and C_I1 form a 2 by 3 array in a ring of dummy units on VSS. The C_I1 units are cross-coupled about its centre and the two C_S1 units take its middle column. The plates are wired on Metal4 lines in the channels between the units, and each line, strap and spine of the summing nodes, of OTA1's CMFB nets and of IB1 has a VSS line on both sides. The int1net switches stand in the rows just above the array.
 
 ![int1 layout](doc/int1_layout.png)
 
@@ -116,16 +116,16 @@ To draw both cells, check them and print int1's settling on the extraction at tt
 
     make layout
 
-This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout deck, LVS in netgen, the extraction with capacitance only and the settle bench on the extractions of int1 and bias at every corner, and then reruns the settle bench at tt. The run of signoff/int1.toml in the fresh-clone sign-off run of d107ed0 (`.ci/run`, 2026-12-24, SIGNOFF PASS) gave the figures below.
+This runs `signoff run signoff/int1.toml`, which checks DRC in the kit's KLayout deck, LVS in netgen, the extraction with capacitance only and the settle bench on the extractions of int1 and bias at every corner, and then reruns the settle bench at tt. `make layout` at 57d082c (2026-12-26, SIGNOFF PASS) gave the figures below.
 
 | Check | int1 | bias |
 |---|---|---|
 | DRC, kit deck | no violation | no violation |
 | LVS | 80 devices and 25 ports match | 59 devices and 9 ports match |
-| Area (CELL.area_um2) | 70,192 µm² (238 µm by 294 µm) | 14,857 µm² (104 µm by 143 µm) |
-| Wiring capacitance (CELL.wiring_fF) | 3,346 fF | 558 fF |
+| Area (CELL.area_um2) | 70,269 µm² (239 µm by 294 µm) | 14,857 µm² (104 µm by 143 µm) |
+| Wiring capacitance (CELL.wiring_fF) | 3,357 fF | 558 fF |
 
-settle_int1 gives 0.0047 %, 0.012 % and 0.0020 % at tt, ss_cold and ff_hot on the extractions of both cells (limit 0.1 %). The planted fault, a C_I1 unit on the wrong summing node, is caught by LVS.
+settle_int1 gives 0.0046 %, 0.012 % and 0.0020 % at tt, ss_cold and ff_hot on the extractions of both cells (limit 0.1 %). The planted fault, a C_I1 unit on the wrong summing node, is caught by LVS.
 
 `make build/extracted/int1.reduced.spice` (and the same for bias) writes Magic's extraction with each device's fingers merged into one instance by tools/reduce_ext.py. A whole-modulator run on it takes 1.1 times its schematic time, against 2.7 times on the extraction as Magic writes it, because every finger is a PSP instance of its own there. signoff/enscif.toml lists both drawn cells, so every bench of the modulator runs on these merged extractions of int1 and bias, with the other cells as schematics.
 

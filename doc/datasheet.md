@@ -162,7 +162,7 @@ After global routing the decimator has 1,691 cells with 25,498 µm² of cell are
 
 ### Area
 
-int1 measures 70,192 µm² (238 µm by 294 µm), with 3,346 fF of wiring capacitance in its extraction, and bias 14,857 µm² (104 µm by 143 µm), with 558 fF (signoff/int1.toml in the sign-off run of d107ed0). int2, clkgen, comp and dacgate are not drawn, so the modulator's area is not known yet.
+int1 measures 70,269 µm² (239 µm by 294 µm), with 3,357 fF of wiring capacitance in its extraction, and bias 14,857 µm² (104 µm by 143 µm), with 558 fF (signoff/int1.toml in `make layout` at 57d082c, 2026-12-26). int2, clkgen, comp and dacgate are not drawn, so the modulator's area is not known yet.
 
 ## Main curves
 

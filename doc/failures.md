@@ -171,3 +171,7 @@ The first drawing of int1 put the dummies inside the diffusion of the matched de
 ### A capacitor landing crowded its neighbour's top plate
 
 The TopMetal1 landing of a dummy capacitor unit was placed over the first VSS line of its channel, which lies next to the neighbouring unit, and came 0.48 µm from that unit's TopMetal1 and 0.28 µm from its MIM, against the 1.64 µm of TM1.b and the 0.6 µm of MIM.e. Top-plate landings now take a line from the third slot of the channel on. In the same run the Metal3 pads of the stacked vias under the array straps were 0.09 µm², below the 0.144 µm² of M3.d, and were made 0.4 µm square.
+
+### The middle of the sink row was 65 µm from a substrate tap
+
+The sinks of OTA1 stood in one island of 90 fingers, 130 µm long, with substrate taps only at its ends, so the middle of its N+ diffusion lay about 65 µm from a tap against the 20 µm of the kit's latch-up rule LU.b. The sign-off's DRC passed it, because the kit's KLayout deck flags only a diffusion shape that no grown tap reaches at all. The sinks now stand in five islands of 18 fingers with tap columns between them, and layout/int1.tcl stops on an island too wide for the taps on its sides to reach its middle.
