@@ -100,7 +100,7 @@ Besides ngspice, xschem, Magic, netgen and KLayout, the project uses Verilator, 
 
 ## Layout
 
-int1 is drawn by one Magic script, layout/int1.tcl, which writes build/layout/int1.gds. The devices of ota1 and the switches of int1net stand in rows, one row for each kind and well, with their gates on Metal2 straps above the row and their sources, drains and taps on straps below it. Every strap runs left to a Metal3 spine of its net, and the ports are labelled on the spines. The input pair is an ABBA row in pairs of fingers with two dummies at each end. The sinks, both cascode pairs, the PMOS current sources and the booster pairs are interleaved. Every row has a tap column of its well or of the substrate at least every 25 µm, and the sinks stand in five islands of 18 fingers with tap columns between them, so that each part of every diffusion lies within 20 µm of a tap (the kit's latch-up rules LU.a and LU.b). The kit's KLayout deck flags only a diffusion shape that no tap grown by 20 µm reaches at all, so the sign-off's DRC does not judge that distance; the script stops with an error on an island too wide for the taps on its two sides to reach its middle. The six 1 pF MIM units of C_S1 and C_I1 form a 2 by 3 array in a ring of dummy units on VSS. The C_I1 units are cross-coupled about its centre and the two C_S1 units take its middle column. The plates are wired on Metal4 lines in the channels between the units, and each line, strap and spine of the summing nodes, of OTA1's CMFB nets and of IB1 has a VSS line on both sides. The int1net switches stand in the rows just above the array.
+int1 is drawn by one Magic script, layout/int1.tcl, which writes build/layout/int1.gds. The devices of ota1 and the switches of int1net stand in rows, one row for each kind and well, with their gates on Metal2 straps above the row and their sources, drains and taps on straps below it. Every strap runs left to a Metal3 spine of its net, and the ports are labelled on the spines. The input pair is an ABBA row in pairs of fingers with two dummies at each end. The sinks, both cascode pairs, the PMOS current sources and the booster pairs are interleaved. Each row has tap columns of its well or of the substrate between its islands, close enough that each part of every diffusion lies within 20 µm of a tap (the kit's latch-up rules LU.a and LU.b); the sinks stand in five islands of 18 fingers for that. A measurement of build/layout/int1.gds in KLayout, the diffusion less the taps grown by 20 µm, left no part over (by hand, 2026-12-26, at 57d082c). The kit's KLayout deck flags only a diffusion shape that no tap grown by 20 µm reaches at all, so the sign-off's DRC does not judge that distance; the script stops with an error on an island too wide for the taps on its two sides to reach its middle. The six 1 pF MIM units of C_S1 and C_I1 form a 2 by 3 array in a ring of dummy units on VSS. The C_I1 units are cross-coupled about its centre and the two C_S1 units take its middle column. The plates are wired on Metal4 lines in the channels between the units, and each line, strap and spine of the summing nodes, of OTA1's CMFB nets and of IB1 has a VSS line on both sides. The int1net switches stand in the rows just above the array.
 
 ![int1 layout](doc/int1_layout.png)
 
