@@ -84,6 +84,9 @@ set ports {VDD VSS PD MODEQ MODEQB IB1 IB2 VOCM BGOOD}
 set track 0.7
 set spine_pitch 0.8
 set lu_span 25.0
+# The kit's latch-up rules: every part of a transistor's diffusion within
+# 20 um of a tap of its well or substrate
+set lu_max 20.0
 
 proc um {v} { return [format %.3fum $v] }
 
@@ -168,7 +171,7 @@ proc tapcol {tap tcont body tx y0 wmax sdxvar} {
 # One band of diffusion islands of one type on one body net, gates on
 # straps above, sources, drains and taps on straps below
 proc band {type body ybot x0 islands} {
-    global track lu_span drawn
+    global track lu_span lu_max drawn
     set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
     set diff [expr {$type eq "p" ? "pdiff" : "ndiff"}]
     set dcont [expr {$type eq "p" ? "pdc" : "ndc"}]
@@ -226,6 +229,9 @@ proc band {type body ybot x0 islands} {
         set p [expr {$l + 0.44}]
         set n [llength $gates]
         set width [expr {0.30 + $n * $p}]
+        if {$width / 2 + [tapwidth $wmax] + 0.40 > $lu_max} {
+            error "band: an island of $width um has its middle over $lu_max um from a tap"
+        }
 
         # Tap column where the last one is too far for latch-up
         if {$x + $width - $lasttap > $lu_span || $lasttap < $x0} {
